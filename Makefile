@@ -1,0 +1,24 @@
+PDK_ROOT ?= /opt/pdk
+KIT := $(PDK_ROOT)/ihp-sg13g2
+XSCHEMRC := $(KIT)/libs.tech/xschem/xschemrc
+BUILD := build
+CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
+NETLISTS := $(addprefix $(BUILD)/netlist/,$(addsuffix .spice,$(CELLS)))
+
+export XSCHEM_USER_LIBRARY_PATH := $(CURDIR)/cells
+
+.PHONY: all netlists test
+all: netlists sequencer
+
+include rtl/sequencer.mk
+
+netlists: $(NETLISTS)
+
+$(BUILD)/netlist/%.spice: cells/%.sch cells/nfet.sym cells/pfet.sym
+	@mkdir -p $(@D) $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(abspath $(@D)) $< </dev/null >$@.log 2>&1
+	@! grep -q "IS MISSING" $@ || { echo "$@: missing symbol"; rm -f $@; exit 1; }
+	@test -s $@
+
+test: all
+	python3 -m pytest -q tests

@@ -1,0 +1,65 @@
+* novrix sense: the sense pair and latch on split bitlines, switching at 0.6 vdd and holding at 0.3 vdd
+.param vdd=1.2
+
+vdd vddp 0 {vdd}
+vbench vbench 0 {vdd}
+
+* bitlines from the bench through 1 kohm onto their own capacitance
+* cases every 4 ns: bl high and blb at 0.4 vdd, the mirror, then 0.65 against 0.35 vdd both ways
+vbl bl_source 0 pwl(0 {vdd} 1n {vdd} 1.05n {vdd} 3n {vdd} 3.05n {vdd}
++ 5n {vdd} 5.05n {0.4*vdd} 7n {0.4*vdd} 7.05n {vdd}
++ 9n {vdd} 9.05n {0.65*vdd} 11n {0.65*vdd} 11.05n {vdd}
++ 13n {vdd} 13.05n {0.35*vdd} 15n {0.35*vdd} 15.05n {vdd})
+vblb blb_source 0 pwl(0 {vdd} 1n {vdd} 1.05n {0.4*vdd} 3n {0.4*vdd} 3.05n {vdd}
++ 5n {vdd} 5.05n {vdd} 7n {vdd} 7.05n {vdd}
++ 9n {vdd} 9.05n {0.35*vdd} 11n {0.35*vdd} 11.05n {vdd}
++ 13n {vdd} 13.05n {0.65*vdd} 15n {0.65*vdd} 15.05n {vdd})
+rbl bl_source bl 1k
+rblb blb_source blb 1k
+xwire_bl bl 0 cparasitic c=16f
+xwire_blb blb 0 cparasitic c=16f
+
+* sense enable for 0.3 ns in each case, through a kit buffer
+vse se_source 0 pulse(0 {vdd} 1.6n 50p 50p 0.25n 4n)
+xse_buffer se se_source vbench 0 sg13g2_buf_2
+
+xsense bl blb se sa_n sb_n vddp 0 novrix_sense
+xlatch sa_n sb_n se 0 0 and_q nor_q dout vddp 0 novrix_latch
+xdout_load dout_load dout vbench 0 sg13g2_inv_1
+
+.control
+tran 10p 16n
+meas tran supply find v(vddp) at=0.5n
+let half = supply / 2
+let errors = 0
+foreach case 0 1 2 3
+  let at_time = $case * 4e-9 + 3e-9
+  let and_level = 1e6
+  let nor_level = 1e6
+  meas tran and_level find v(and_q) at=$&at_time
+  meas tran nor_level find v(nor_q) at=$&at_time
+  if and_level > 1e5 | nor_level > 1e5
+    echo "Error: no latch value in case $case"
+  end
+  let and_bit = and_level gt half
+  let nor_bit = nor_level gt half
+  let and_wanted = $case eq 0
+  let nor_wanted = $case eq 1
+  let errors = errors + (and_bit ne and_wanted) + (nor_bit ne nor_wanted)
+end
+let switch_low = 1e6
+let hold_low = 1e6
+meas tran switch_low min v(sa_n) from=1.6n to=2.2n
+meas tran hold_low min v(sa_n) from=9.6n to=10.2n
+let hold_low_b = 1e6
+meas tran hold_low_b min v(sb_n) from=13.6n to=14.2n
+if switch_low > 1e5 | hold_low > 1e5 | hold_low_b > 1e5
+  echo "Error: no sense output level"
+end
+let hold_margin_mv = (min(hold_low, hold_low_b) - half) * 1000
+let switch_margin_mv = (half - switch_low) * 1000
+echo "sense_errors = $&errors"
+echo "hold_margin_mv = $&hold_margin_mv"
+echo "switch_margin_mv = $&switch_margin_mv"
+.endc
+.end
