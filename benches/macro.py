@@ -15,6 +15,7 @@ IBIAS = 10e-6
 FIRST_PATTERN = 0xA5C3
 SECOND_PATTERN = 0x6F09
 FILL_PATTERN = 0x5A96
+KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 FAILURE = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:|failed!|Timestep too small|simulation\(s\) aborted|"
@@ -172,8 +173,7 @@ def deck_text(plan, period, trim_code, vdd, header, netlist):
     stop = edge_time(period, cycles) + 0.5e-9
     lines = [f"* novrix macro, {cycles} cycles of {period * 1e9:.3g} ns, trim code {trim_code}",
              f".include {header}", f".include {netlist}",
-             f".include {os.environ.get('PDK_ROOT', '/opt/pdk')}/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice",
-             f".include {ROOT}/netlist/novrix_macro.spice", ""]
+             f".include {KIT_CELLS}", f".include {ROOT}/netlist/novrix_macro.spice", ""]
     lines += ["vdd vdd 0 {vdd}", "vbench vbench 0 {vdd}", ""]
 
     lines += ["* clock, reset and inputs through kit buffers on the bench supply"]
@@ -207,7 +207,7 @@ def deck_text(plan, period, trim_code, vdd, header, netlist):
     saved += [f"v(xmacro.xcolumn{bit}.xcell{row}.q)" for row in range(WORDS) for bit in range(BITS)]
     saved += ["v(xmacro.xcolumn0.bl)", "v(xmacro.xcolumn0.blb)"] + [f"v(xmacro.wl{row})" for row in range(WORDS)]
     lines += [".save " + " ".join(saved[start:start + 8]) for start in range(0, len(saved), 8)]
-    lines.append(f".tran 20p {stop:.4e}")
+    lines.append(f".tran 0.1n {stop:.4e}")
     lines.append("")
 
     lines += measures(plan, period, vdd)
@@ -350,7 +350,7 @@ def main(argv=None):
         raise BenchError("SIGNOFF_VDD must be set")
 
     trim_deck = "\n".join([f"* novrix trim search at {os.environ.get('SIGNOFF_CORNER', '')}", f".include {header}", f".include {netlist}",
-                           f".include {ROOT}/benches/trim_column.inc", f".param trim_code=3 vdd={vdd}",
+                           f".include {KIT_CELLS}", f".include {ROOT}/benches/trim_column.inc", f".param trim_code=3 vdd={vdd}",
                            f".include {ROOT}/benches/trim_search.inc", ".end", ""])
     trim_values = simulate(trim_deck, folder / "trim", "trim", 5)
     code, trim_error = trim_result(trim_values)

@@ -164,3 +164,13 @@ def test_search_picks_nearest_code_on_a_falling_bitline(tmp_path):
 def test_search_without_word_line_fails(tmp_path):
     with pytest.raises(macro.BenchError):
         macro.read_values(search("trim_search_no_wordline.sp", tmp_path))
+
+
+def test_search_walks_down_to_the_lowest_code(tmp_path):
+    values = macro.read_values(search("trim_search_low_end.sp", tmp_path))
+    assert macro.trim_result(values) == (0, pytest.approx(50))
+
+
+def test_search_walks_up_to_the_highest_code(tmp_path):
+    values = macro.read_values(search("trim_search_high_end.sp", tmp_path))
+    assert macro.trim_result(values) == (7, pytest.approx(40))

@@ -1,0 +1,9 @@
+# Bitcell write trip too high at fs_hot
+
+## Failure
+
+With minimum pull-ups (0.15/0.2 um) against the 0.2/0.13 um access device, the bitline level that flips a cell with its word line open was 611 mV at fs_hot and 609 mV at ff_hot (DC sweep of one cell, schematic, nominal devices). The plan allows at most 0.5 VDD - 220 mV, 440 mV at 1.32 V. Cell B of a compute sits on a bitline near half the supply, so such a cell would be written by the compute itself.
+
+## Fix
+
+The pull-ups were widened to 0.75/0.2 um, which moves the trip to 365 mV at fs_hot and 337 mV at ff_hot and keeps it at 141 mV at sf_cold against a floor of 60 mV. The write_trip bench holds both ends as rows of the project's own configuration. The margin at sf_cold and fs_hot over mismatch is not yet simulated.
