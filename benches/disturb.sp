@@ -4,7 +4,7 @@
 
 * The mirror column holds 1 in cell A and 0 in cell B. These two pairs carry the worst disturbance:
 * cell B's low node faces a full bitline and its high node a half-discharged one, on either side.
-xcol_10 wla wlb wld 0 0 0 0 0 0 0 0 0 0 0 0 0 pre_n se 0 clamp 0 0 wb dout_10 vdd vddp vssa 0 novrix_column
+xcol_10 wla wlb wld 0 0 0 0 0 0 0 0 0 0 0 0 0 pre_n se 0 clamp 0 0 wb_column dout_10 vdd vddp vssa 0 novrix_column
 xdout_10_load dout_10_load dout_10 vbench 0 sg13g2_inv_1
 .ic v(xcol_10.xcell0.q)={vdd} v(xcol_10.xcell0.qb)=0 v(xcol_10.xcell1.q)=0 v(xcol_10.xcell1.qb)={vdd}
 
@@ -24,14 +24,14 @@ foreach column xcol xcol_10
     let q_bottom = 1e6
     let qb_top = 1e6
     let qb_bottom = 1e6
-    meas tran q_start find v($column.$cell.q) at=0.4n
-    meas tran q_end find v($column.$cell.q) at=5.3n
-    meas tran q_top max v($column.$cell.q) from=0.5n to=4.5n
-    meas tran q_bottom min v($column.$cell.q) from=0.5n to=4.5n
-    meas tran qb_top max v($column.$cell.qb) from=0.5n to=4.5n
-    meas tran qb_bottom min v($column.$cell.qb) from=0.5n to=4.5n
+    meas tran q_start find v({$column}.{$cell}.q) at=0.4n
+    meas tran q_end find v({$column}.{$cell}.q) at=5.3n
+    meas tran q_top max v({$column}.{$cell}.q) from=0.5n to=4.5n
+    meas tran q_bottom min v({$column}.{$cell}.q) from=0.5n to=4.5n
+    meas tran qb_top max v({$column}.{$cell}.qb) from=0.5n to=4.5n
+    meas tran qb_bottom min v({$column}.{$cell}.qb) from=0.5n to=4.5n
     if q_start > 1e5 | q_end > 1e5 | q_top > 1e5 | q_bottom > 1e5 | qb_top > 1e5 | qb_bottom > 1e5
-      echo "Error: no storage-node value in $column $cell"
+      echo "Error: no storage-node value in {$column} {$cell}"
     end
     if q_start > supply / 2
       let high_drop = (supply - q_bottom) * 1000
@@ -54,7 +54,7 @@ foreach column xcol xcol_10
       let counted = $flips + 1
       set flips = "$&counted"
     end
-    echo "moved by $&moved mV: $column $cell"
+    echo "moved by $&moved mV: {$column} {$cell}"
   end
 end
 echo "disturbance_mv = $disturbance"

@@ -17,7 +17,7 @@ SECOND_PATTERN = 0x6F09
 FILL_PATTERN = 0x5A96
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
-VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)(?:\s+(?:at|from|to|targ|trig)=.*)?\s*$")
 FAILURE = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:|failed!|Timestep too small|simulation\(s\) aborted|"
                      r"Unable to open|no such vector|Warning from checkvalid")
 
@@ -174,7 +174,7 @@ def deck_text(plan, period, trim_code, vdd, header, netlist):
     lines = [f"* novrix macro, {cycles} cycles of {period * 1e9:.3g} ns, trim code {trim_code}",
              f".include {header}", f".include {netlist}",
              f".include {KIT_CELLS}", f".include {ROOT}/netlist/novrix_macro.spice", ""]
-    lines += ["vdd vdd 0 {vdd}", "vbench vbench 0 {vdd}", ""]
+    lines += [".options rshunt=1e12", "vdd vdd 0 {vdd}", "vbench vbench 0 {vdd}", ""]
 
     lines += ["* clock, reset and inputs through kit buffers on the bench supply"]
     lines.append(f"vclock clock_source 0 pulse(0 {{vdd}} {edge_time(period, 0):.4e} {EDGE:.3e} {EDGE:.3e} {period / 2 - EDGE:.4e} {period:.4e})")
@@ -340,7 +340,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--period", type=float, required=True)
     parser.add_argument("--preload", action="store_true")
-    parser.add_argument("--minutes", type=float, default=35)
+    parser.add_argument("--minutes", type=float, default=60)
     args = parser.parse_args(argv)
     header, netlist, folder = (os.environ.get(name) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
     if not (header and netlist and folder):

@@ -30,13 +30,13 @@ C {lab_pin.sym} -320 -50 0 0 {name=l6 lab=se}
 C {lab_pin.sym} -280 -20 0 0 {name=l7 lab=vss}
 C {lab_pin.sym} -280 -50 0 0 {name=l8 lab=vss}
 T {and latch, input stage} 0 -300 0 0 0.2 0.2 {}
-C {pfet.sym} 0 -200 0 0 {name=MP1A w=1u l=0.13u ng=1 m=1 as=0.340p ad=0.340p ps=2.68u pd=2.68u spiceprefix=X}
-T {trip near 0.65 vdd, above the low sense level} 60 -210 0 0 0.15 0.15 {}
+C {pfet.sym} 0 -200 0 0 {name=MP1A w=1.2u l=0.13u ng=1 m=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u spiceprefix=X}
+T {trip near 0.7 vdd, above the low sense level} 60 -210 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 -230 0 0 {name=l9 lab=vddp}
 C {lab_pin.sym} -20 -200 0 0 {name=l10 lab=sa_n}
 C {lab_pin.sym} 20 -170 0 0 {name=l11 lab=pa1}
 C {lab_pin.sym} 20 -200 0 0 {name=l12 lab=vddp}
-C {pfet.sym} 0 -100 0 0 {name=MP2A w=1u l=0.13u ng=1 m=1 as=0.340p ad=0.340p ps=2.68u pd=2.68u spiceprefix=X}
+C {pfet.sym} 0 -100 0 0 {name=MP2A w=1.2u l=0.13u ng=1 m=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u spiceprefix=X}
 T {as mp1a} 60 -110 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 -130 0 0 {name=l13 lab=pa1}
 C {lab_pin.sym} -20 -100 0 0 {name=l14 lab=se_n}
@@ -92,13 +92,13 @@ C {lab_pin.sym} 280 300 0 0 {name=l46 lab=and_b}
 C {lab_pin.sym} 320 330 0 0 {name=l47 lab=vss}
 C {lab_pin.sym} 320 300 0 0 {name=l48 lab=vss}
 T {nor latch, input stage} 600 -300 0 0 0.2 0.2 {}
-C {pfet.sym} 600 -200 0 0 {name=MP1B w=1u l=0.13u ng=1 m=1 as=0.340p ad=0.340p ps=2.68u pd=2.68u spiceprefix=X}
+C {pfet.sym} 600 -200 0 0 {name=MP1B w=1.2u l=0.13u ng=1 m=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u spiceprefix=X}
 T {as mp1a} 660 -210 0 0 0.15 0.15 {}
 C {lab_pin.sym} 620 -230 0 0 {name=l49 lab=vddp}
 C {lab_pin.sym} 580 -200 0 0 {name=l50 lab=sb_n}
 C {lab_pin.sym} 620 -170 0 0 {name=l51 lab=pb1}
 C {lab_pin.sym} 620 -200 0 0 {name=l52 lab=vddp}
-C {pfet.sym} 600 -100 0 0 {name=MP2B w=1u l=0.13u ng=1 m=1 as=0.340p ad=0.340p ps=2.68u pd=2.68u spiceprefix=X}
+C {pfet.sym} 600 -100 0 0 {name=MP2B w=1.2u l=0.13u ng=1 m=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u spiceprefix=X}
 T {as mp1a} 660 -110 0 0 0.15 0.15 {}
 C {lab_pin.sym} 620 -130 0 0 {name=l53 lab=pb1}
 C {lab_pin.sym} 580 -100 0 0 {name=l54 lab=se_n}
