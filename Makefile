@@ -7,7 +7,7 @@ NETLISTS := $(addprefix $(BUILD)/netlist/,$(addsuffix .spice,$(CELLS)))
 
 export XSCHEM_USER_LIBRARY_PATH := $(CURDIR)/cells
 
-.PHONY: all netlists test
+.PHONY: all netlists test plots
 all: netlists sequencer
 
 include rtl/sequencer.mk
@@ -22,3 +22,6 @@ $(BUILD)/netlist/%.spice: cells/%.sch cells/nfet.sym cells/pfet.sym
 
 test: all
 	python3 -m pytest -q tests
+
+plots:
+	python3 doc/plots/trim_plot.py build/signoff/novrix/spec doc/trim.png

@@ -77,7 +77,6 @@ def full_plan():
     p, q = FIRST_PATTERN, SECOND_PATTERN
     initial = [FILL_PATTERN if row % 2 else complement(FILL_PATTERN) for row in range(WORDS)]
     operations = [
-        Operation("idle"),
         Operation("write", d=0, data=p),
         Operation("write", d=1, data=q),
         Operation("write", d=2, data=complement(p)),
@@ -107,6 +106,11 @@ def preloaded_plan():
         Operation("read", a=4),
     ]
     return plan_of(initial, operations)
+
+
+def split(plan, at):
+    """Two plans that run one after the other, the second starting from the rows the first leaves."""
+    return [plan_of(plan.initial, plan.operations[:at]), plan_of(rows_before(plan, at), plan.operations[at:])]
 
 
 def plan_of(initial, operations):
@@ -207,7 +211,7 @@ def deck_text(plan, period, trim_code, vdd, header, netlist):
     saved += [f"v(xmacro.xcolumn{bit}.xcell{row}.q)" for row in range(WORDS) for bit in range(BITS)]
     saved += ["v(xmacro.xcolumn0.bl)", "v(xmacro.xcolumn0.blb)"] + [f"v(xmacro.wl{row})" for row in range(WORDS)]
     lines += [".save " + " ".join(saved[start:start + 8]) for start in range(0, len(saved), 8)]
-    lines.append(f".tran 0.1n {stop:.4e}")
+    lines.append(f".tran 0.1n {stop:.4e} 0 0.5n")
     lines.append("")
 
     lines += measures(plan, period, vdd)
@@ -228,7 +232,13 @@ def measures(plan, period, vdd):
             start = edge_time(period, cycle)
             lines.append(f".meas tran charge_c{cycle} integ i(vdd) from={start:.4e} to={start + period:.4e}")
             lines.append(f".meas tran bias_c{cycle} integ i(vibias_meter) from={start:.4e} to={start + period:.4e}")
-    first = next(cycle for cycle, operation in enumerate(plan.operations) if operation.kind == "xor")
+    for cycle, operation in enumerate(plan.operations):
+        if operation.kind == "idle" and cycle > 0 and plan.operations[cycle - 1].kind in ("write", "xor"):
+            row, start = plan.operations[cycle - 1].d, edge_time(period, cycle)
+            lines.append(f".meas tran idle_wordline_c{cycle} max v(xmacro.wl{row}) from={start:.4e} to={start + period:.4e}")
+    first = next((cycle for cycle, operation in enumerate(plan.operations) if operation.kind == "xor"), None)
+    if first is None:
+        return lines
     operation = plan.operations[first]
     column = next(bit for bit in range(BITS) if not rows_before(plan, first)[operation.a] >> bit & 1)
     lines.append(f".meas tran bitline_c{first} find v(xmacro.xcolumn{column}.bl) when v(xmacro.wl{operation.b})={vdd / 2:.4g} rise=1 from={edge_time(period, first):.4e}")
@@ -279,11 +289,14 @@ def judge(plan, values, period):
             wrong = seen != bool(plan.final[row] >> bit & 1)
             wrong_rows += wrong
             wrong_results += wrong and row in results
-    figures["errors"] = wrong_dout["xor"] + wrong_dout["read"] + wrong_rows
+    idle_openings = sum(need(values, f"idle_wordline_c{cycle}") > half for cycle, operation in enumerate(plan.operations)
+                        if operation.kind == "idle" and cycle > 0 and plan.operations[cycle - 1].kind in ("write", "xor"))
+    figures["errors"] = wrong_dout["xor"] + wrong_dout["read"] + wrong_rows + idle_openings
     figures["xor_errors"] = wrong_dout["xor"] + wrong_results
     figures["dout_errors_xor"] = wrong_dout["xor"]
     figures["dout_errors_read"] = wrong_dout["read"]
     figures["stored_errors"] = wrong_rows
+    figures["idle_wordline_openings"] = idle_openings
 
     energies = []
     for cycle, operation in enumerate(plan.operations):
@@ -291,10 +304,34 @@ def judge(plan, values, period):
             energy = cycle_energy(need(values, f"charge_c{cycle}"), need(values, f"bias_c{cycle}"), supply)
             figures[f"energy_cycle{cycle}_pj"] = energy * 1e12
             energies.append(energy)
-    figures["energy_pj"] = worst_energy(energies) * 1e12
-    first = next(cycle for cycle, operation in enumerate(plan.operations) if operation.kind == "xor")
-    figures["bitline_at_wordline_b_mv"] = (need(values, f"bitline_c{first}") - half) * 1000
+    if energies:
+        figures["energy_pj"] = worst_energy(energies) * 1e12
+    first = next((cycle for cycle, operation in enumerate(plan.operations) if operation.kind == "xor"), None)
+    if first is not None:
+        figures["bitline_at_wordline_b_mv"] = (need(values, f"bitline_c{first}") - half) * 1000
     return figures
+
+
+def combine(parts):
+    """One set of figures from the figures of plans run one after the other: counts add, the worst energy is kept,
+    each cycle's energy is renamed by its place in the whole sequence, and the first bitline figure stands."""
+    whole, offset = {}, 0
+    for plan, figures in parts:
+        for name, value in figures.items():
+            cycle = re.fullmatch(r"energy_cycle(\d+)_pj", name)
+            if cycle:
+                whole[f"energy_cycle{int(cycle[1]) + offset}_pj"] = value
+            elif name == "energy_pj":
+                whole[name] = max(whole.get(name, value), value)
+            elif name == "bitline_at_wordline_b_mv":
+                whole.setdefault(name, value)
+            else:
+                whole[name] = whole.get(name, 0) + value
+        offset += len(plan.operations)
+    for name in ("errors", "xor_errors", "energy_pj"):
+        if name not in whole:
+            raise BenchError(f"no {name} in any part of the sequence")
+    return whole
 
 
 def cycle_energy(charge, bias_charge, supply):
@@ -322,18 +359,33 @@ def trim_result(values):
 # running
 
 def simulate(deck, folder, name, minutes):
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / f"{name}.sp"
-    path.write_text(deck)
+    return simulate_all([(deck, folder, name)], minutes)[0]
+
+
+def simulate_all(runs, minutes):
+    """Run the decks side by side, one ngspice process each, and read their values."""
+    started = []
+    for deck, folder, name in runs:
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / f"{name}.sp").write_text(deck)
+        log = open(folder / f"{name}.log", "w")
+        started.append((subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT), log))
     try:
-        done = subprocess.run(["ngspice", "-b", str(path)], cwd=folder, capture_output=True, text=True, timeout=minutes * 60)
+        for process, _ in started:
+            process.wait(timeout=minutes * 60)
     except subprocess.TimeoutExpired:
-        raise BenchError(f"{name} ran past {minutes} minutes") from None
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    if done.returncode != 0:
-        raise BenchError(f"ngspice exit code {done.returncode} in {name}; see {folder / name}.log")
-    return read_values(log)
+        raise BenchError(f"a macro deck ran past {minutes} minutes") from None
+    finally:
+        for process, log in started:
+            if process.poll() is None:
+                process.kill()
+            log.close()
+    values = []
+    for (deck, folder, name), (process, _) in zip(runs, started):
+        if process.returncode != 0:
+            raise BenchError(f"ngspice exit code {process.returncode} in {name}; see {folder / name}.log")
+        values.append(read_values((folder / f"{name}.log").read_text()))
+    return values
 
 
 def main(argv=None):
@@ -355,9 +407,12 @@ def main(argv=None):
     trim_values = simulate(trim_deck, folder / "trim", "trim", 5)
     code, trim_error = trim_result(trim_values)
 
-    plan = preloaded_plan() if args.preload else full_plan()
-    values = simulate(deck_text(plan, args.period, code, vdd, header, netlist), folder / "macro", "macro", args.minutes)
-    figures = judge(plan, values, args.period)
+    # The whole sequence runs as two decks side by side, the second preloaded with what the first leaves,
+    # because one deck of twelve cycles runs past the time that CI allows.
+    parts = [preloaded_plan()] if args.preload else split(full_plan(), 7)
+    runs = [(deck_text(part, args.period, code, vdd, header, netlist), folder / f"macro{index}", "macro") for index, part in enumerate(parts)]
+    values = simulate_all(runs, args.minutes)
+    figures = combine([(part, judge(part, part_values, args.period)) for part, part_values in zip(parts, values)])
     print(f"trim_code = {code}")
     print(f"trim_bitline_error_mv = {trim_error:.4g}")
     for name, value in figures.items():

@@ -25,6 +25,8 @@ def correct_values(plan, period, supply=1.2):
         if operation.kind == "xor":
             values[f"charge_c{cycle}"] = -2.5e-12
             values[f"bias_c{cycle}"] = 0.2e-12
+        if operation.kind == "idle" and cycle > 0 and plan.operations[cycle - 1].kind in ("write", "xor"):
+            values[f"idle_wordline_c{cycle}"] = 0.01
     first = next(cycle for cycle, operation in enumerate(plan.operations) if operation.kind == "xor")
     values[f"bitline_c{first}"] = supply / 2 + 0.05
     return values
@@ -174,3 +176,32 @@ def test_search_walks_down_to_the_lowest_code(tmp_path):
 def test_search_walks_up_to_the_highest_code(tmp_path):
     values = macro.read_values(search("trim_search_high_end.sp", tmp_path))
     assert macro.trim_result(values) == (7, pytest.approx(40))
+
+
+def test_split_sequence_ends_where_the_whole_does():
+    plan = macro.full_plan()
+    first, second = macro.split(plan, 7)
+    assert second.initial == macro.rows_before(plan, 7)
+    assert second.final == plan.final
+    assert [e.dout for e in first.expected + second.expected] == [e.dout for e in plan.expected]
+
+
+def test_word_line_opened_in_an_idle_cycle_is_an_error():
+    first, _ = macro.split(macro.full_plan(), 7)
+    values = correct_values(first, 20e-9)
+    values["idle_wordline_c6"] = 1.1
+    figures = macro.judge(first, values, 20e-9)
+    assert figures["errors"] == 1 and figures["idle_wordline_openings"] == 1
+
+
+def test_combined_figures_add_counts_and_keep_the_worst_energy_in_both_orders():
+    first, second = macro.split(macro.full_plan(), 7)
+    low = {"errors": 1, "xor_errors": 0, "energy_pj": 3.0, "energy_cycle4_pj": 3.0, "bitline_at_wordline_b_mv": 10.0}
+    high = {"errors": 2, "xor_errors": 1, "energy_pj": 3.5, "energy_cycle1_pj": 3.5, "bitline_at_wordline_b_mv": -20.0}
+    for parts in ([(first, low), (second, high)], [(first, high), (second, low)]):
+        whole = macro.combine(parts)
+        assert whole["errors"] == 3 and whole["xor_errors"] == 1 and whole["energy_pj"] == 3.5
+    whole = macro.combine([(first, low), (second, high)])
+    assert whole["energy_cycle8_pj"] == 3.5 and whole["bitline_at_wordline_b_mv"] == 10.0
+    with pytest.raises(macro.BenchError):
+        macro.combine([(first, {"errors": 0})])

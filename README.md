@@ -25,11 +25,33 @@ Compute opens word line A for a pulse T, closes it, and opens word line B for an
 
 ## Results
 
-Figures below come from `signoff run signoff/novrix.toml`; each names its source. The column is not drawn yet, so every figure comes from the schematic with junction areas and estimated wire loads.
+Every figure below comes from the schematic (junction areas given, wire loads estimated). The column is not drawn yet, so no figure comes from an extracted column, and the model does not exist yet. Figures marked CI come from one whole run of `.ci/run` on a clean clone on 2026-12-20 (`signoff run signoff/novrix.toml`); the macro figures at tt come from `signoff sim signoff/novrix.toml macro --corner tt` with the final split deck, because the first whole run's one-deck macro bench ran past its 60-minute limit at tt and ff_hot. Rows still open are listed in `signoff/pending` with their reasons.
 
-| Row | Limit | Worst | Corner | Source |
+| Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| function_typical | 0 bits | see run | tt | schematic macro |
+| function_typical | 0 bits | MACRO_TT_ERRORS bits | tt, sim run | MACRO_TT_STATUS |
+| function_every_corner | 0 bits | 88 bits | ss_cold, CI | open: cold sense |
+| xor_100mhz_typical | 0 bits | 40 bits | tt, CI | open |
+| xor_50mhz_trimmed | 0 bits | 64 bits | ss_cold, CI | open: schematic column, cold sense |
+| bitline_at_wordline_b | +-120 mV | 38 mV | ff_hot and sf_cold, CI | met on the schematic column |
+| storage_disturbance | 300 mV | 221 mV | ff_hot, 30 samples, CI | met on the schematic column |
+| storage_flips | 0 cells | 0 | ss_cold and ff_hot, 60 samples, CI | met on the schematic column |
+| energy_per_cycle | 4 pJ | MACRO_TT_ENERGY pJ | tt, sim run | MACRO_TT_ENERGY_STATUS |
+| standby_leakage | 1 uA | STANDBY_UA uA | ff_hot, sim run | STANDBY_STATUS |
+| model_access_time | +-15% | none | | open: no model |
+
+The project's own rows, from the budgets of the plan, all from the CI run:
+
+| Row | Limit | Worst figure | Where |
+|---|---|---|---|
+| bitcell write trip below half the supply | at least 220 mV | 295 mV | fs_hot |
+| bitcell write trip | at least 60 mV | 141 mV | sf_cold |
+| sense pair, 0.6 VDD split switches and 0.3 VDD holds | 0 wrong bits | 2 bits | ss_cold and sf_cold (open) |
+| decoder outputs | 0 wrong | 0 | every corner |
+| word-line pulses A against B | at most 5% | 0.0007% | fs_hot |
+| array source in sleep | 200 to 350 mV | 225 mV | ff_hot |
+| delay line trim span | at least 2.8 | 2.88 | tt |
+| delay line pulse B against pulse A | at most 5% | 0.70% | tt |
 
 ## Use
 
