@@ -17,15 +17,15 @@ addr_d may equal addr_a or addr_b, so the XOR steps of a quarter round can run i
 
 A compute cycle (read or XOR) runs its windows from the rising edge while clk is high. Precharge restores both bitlines, word line A opens for a pulse T, and after a gap word line B opens for an equal pulse. A bitline stays high only when both cells hold 1 (BL) or both hold 0 (BLB). The sense pair then latches AND and NOR, precharge comes back, and on the low phase of clk the write driver pulls one bitline of each column low while word line D is open. A read is a compute with row B equal to row A, and it has no write-back.
 
-The windows come from a current-starved delay line biased by ibias. The table gives its schematic figures at code 7, from `benches/delay_line.sp` run by `signoff sim` at each corner.
+The windows come from a current-starved delay line biased by ibias. The table gives its schematic figures, from `benches/delay_line.sp` in the CI run of 2026-12-20 (`signoff run signoff/novrix.toml`). End of sense is at code 7. Each window reaches the cells one word-line driver delay later (about 245 ps at tt), through the word-line drivers for word lines and through replicas of them for sense, precharge and write-back.
 
 | Window | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | Word line A after the rising edge (ns) | 1.05 | 1.37 | 0.89 |
 | Precharge (ns) | 0.71 | 0.85 | 0.63 |
 | Gap between the pulses (ns) | 0.17 | 0.26 | 0.12 |
-| Sense enable (ns) | 0.26 | 0.33 | 0.19 |
-| End of sense (ns) | 2.51 | 3.52 | 1.94 |
+| Sense enable (ns) | 0.29 | 0.38 | 0.22 |
+| End of sense (ns) | 2.55 | 3.56 | 1.98 |
 
 ## Ports
 
@@ -46,13 +46,25 @@ Inputs must be held for at least 0.5 ns after the rising edge, because the addre
 
 ## Trim
 
-T follows the code geometrically. Code 3 is the reset code of an untrimmed part. The trim bench finds the code that puts the discharged bitline nearest half the supply as word line B rises.
+T follows the code geometrically, in steps of 12% at the low codes to 20% at the high codes. Code 3 is the reset code of an untrimmed part. The trim bench finds the code that puts the discharged bitline nearest half the supply as word line B rises. Pulse widths are from the same CI run.
 
 | Code | T at tt (ns) | T at ss_cold (ns) | T at ff_hot (ns) |
 |---|---|---|---|
 | 0 | 0.174 | 0.254 | 0.122 |
 | 3 | 0.255 | 0.370 | 0.176 |
 | 7 | 0.501 | 0.746 | 0.356 |
+
+The trim bench chose these codes in the same run, on the schematic column. The plot (doc/trim.png, made by `make plots` with doc/plots/trim_plot.py from that run's logs) shows T against code for the delay line alone and the bitline error for each code that the search tried.
+
+![trim](trim.png)
+
+| Corner | Code | Bitline at word line B less 0.5 VDD, trimmed (mV) | At code 3 (mV) |
+|---|---|---|---|
+| tt | 2 | -12 | -119 |
+| ss_cold | 3 | 8 | 8 |
+| ff_hot | 3 | -38 | -38 |
+| sf_cold | 3 | 38 | 38 |
+| fs_hot | 2 | -23 | -137 |
 
 ## Standby
 

@@ -13,3 +13,5 @@ Sense enable, the precharge control and the write drivers' enable now pass throu
 Each skewed inverter dumps the charge of its output and of its inner node onto the opposite bitline, which lifted that line from 0.21 V to 0.44 V during sensing at tt. Smaller sense devices (0.6 um, keeper 0.4 um) halved that charge. The reset PMOS of each output also conducted into the opposite bitline for the first 100 ps of sensing, because it was switched by the late copy of sense enable only. It is now two PMOS in series, one on sense enable itself, so it turns off as sensing starts and turns on only after the latch has closed.
 
 The latch input cannot trip above VDD - abs(Vtp) however it is skewed, because it is a CMOS stage, and at ss_cold and sf_cold the sense output settles at 0.43 to 0.62 V, near or below that trip. The sense window was lengthened from 0.26 to 0.31 ns at tt (0.38 ns at ss_cold) by a narrower current leg in the delay line. The column deck then latched AND, NOR and neither correctly at tt, ff_hot and fs_hot, and still failed at ss_cold and sf_cold. The cold corners stay open in signoff/pending. A sense output that does not ride on the opposite bitline is the next step.
+
+In the whole macro at tt the margin proved too thin. With the replicas and the longer window, the second half of the macro sequence at tt (signoff sim, schematic) read and computed correctly except for the in-place XOR, which missed 4 AND or NOR bits and wrote 4 wrong cells. In the column deck at tt the AND latch output stood at only 0.68 V as sense enable fell. A wider latch input (2 um) slowed the sense output more than it sped the latch, and a wider sense stack (1 um) dumped more charge onto the opposite bitline, so neither was kept. function_typical is listed open in signoff/pending.
