@@ -98,7 +98,6 @@ def preloaded_plan():
     initial = [FILL_PATTERN if row % 2 else complement(FILL_PATTERN) for row in range(WORDS)]
     initial[0:4] = [p, q, complement(p), complement(q)]
     operations = [
-        Operation("idle"),
         Operation("xor", a=0, b=1, d=4),
         Operation("xor", a=2, b=3, d=5),
         Operation("xor", a=0, b=3, d=6),
