@@ -29,8 +29,9 @@ findings 9 to 12. Findings that are still open are listed in ``signoff/pending``
        ss_cold, while the half-discharged bitline can sit at 0.66 V.
      - blocks every XOR row at ss_cold
      - Each skewed inverter returns its NMOS source to the opposite bitline through the
-       sense enable, and the latch input is skewed to trip near 0.65 VDD because the low
-       sense level is the opposite bitline.
+       sense enable. Its low level is that bitline's, so the latch input is skewed high,
+       which a CMOS stage can do only up to VDD - abs(Vtp). Still open at ss_cold and
+       sf_cold, and thin at tt.
      - sense bench at ss_cold, sf_cold, ff_hot and fs_hot; macro bench at every corner
    * - 3
      - At ff_hot the sequencer's flops, the word-line drivers and the cell pull-ups at
@@ -95,8 +96,9 @@ findings 9 to 12. Findings that are still open are listed in ``signoff/pending``
      - Sense outputs were never reset, so an output left low by an earlier read or XOR
        could be captured by the next XOR at ss_cold.
      - wrong XOR after a read
-     - A PMOS on each sense output pulls it high while a delayed copy of the sense
-       enable is low, so the latch closes before the reset starts.
+     - Two PMOS in series pull each sense output high, one gated by sense enable and
+       one by a late copy of it, so the reset stops as sensing starts and starts only
+       after the latch has closed.
      - macro sequence reads a 1 and then computes 1 XOR 0 in the same columns
    * - 12
      - Write drivers with PMOS pull-ups on the switched supply would feed that supply

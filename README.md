@@ -31,7 +31,7 @@ Every figure below comes from the schematic (junction areas given, wire loads es
 |---|---|---|---|---|
 | function_typical | 0 bits | 8 bits | tt, sim run (second deck) | open: 4 wrong XOR bits of the in-place XOR and the 4 cells they wrote |
 | function_every_corner | 0 bits | 88 bits | ss_cold, CI | open: cold sense |
-| xor_100mhz_typical | 0 bits | 40 bits | tt, CI | open |
+| xor_100mhz_typical | 0 bits | 40 bits | tt, CI, with an idle cycle ahead of the XORs | open: thin sense margin |
 | xor_50mhz_trimmed | 0 bits | 64 bits | ss_cold, CI | open: schematic column, cold sense |
 | bitline_at_wordline_b | +-120 mV | 38 mV | ff_hot and sf_cold, CI | met on the schematic column |
 | storage_disturbance | 300 mV | 221 mV | ff_hot, 30 samples, CI | met on the schematic column |
@@ -50,8 +50,8 @@ The project's own rows, from the budgets of the plan, all from the CI run:
 | decoder outputs | 0 wrong | 0 | every corner |
 | word-line pulses A against B | at most 5% | 0.0007% | fs_hot |
 | array source in sleep | 200 to 350 mV | 225 mV | ff_hot |
-| delay line trim span | at least 2.8 | 2.88 | tt |
-| delay line pulse B against pulse A | at most 5% | 0.70% | tt |
+| delay line trim span | at least 2.8 | 2.87 | fs_hot |
+| delay line pulse B against pulse A | at most 5% | 0.75% | fs_hot |
 
 ## Use
 
