@@ -391,7 +391,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--period", type=float, required=True)
     parser.add_argument("--preload", action="store_true")
-    parser.add_argument("--minutes", type=float, default=60)
+    parser.add_argument("--minutes", type=float, default=66)
     args = parser.parse_args(argv)
     header, netlist, folder = (os.environ.get(name) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
     if not (header and netlist and folder):
