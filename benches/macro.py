@@ -4,6 +4,7 @@ import os
 import re
 import subprocess
 import sys
+import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -369,9 +370,10 @@ def simulate_all(runs, minutes):
         (folder / f"{name}.sp").write_text(deck)
         log = open(folder / f"{name}.log", "w")
         started.append((subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT), log))
+    deadline = time.monotonic() + minutes * 60
     try:
         for process, _ in started:
-            process.wait(timeout=minutes * 60)
+            process.wait(timeout=max(1.0, deadline - time.monotonic()))
     except subprocess.TimeoutExpired:
         raise BenchError(f"a macro deck ran past {minutes} minutes") from None
     finally:
