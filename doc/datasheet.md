@@ -68,8 +68,8 @@ The trim bench chose these codes in the same run, on the schematic column. The p
 
 ## Standby
 
-The host stops the clock low, asserts sleep and switches ibias off. The sleep switch then turns off a PMOS header over the sequencer, decoders, word-line drivers, delay line and column periphery, and a footer lets the array's source rise to about 0.3 V. Clamps on the always-on supply hold every word line low, precharge on and dout low. To wake, the host drives rst_n low, turns ibias on, releases sleep, releases rst_n once the periphery supply is up, and gives two idle cycles before the next operation.
+The host stops the clock low, asserts sleep and switches ibias off. The sleep switch then turns off a PMOS header over the sequencer, decoders, word-line drivers, delay line and column periphery, and the array footer turns off so that the array's source rises until a long-channel clamp holds it, at about 0.3 V for 0.5 uA of array leakage (sleep switch bench). In the whole macro at ff_hot it settled at 42 mV, and the macro drew 0.917 uA in sleep (`signoff sim signoff/novrix.toml standby`, schematic). Clamps on the always-on supply hold every word line low, precharge on and dout low. To wake, the host drives rst_n low, turns ibias on, releases sleep, releases rst_n once the periphery supply is up, and gives two idle cycles before the next operation.
 
 ## Design figures
 
-Figures of the macro rows are kept in the README's results table, each with the run that made it.
+Figures of the macro rows are kept in the README's results table, each with the run that made it. Area is not reported yet, because no block is drawn.
