@@ -234,8 +234,9 @@ def measures(plan, period, vdd):
             lines.append(f".meas tran bias_c{cycle} integ i(vibias_meter) from={start:.4e} to={start + period:.4e}")
     for cycle, operation in enumerate(plan.operations):
         if operation.kind == "idle" and cycle > 0 and plan.operations[cycle - 1].kind in ("write", "xor"):
-            row, start = plan.operations[cycle - 1].d, edge_time(period, cycle)
-            lines.append(f".meas tran idle_wordline_c{cycle} max v(xmacro.wl{row}) from={start:.4e} to={start + period:.4e}")
+            # the low phase only, because the write-back before it closes its word line just after the edge
+            row, start = plan.operations[cycle - 1].d, edge_time(period, cycle) + period / 2
+            lines.append(f".meas tran idle_wordline_c{cycle} max v(xmacro.wl{row}) from={start:.4e} to={start + period / 2:.4e}")
     first = next((cycle for cycle, operation in enumerate(plan.operations) if operation.kind == "xor"), None)
     if first is None:
         return lines

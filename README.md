@@ -25,18 +25,18 @@ Compute opens word line A for a pulse T, closes it, and opens word line B for an
 
 ## Results
 
-Every figure below comes from the schematic (junction areas given, wire loads estimated). The column is not drawn yet, so no figure comes from an extracted column, and the model does not exist yet. Figures marked CI come from one whole run of `.ci/run` on a clean clone on 2026-12-20 (`signoff run signoff/novrix.toml`); the macro and standby figures at tt and ff_hot come from `signoff sim signoff/novrix.toml macro --corner tt` and `signoff sim signoff/novrix.toml standby`, because the first whole run's one-deck macro bench ran past its 60-minute limit at tt and ff_hot and its standby deck past 40 minutes. The macro bench now runs its sequence as two decks side by side. Of those, the second deck (read, XOR, in-place XOR, two reads) had finished at tt when this was written. Rows still open are listed in `signoff/pending` with their reasons.
+Every figure below comes from the schematic (junction areas given, wire loads estimated). The column is not drawn yet, so no figure comes from an extracted column, and the model does not exist yet. Figures marked CI come from one whole run of `.ci/run` on a clean clone on 2026-12-20 (`signoff run signoff/novrix.toml`); the macro and standby figures at tt and ff_hot come from `signoff sim signoff/novrix.toml macro --corner tt` and `signoff sim signoff/novrix.toml standby`, because the first whole run's one-deck macro bench ran past its 60-minute limit at tt and ff_hot and its standby deck past 40 minutes. The macro bench now runs its sequence as two decks side by side. Rows still open are listed in `signoff/pending` with their reasons.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| function_typical | 0 bits | 8 bits | tt, sim run (second deck) | open: 4 wrong XOR bits of the in-place XOR and the 4 cells they wrote |
+| function_typical | 0 bits | 25 bits | tt, sim run | open: every XOR that directly follows an XOR misses AND or NOR bits (8 and 4 bits, and the cells they wrote); writes, reads and the XORs after a write or a read are right. One of the 25 was a word line counted open in the idle cycle by a window that began at the edge, while the previous write-back was still closing; the window now covers the idle cycle's low phase only |
 | function_every_corner | 0 bits | 88 bits | ss_cold, CI | open: cold sense |
 | xor_100mhz_typical | 0 bits | 40 bits | tt, CI, with an idle cycle ahead of the XORs | open: thin sense margin |
 | xor_50mhz_trimmed | 0 bits | 64 bits | ss_cold, CI | open: schematic column, cold sense |
 | bitline_at_wordline_b | +-120 mV | 38 mV | ff_hot and sf_cold, CI | met on the schematic column |
 | storage_disturbance | 300 mV | 221 mV | ff_hot, 30 samples, CI | met on the schematic column |
 | storage_flips | 0 cells | 0 | ss_cold and ff_hot, 60 samples, CI | met on the schematic column |
-| energy_per_cycle | 4 pJ | 4.76 pJ | tt, sim run (second deck) | open: delay line 1.5 pJ |
+| energy_per_cycle | 4 pJ | 4.86 pJ | tt, sim run | open: delay line 1.5 pJ |
 | standby_leakage | 1 uA | 0.917 uA | ff_hot, sim run | met on the schematic; wake with write on the op pins left all 256 cells intact and read row 5 back with 0 errors |
 | model_access_time | +-15% | none | | open: no model |
 

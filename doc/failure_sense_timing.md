@@ -14,4 +14,4 @@ Each skewed inverter dumps the charge of its output and of its inner node onto t
 
 The latch input cannot trip above VDD - abs(Vtp) however it is skewed, because it is a CMOS stage, and at ss_cold and sf_cold the sense output settles at 0.43 to 0.62 V, near or below that trip. The sense window was lengthened from 0.26 to 0.31 ns at tt (0.38 ns at ss_cold) by a narrower current leg in the delay line. The column deck then latched AND, NOR and neither correctly at tt, ff_hot and fs_hot, and still failed at ss_cold and sf_cold. The cold corners stay open in signoff/pending. A sense output that does not ride on the opposite bitline is the next step.
 
-In the whole macro at tt the margin proved too thin. With the replicas and the longer window, the second half of the macro sequence at tt (signoff sim, schematic) read and computed correctly except for the in-place XOR, which missed 4 AND or NOR bits and wrote 4 wrong cells. In the column deck at tt the AND latch output stood at only 0.68 V as sense enable fell. A wider latch input (2 um) slowed the sense output more than it sped the latch, and a wider sense stack (1 um) dumped more charge onto the opposite bitline, so neither was kept. function_typical is listed open in signoff/pending.
+In the whole macro at tt the margin proved too thin. With the replicas and the longer window (signoff sim at tt, schematic), every write and read was right and so was every XOR that followed a write or a read, but each XOR that directly followed another XOR missed AND or NOR bits (8 bits in the back-to-back pair, 4 in the in-place XOR) and wrote them into its destination. What the previous XOR leaves behind (its write-back, the latch state or the precharge after it) has not been traced yet. In the column deck at tt the AND latch output stood at only 0.68 V as sense enable fell. A wider latch input (2 um) slowed the sense output more than it sped the latch, and a wider sense stack (1 um) dumped more charge onto the opposite bitline, so neither was kept. function_typical is listed open in signoff/pending.
