@@ -108,6 +108,16 @@ def preloaded_plan():
     return plan_of(initial, operations)
 
 
+def idle_after_write(plan):
+    """(cycle, row) of each idle cycle that follows a cycle writing that row back."""
+    return [(cycle, plan.operations[cycle - 1].d) for cycle, operation in enumerate(plan.operations)
+            if operation.kind == "idle" and cycle > 0 and plan.operations[cycle - 1].kind in ("write", "xor")]
+
+
+def first_xor(plan):
+    return next((cycle for cycle, operation in enumerate(plan.operations) if operation.kind == "xor"), None)
+
+
 def split(plan, at):
     """Two plans that run one after the other, the second starting from the rows the first leaves."""
     return [plan_of(plan.initial, plan.operations[:at]), plan_of(rows_before(plan, at), plan.operations[at:])]
@@ -232,12 +242,11 @@ def measures(plan, period, vdd):
             start = edge_time(period, cycle)
             lines.append(f".meas tran charge_c{cycle} integ i(vdd) from={start:.4e} to={start + period:.4e}")
             lines.append(f".meas tran bias_c{cycle} integ i(vibias_meter) from={start:.4e} to={start + period:.4e}")
-    for cycle, operation in enumerate(plan.operations):
-        if operation.kind == "idle" and cycle > 0 and plan.operations[cycle - 1].kind in ("write", "xor"):
-            # the low phase only, because the write-back before it closes its word line just after the edge
-            row, start = plan.operations[cycle - 1].d, edge_time(period, cycle) + period / 2
-            lines.append(f".meas tran idle_wordline_c{cycle} max v(xmacro.wl{row}) from={start:.4e} to={start + period / 2:.4e}")
-    first = next((cycle for cycle, operation in enumerate(plan.operations) if operation.kind == "xor"), None)
+    for cycle, row in idle_after_write(plan):
+        # the low phase only, because the write-back before it closes its word line just after the edge
+        start = edge_time(period, cycle) + period / 2
+        lines.append(f".meas tran idle_wordline_c{cycle} max v(xmacro.wl{row}) from={start:.4e} to={start + period / 2:.4e}")
+    first = first_xor(plan)
     if first is None:
         return lines
     operation = plan.operations[first]
@@ -290,8 +299,7 @@ def judge(plan, values, period):
             wrong = seen != bool(plan.final[row] >> bit & 1)
             wrong_rows += wrong
             wrong_results += wrong and row in results
-    idle_openings = sum(need(values, f"idle_wordline_c{cycle}") > half for cycle, operation in enumerate(plan.operations)
-                        if operation.kind == "idle" and cycle > 0 and plan.operations[cycle - 1].kind in ("write", "xor"))
+    idle_openings = sum(need(values, f"idle_wordline_c{cycle}") > half for cycle, _ in idle_after_write(plan))
     figures["errors"] = wrong_dout["xor"] + wrong_dout["read"] + wrong_rows + idle_openings
     figures["xor_errors"] = wrong_dout["xor"] + wrong_results
     figures["dout_errors_xor"] = wrong_dout["xor"]
@@ -307,7 +315,7 @@ def judge(plan, values, period):
             energies.append(energy)
     if energies:
         figures["energy_pj"] = worst_energy(energies) * 1e12
-    first = next((cycle for cycle, operation in enumerate(plan.operations) if operation.kind == "xor"), None)
+    first = first_xor(plan)
     if first is not None:
         figures["bitline_at_wordline_b_mv"] = (need(values, f"bitline_c{first}") - half) * 1000
     return figures
