@@ -38,7 +38,7 @@ cs13 s13 0 3f
 cs14 s14 0 3f
 cs15 s15 0 3f
 
-.tran 2p 18n
+.tran 2p 18n 0 2p
 .save v(s0) v(s1) v(s2) v(s3) v(s4) v(s5) v(s6) v(s7) v(s8) v(s9) v(s10) v(s11) v(s12) v(s13) v(s14) v(s15) v(vddp)
 
 .control

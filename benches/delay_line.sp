@@ -35,7 +35,7 @@ rtrim2 trim2_source trim2 1k
 vclamp clamp_source 0 0
 rclamp clamp_source clamp 1k
 
-xdut clk gclk wop ibias trim0 trim1 trim2 clamp pa pb se pre_n wb vddp vss novrix_delay_line
+xdut clk gclk wop ibias trim0 trim1 trim2 clamp pa pb se pre_n wb clr vddp vss novrix_delay_line
 
 * loads
 cpa pa 0 40f
@@ -43,6 +43,7 @@ cpb pb 0 40f
 cse se 0 60f
 cpre pre_n 0 80f
 cwb wb 0 80f
+cclr clr 0 20f
 
 .options method=gear reltol=1e-4
 .save v(vddp) v(clk) v(gclk) v(pa) v(pb) v(se) v(pre_n) v(wb) i(vsupply)
@@ -62,7 +63,7 @@ let code_index = 0
 while code_index < codes
   alterparam code = $&code_index
   reset
-  tran 10p 30n
+  tran 10p 30n 0 10p
   let half = 0.5*v(vddp)[0]
   let low = 0.1*v(vddp)[0]
   let high = 0.9*v(vddp)[0]

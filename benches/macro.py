@@ -188,7 +188,7 @@ def deck_text(plan, period, trim_code, vdd, header, netlist):
     lines = [f"* novrix macro, {cycles} cycles of {period * 1e9:.3g} ns, trim code {trim_code}",
              f".include {header}", f".include {netlist}",
              f".include {KIT_CELLS}", f".include {ROOT}/netlist/novrix_macro.spice", ""]
-    lines += [".options rshunt=1e12", "vdd vdd 0 {vdd}", "vbench vbench 0 {vdd}", ""]
+    lines += [".options klu rshunt=1e12", "vdd vdd 0 {vdd}", "vbench vbench 0 {vdd}", ""]
 
     lines += ["* clock, reset and inputs through kit buffers on the bench supply"]
     lines.append(f"vclock clock_source 0 pulse(0 {{vdd}} {edge_time(period, 0):.4e} {EDGE:.3e} {EDGE:.3e} {period / 2 - EDGE:.4e} {period:.4e})")

@@ -19,16 +19,18 @@ rblb blb_source blb 1k
 xwire_bl bl 0 cparasitic c=16f
 xwire_blb blb 0 cparasitic c=16f
 
-* sense enable for 0.3 ns in each case, through a kit buffer
+* latch clear ahead of each case and sense enable for 0.3 ns in each case, through kit buffers
+vclr clr_source 0 pulse(0 {vdd} 0.3n 50p 50p 0.4n 4n)
+xclr_buffer clr clr_source vbench 0 sg13g2_buf_2
 vse se_source 0 pulse(0 {vdd} 1.6n 50p 50p 0.25n 4n)
 xse_buffer se se_source vbench 0 sg13g2_buf_2
 
-xsense bl blb se sa_n sb_n vddp 0 novrix_sense
-xlatch sa_n sb_n se 0 0 and_q nor_q dout vddp 0 novrix_latch
+xsense bl blb se sa sb vddp 0 novrix_sense
+xlatch sa sb clr 0 0 and_q nor_q dout vddp 0 novrix_latch
 xdout_load dout_load dout vbench 0 sg13g2_inv_1
 
 .control
-tran 10p 16n
+tran 10p 16n 0 10p
 meas tran supply find v(vddp) at=0.5n
 let half = supply / 2
 let errors = 0
@@ -47,17 +49,17 @@ foreach case 0 1 2 3
   let nor_wanted = $case eq 1
   let errors = errors + (and_bit ne and_wanted) + (nor_bit ne nor_wanted)
 end
-let switch_low = 1e6
-let hold_low = 1e6
-meas tran switch_low min v(sa_n) from=1.6n to=2.2n
-meas tran hold_low min v(sa_n) from=9.6n to=10.2n
-let hold_low_b = 1e6
-meas tran hold_low_b min v(sb_n) from=13.6n to=14.2n
-if switch_low > 1e5 | hold_low > 1e5 | hold_low_b > 1e5
+let switch_high = 1e6
+let hold_high = 1e6
+let hold_high_b = 1e6
+meas tran switch_high max v(sa) from=1.6n to=2.2n
+meas tran hold_high max v(sa) from=9.6n to=10.2n
+meas tran hold_high_b max v(sb) from=13.6n to=14.2n
+if switch_high > 1e5 | hold_high > 1e5 | hold_high_b > 1e5
   echo "Error: no sense output level"
 end
-let hold_margin_mv = (min(hold_low, hold_low_b) - half) * 1000
-let switch_margin_mv = (half - switch_low) * 1000
+let hold_margin_mv = (half - max(hold_high, hold_high_b)) * 1000
+let switch_margin_mv = (switch_high - half) * 1000
 echo "sense_errors = $&errors"
 echo "hold_margin_mv = $&hold_margin_mv"
 echo "switch_margin_mv = $&switch_margin_mv"

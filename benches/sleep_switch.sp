@@ -25,7 +25,7 @@ iarray vdd_array vssa pwl(0 0 5n 0 5.2n 1.5m 15n 1.5m 15.2n 0.5u)
 cclamp clamp 0 40f
 cclamp_n clamp_n 0 40f
 
-.tran 20p 5.3u
+.tran 20p 5.3u 0 20p
 .save v(vddp) v(vssa) v(clamp) v(clamp_n) v(vdd) i(vdd)
 
 .control

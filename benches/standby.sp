@@ -1,5 +1,6 @@
 * novrix standby: whole-macro supply current in sleep, then a wake with write on the op pins
 .param vdd=1.32
+.options klu
 .include ../netlist/novrix_macro.spice
 
 vdd vdd 0 {vdd}
@@ -342,7 +343,7 @@ xload15 dout_load15 dout15 vbench 0 sg13g2_inv_1
 .save v(xmacro.xcolumn0.xcell15.q) v(xmacro.xcolumn1.xcell15.q) v(xmacro.xcolumn2.xcell15.q) v(xmacro.xcolumn3.xcell15.q) v(xmacro.xcolumn4.xcell15.q) v(xmacro.xcolumn5.xcell15.q) v(xmacro.xcolumn6.xcell15.q) v(xmacro.xcolumn7.xcell15.q)
 .save v(xmacro.xcolumn8.xcell15.q) v(xmacro.xcolumn9.xcell15.q) v(xmacro.xcolumn10.xcell15.q) v(xmacro.xcolumn11.xcell15.q) v(xmacro.xcolumn12.xcell15.q) v(xmacro.xcolumn13.xcell15.q) v(xmacro.xcolumn14.xcell15.q) v(xmacro.xcolumn15.xcell15.q)
 .save i(vdd) v(vdd) v(xmacro.vssa) v(xmacro.vddp)
-.tran 0.1n 125n
+.tran 0.1n 125n 0 0.1n
 
 
 

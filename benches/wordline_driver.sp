@@ -22,7 +22,7 @@ vclamp clamp 0 pwl(0 0 10n 0 {10n+edge} {vdd} 12.5n {vdd} {12.5n+edge} 0 15.5n 0
 xdut sa sb sd pa pb wb clamp wl vddp 0 novrix_wordline_driver
 cwl wl 0 25f
 
-.tran 2p 22n
+.tran 2p 22n 0 2p
 .save v(wl) v(pa) v(pb) v(wb) v(vdd)
 
 .control

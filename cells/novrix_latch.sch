@@ -4,11 +4,11 @@ K {}
 V {}
 S {}
 E {}
-T {transparent while se is high, holds from its falling edge} -300 -400 0 0 0.3 0.3 {}
-T {dout is the and latch after a read, the xor otherwise, and low while clamp is high even with vddp off} -300 -370 0 0 0.3 0.3 {}
-C {ipin.sym} -600 -300 0 0 {name=p1 lab=sa_n}
-C {ipin.sym} -600 -270 0 0 {name=p2 lab=sb_n}
-C {ipin.sym} -600 -240 0 0 {name=p3 lab=se}
+T {both latches are cleared in the precharge window of every compute and only sense can set them} -300 -460 0 0 0.3 0.3 {}
+T {dout is the and latch after a read, the xor otherwise, and low while clamp is high even with vddp off} -300 -430 0 0 0.3 0.3 {}
+C {ipin.sym} -600 -300 0 0 {name=p1 lab=sa}
+C {ipin.sym} -600 -270 0 0 {name=p2 lab=sb}
+C {ipin.sym} -600 -240 0 0 {name=p3 lab=clr}
 C {ipin.sym} -600 -210 0 0 {name=p4 lab=rd}
 C {ipin.sym} -600 -180 0 0 {name=p5 lab=clamp}
 C {opin.sym} -600 -150 0 0 {name=p6 lab=and_q}
@@ -16,143 +16,104 @@ C {opin.sym} -600 -120 0 0 {name=p7 lab=nor_q}
 C {opin.sym} -600 -90 0 0 {name=p8 lab=dout}
 C {iopin.sym} -600 -60 0 0 {name=p9 lab=vddp}
 C {iopin.sym} -600 -30 0 0 {name=p10 lab=vss}
-T {se_n} -300 -240 0 0 0.2 0.2 {}
-C {pfet.sym} -300 -150 0 0 {name=MPS w=0.45u l=0.13u ng=1 m=1 as=0.153p ad=0.153p ps=1.58u pd=1.58u spiceprefix=X}
-T {drives 4 gates} -240 -160 0 0 0.15 0.15 {}
-C {lab_pin.sym} -280 -180 0 0 {name=l1 lab=vddp}
-C {lab_pin.sym} -320 -150 0 0 {name=l2 lab=se}
-C {lab_pin.sym} -280 -120 0 0 {name=l3 lab=se_n}
-C {lab_pin.sym} -280 -150 0 0 {name=l4 lab=vddp}
-C {nfet.sym} -300 -50 0 0 {name=MNS w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u spiceprefix=X}
-T {drives 4 gates} -240 -60 0 0 0.15 0.15 {}
-C {lab_pin.sym} -280 -80 0 0 {name=l5 lab=se_n}
-C {lab_pin.sym} -320 -50 0 0 {name=l6 lab=se}
-C {lab_pin.sym} -280 -20 0 0 {name=l7 lab=vss}
-C {lab_pin.sym} -280 -50 0 0 {name=l8 lab=vss}
-T {and latch, input stage} 0 -300 0 0 0.2 0.2 {}
-C {pfet.sym} 0 -200 0 0 {name=MP1A w=1.2u l=0.13u ng=1 m=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u spiceprefix=X}
-T {trip near 0.7 vdd, above the low sense level} 60 -210 0 0 0.15 0.15 {}
-C {lab_pin.sym} 20 -230 0 0 {name=l9 lab=vddp}
-C {lab_pin.sym} -20 -200 0 0 {name=l10 lab=sa_n}
-C {lab_pin.sym} 20 -170 0 0 {name=l11 lab=pa1}
-C {lab_pin.sym} 20 -200 0 0 {name=l12 lab=vddp}
-C {pfet.sym} 0 -100 0 0 {name=MP2A w=1.2u l=0.13u ng=1 m=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u spiceprefix=X}
-T {as mp1a} 60 -110 0 0 0.15 0.15 {}
-C {lab_pin.sym} 20 -130 0 0 {name=l13 lab=pa1}
-C {lab_pin.sym} -20 -100 0 0 {name=l14 lab=se_n}
-C {lab_pin.sym} 20 -70 0 0 {name=l15 lab=and_q}
-C {lab_pin.sym} 20 -100 0 0 {name=l16 lab=vddp}
-C {nfet.sym} 0 0 0 0 {name=MN2A w=0.15u l=0.13u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u spiceprefix=X}
-T {weak, skews the trip high} 60 -10 0 0 0.15 0.15 {}
-C {lab_pin.sym} 20 -30 0 0 {name=l17 lab=and_q}
-C {lab_pin.sym} -20 0 0 0 {name=l18 lab=se}
-C {lab_pin.sym} 20 30 0 0 {name=l19 lab=na1}
-C {lab_pin.sym} 20 0 0 0 {name=l20 lab=vss}
-C {nfet.sym} 0 100 0 0 {name=MN1A w=0.15u l=0.13u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u spiceprefix=X}
-T {as mn2a} 60 90 0 0 0.15 0.15 {}
-C {lab_pin.sym} 20 70 0 0 {name=l21 lab=na1}
-C {lab_pin.sym} -20 100 0 0 {name=l22 lab=sa_n}
-C {lab_pin.sym} 20 130 0 0 {name=l23 lab=vss}
-C {lab_pin.sym} 20 100 0 0 {name=l24 lab=vss}
-T {and latch, keeper} 300 -300 0 0 0.2 0.2 {}
-C {pfet.sym} 300 -200 0 0 {name=MP3A w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u spiceprefix=X}
-T {small} 360 -210 0 0 0.15 0.15 {}
-C {lab_pin.sym} 320 -230 0 0 {name=l25 lab=vddp}
-C {lab_pin.sym} 280 -200 0 0 {name=l26 lab=and_q}
-C {lab_pin.sym} 320 -170 0 0 {name=l27 lab=and_b}
-C {lab_pin.sym} 320 -200 0 0 {name=l28 lab=vddp}
-C {nfet.sym} 300 -100 0 0 {name=MN3A w=0.15u l=0.13u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u spiceprefix=X}
-T {small} 360 -110 0 0 0.15 0.15 {}
-C {lab_pin.sym} 320 -130 0 0 {name=l29 lab=and_b}
-C {lab_pin.sym} 280 -100 0 0 {name=l30 lab=and_q}
-C {lab_pin.sym} 320 -70 0 0 {name=l31 lab=vss}
-C {lab_pin.sym} 320 -100 0 0 {name=l32 lab=vss}
-C {pfet.sym} 300 0 0 0 {name=MP4A w=0.15u l=0.13u ng=1 m=1 as=0.051p ad=0.029p ps=0.98u pd=0.68u spiceprefix=X}
-T {weak feedback} 360 -10 0 0 0.15 0.15 {}
-C {lab_pin.sym} 320 -30 0 0 {name=l33 lab=vddp}
-C {lab_pin.sym} 280 0 0 0 {name=l34 lab=and_b}
-C {lab_pin.sym} 320 30 0 0 {name=l35 lab=pa2}
-C {lab_pin.sym} 320 0 0 0 {name=l36 lab=vddp}
-C {pfet.sym} 300 100 0 0 {name=MP5A w=0.15u l=0.13u ng=1 m=1 as=0.029p ad=0.051p ps=0.68u pd=0.98u spiceprefix=X}
-T {off while transparent} 360 90 0 0 0.15 0.15 {}
-C {lab_pin.sym} 320 70 0 0 {name=l37 lab=pa2}
-C {lab_pin.sym} 280 100 0 0 {name=l38 lab=se}
-C {lab_pin.sym} 320 130 0 0 {name=l39 lab=and_q}
-C {lab_pin.sym} 320 100 0 0 {name=l40 lab=vddp}
-C {nfet.sym} 300 200 0 0 {name=MN5A w=0.15u l=0.13u ng=1 m=1 as=0.051p ad=0.029p ps=0.98u pd=0.68u spiceprefix=X}
-T {off while transparent} 360 190 0 0 0.15 0.15 {}
-C {lab_pin.sym} 320 170 0 0 {name=l41 lab=and_q}
-C {lab_pin.sym} 280 200 0 0 {name=l42 lab=se_n}
-C {lab_pin.sym} 320 230 0 0 {name=l43 lab=na2}
-C {lab_pin.sym} 320 200 0 0 {name=l44 lab=vss}
-C {nfet.sym} 300 300 0 0 {name=MN4A w=0.15u l=0.13u ng=1 m=1 as=0.029p ad=0.051p ps=0.68u pd=0.98u spiceprefix=X}
-T {weak feedback} 360 290 0 0 0.15 0.15 {}
-C {lab_pin.sym} 320 270 0 0 {name=l45 lab=na2}
-C {lab_pin.sym} 280 300 0 0 {name=l46 lab=and_b}
-C {lab_pin.sym} 320 330 0 0 {name=l47 lab=vss}
-C {lab_pin.sym} 320 300 0 0 {name=l48 lab=vss}
-T {nor latch, input stage} 600 -300 0 0 0.2 0.2 {}
-C {pfet.sym} 600 -200 0 0 {name=MP1B w=1.2u l=0.13u ng=1 m=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u spiceprefix=X}
-T {as mp1a} 660 -210 0 0 0.15 0.15 {}
-C {lab_pin.sym} 620 -230 0 0 {name=l49 lab=vddp}
-C {lab_pin.sym} 580 -200 0 0 {name=l50 lab=sb_n}
-C {lab_pin.sym} 620 -170 0 0 {name=l51 lab=pb1}
-C {lab_pin.sym} 620 -200 0 0 {name=l52 lab=vddp}
-C {pfet.sym} 600 -100 0 0 {name=MP2B w=1.2u l=0.13u ng=1 m=1 as=0.408p ad=0.408p ps=3.08u pd=3.08u spiceprefix=X}
-T {as mp1a} 660 -110 0 0 0.15 0.15 {}
-C {lab_pin.sym} 620 -130 0 0 {name=l53 lab=pb1}
-C {lab_pin.sym} 580 -100 0 0 {name=l54 lab=se_n}
-C {lab_pin.sym} 620 -70 0 0 {name=l55 lab=nor_q}
-C {lab_pin.sym} 620 -100 0 0 {name=l56 lab=vddp}
-C {nfet.sym} 600 0 0 0 {name=MN2B w=0.15u l=0.13u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u spiceprefix=X}
-T {as mn2a} 660 -10 0 0 0.15 0.15 {}
-C {lab_pin.sym} 620 -30 0 0 {name=l57 lab=nor_q}
-C {lab_pin.sym} 580 0 0 0 {name=l58 lab=se}
-C {lab_pin.sym} 620 30 0 0 {name=l59 lab=nb1}
-C {lab_pin.sym} 620 0 0 0 {name=l60 lab=vss}
-C {nfet.sym} 600 100 0 0 {name=MN1B w=0.15u l=0.13u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u spiceprefix=X}
-T {as mn2a} 660 90 0 0 0.15 0.15 {}
-C {lab_pin.sym} 620 70 0 0 {name=l61 lab=nb1}
-C {lab_pin.sym} 580 100 0 0 {name=l62 lab=sb_n}
-C {lab_pin.sym} 620 130 0 0 {name=l63 lab=vss}
-C {lab_pin.sym} 620 100 0 0 {name=l64 lab=vss}
-T {nor latch, keeper} 900 -300 0 0 0.2 0.2 {}
-C {pfet.sym} 900 -200 0 0 {name=MP3B w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u spiceprefix=X}
-T {small} 960 -210 0 0 0.15 0.15 {}
-C {lab_pin.sym} 920 -230 0 0 {name=l65 lab=vddp}
-C {lab_pin.sym} 880 -200 0 0 {name=l66 lab=nor_q}
-C {lab_pin.sym} 920 -170 0 0 {name=l67 lab=nor_b}
-C {lab_pin.sym} 920 -200 0 0 {name=l68 lab=vddp}
-C {nfet.sym} 900 -100 0 0 {name=MN3B w=0.15u l=0.13u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u spiceprefix=X}
-T {small} 960 -110 0 0 0.15 0.15 {}
-C {lab_pin.sym} 920 -130 0 0 {name=l69 lab=nor_b}
-C {lab_pin.sym} 880 -100 0 0 {name=l70 lab=nor_q}
-C {lab_pin.sym} 920 -70 0 0 {name=l71 lab=vss}
-C {lab_pin.sym} 920 -100 0 0 {name=l72 lab=vss}
-C {pfet.sym} 900 0 0 0 {name=MP4B w=0.15u l=0.13u ng=1 m=1 as=0.051p ad=0.029p ps=0.98u pd=0.68u spiceprefix=X}
-T {weak feedback} 960 -10 0 0 0.15 0.15 {}
-C {lab_pin.sym} 920 -30 0 0 {name=l73 lab=vddp}
-C {lab_pin.sym} 880 0 0 0 {name=l74 lab=nor_b}
-C {lab_pin.sym} 920 30 0 0 {name=l75 lab=pb2}
-C {lab_pin.sym} 920 0 0 0 {name=l76 lab=vddp}
-C {pfet.sym} 900 100 0 0 {name=MP5B w=0.15u l=0.13u ng=1 m=1 as=0.029p ad=0.051p ps=0.68u pd=0.98u spiceprefix=X}
-T {off while transparent} 960 90 0 0 0.15 0.15 {}
-C {lab_pin.sym} 920 70 0 0 {name=l77 lab=pb2}
-C {lab_pin.sym} 880 100 0 0 {name=l78 lab=se}
-C {lab_pin.sym} 920 130 0 0 {name=l79 lab=nor_q}
-C {lab_pin.sym} 920 100 0 0 {name=l80 lab=vddp}
-C {nfet.sym} 900 200 0 0 {name=MN5B w=0.15u l=0.13u ng=1 m=1 as=0.051p ad=0.029p ps=0.98u pd=0.68u spiceprefix=X}
-T {off while transparent} 960 190 0 0 0.15 0.15 {}
-C {lab_pin.sym} 920 170 0 0 {name=l81 lab=nor_q}
-C {lab_pin.sym} 880 200 0 0 {name=l82 lab=se_n}
-C {lab_pin.sym} 920 230 0 0 {name=l83 lab=nb2}
-C {lab_pin.sym} 920 200 0 0 {name=l84 lab=vss}
-C {nfet.sym} 900 300 0 0 {name=MN4B w=0.15u l=0.13u ng=1 m=1 as=0.029p ad=0.051p ps=0.68u pd=0.98u spiceprefix=X}
-T {weak feedback} 960 290 0 0 0.15 0.15 {}
-C {lab_pin.sym} 920 270 0 0 {name=l85 lab=nb2}
-C {lab_pin.sym} 880 300 0 0 {name=l86 lab=nor_b}
-C {lab_pin.sym} 920 330 0 0 {name=l87 lab=vss}
-C {lab_pin.sym} 920 300 0 0 {name=l88 lab=vss}
+T {and latch} 0 -300 0 0 0.2 0.2 {}
+C {nfet.sym} 0 -200 0 0 {name=MCL_and w=0.4u l=0.13u ng=1 m=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u spiceprefix=X}
+T {beats the 0.15 um pull-up of a set latch} 60 -210 0 0 0.15 0.15 {}
+C {lab_pin.sym} 20 -230 0 0 {name=l501 lab=and_state}
+C {lab_pin.sym} -20 -200 0 0 {name=l502 lab=clr}
+C {lab_pin.sym} 20 -170 0 0 {name=l503 lab=vss}
+C {lab_pin.sym} 20 -200 0 0 {name=l504 lab=vss}
+C {nfet.sym} 0 -100 0 0 {name=MST_and w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u spiceprefix=X}
+T {about 0.7 fF on the sense node, beats the pull-up with 0.7 V on its gate at ss_cold} 60 -110 0 0 0.15 0.15 {}
+C {lab_pin.sym} 20 -130 0 0 {name=l505 lab=and_state_n}
+C {lab_pin.sym} -20 -100 0 0 {name=l506 lab=sa}
+C {lab_pin.sym} 20 -70 0 0 {name=l507 lab=vss}
+C {lab_pin.sym} 20 -100 0 0 {name=l508 lab=vss}
+C {pfet.sym} 0 0 0 0 {name=MPF_and w=0.15u l=0.3u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u spiceprefix=X}
+T {long, so set wins} 60 -10 0 0 0.15 0.15 {}
+C {lab_pin.sym} 20 -30 0 0 {name=l509 lab=vddp}
+C {lab_pin.sym} -20 0 0 0 {name=l510 lab=and_state}
+C {lab_pin.sym} 20 30 0 0 {name=l511 lab=and_state_n}
+C {lab_pin.sym} 20 0 0 0 {name=l512 lab=vddp}
+C {nfet.sym} 0 100 0 0 {name=MNF_and w=0.15u l=0.13u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u spiceprefix=X}
+T {minimum} 60 90 0 0 0.15 0.15 {}
+C {lab_pin.sym} 20 70 0 0 {name=l513 lab=and_state_n}
+C {lab_pin.sym} -20 100 0 0 {name=l514 lab=and_state}
+C {lab_pin.sym} 20 130 0 0 {name=l515 lab=vss}
+C {lab_pin.sym} 20 100 0 0 {name=l516 lab=vss}
+C {pfet.sym} 0 200 0 0 {name=MPR_and w=0.15u l=0.13u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u spiceprefix=X}
+T {weak, so clear wins} 60 190 0 0 0.15 0.15 {}
+C {lab_pin.sym} 20 170 0 0 {name=l517 lab=vddp}
+C {lab_pin.sym} -20 200 0 0 {name=l518 lab=and_state_n}
+C {lab_pin.sym} 20 230 0 0 {name=l519 lab=and_state}
+C {lab_pin.sym} 20 200 0 0 {name=l520 lab=vddp}
+C {nfet.sym} 0 300 0 0 {name=MNR_and w=0.15u l=0.13u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u spiceprefix=X}
+T {minimum} 60 290 0 0 0.15 0.15 {}
+C {lab_pin.sym} 20 270 0 0 {name=l521 lab=and_state}
+C {lab_pin.sym} -20 300 0 0 {name=l522 lab=and_state_n}
+C {lab_pin.sym} 20 330 0 0 {name=l523 lab=vss}
+C {lab_pin.sym} 20 300 0 0 {name=l524 lab=vss}
+C {pfet.sym} 300 -200 0 0 {name=MPO_and w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u spiceprefix=X}
+T {output buffer, keeps the write driver's load off the latch} 360 -210 0 0 0.15 0.15 {}
+C {lab_pin.sym} 320 -230 0 0 {name=l525 lab=vddp}
+C {lab_pin.sym} 280 -200 0 0 {name=l526 lab=and_state_n}
+C {lab_pin.sym} 320 -170 0 0 {name=l527 lab=and_q}
+C {lab_pin.sym} 320 -200 0 0 {name=l528 lab=vddp}
+C {nfet.sym} 300 -100 0 0 {name=MNO_and w=0.15u l=0.13u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u spiceprefix=X}
+T {output buffer} 360 -110 0 0 0.15 0.15 {}
+C {lab_pin.sym} 320 -130 0 0 {name=l529 lab=and_q}
+C {lab_pin.sym} 280 -100 0 0 {name=l530 lab=and_state_n}
+C {lab_pin.sym} 320 -70 0 0 {name=l531 lab=vss}
+C {lab_pin.sym} 320 -100 0 0 {name=l532 lab=vss}
+T {nor latch} 600 -300 0 0 0.2 0.2 {}
+C {nfet.sym} 600 -200 0 0 {name=MCL_nor w=0.4u l=0.13u ng=1 m=1 as=0.136p ad=0.136p ps=1.48u pd=1.48u spiceprefix=X}
+T {as the and latch} 660 -210 0 0 0.15 0.15 {}
+C {lab_pin.sym} 620 -230 0 0 {name=l533 lab=nor_state}
+C {lab_pin.sym} 580 -200 0 0 {name=l534 lab=clr}
+C {lab_pin.sym} 620 -170 0 0 {name=l535 lab=vss}
+C {lab_pin.sym} 620 -200 0 0 {name=l536 lab=vss}
+C {nfet.sym} 600 -100 0 0 {name=MST_nor w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u spiceprefix=X}
+T {as the and latch} 660 -110 0 0 0.15 0.15 {}
+C {lab_pin.sym} 620 -130 0 0 {name=l537 lab=nor_state_n}
+C {lab_pin.sym} 580 -100 0 0 {name=l538 lab=sb}
+C {lab_pin.sym} 620 -70 0 0 {name=l539 lab=vss}
+C {lab_pin.sym} 620 -100 0 0 {name=l540 lab=vss}
+C {pfet.sym} 600 0 0 0 {name=MPF_nor w=0.15u l=0.3u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u spiceprefix=X}
+T {as the and latch} 660 -10 0 0 0.15 0.15 {}
+C {lab_pin.sym} 620 -30 0 0 {name=l541 lab=vddp}
+C {lab_pin.sym} 580 0 0 0 {name=l542 lab=nor_state}
+C {lab_pin.sym} 620 30 0 0 {name=l543 lab=nor_state_n}
+C {lab_pin.sym} 620 0 0 0 {name=l544 lab=vddp}
+C {nfet.sym} 600 100 0 0 {name=MNF_nor w=0.15u l=0.13u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u spiceprefix=X}
+T {as the and latch} 660 90 0 0 0.15 0.15 {}
+C {lab_pin.sym} 620 70 0 0 {name=l545 lab=nor_state_n}
+C {lab_pin.sym} 580 100 0 0 {name=l546 lab=nor_state}
+C {lab_pin.sym} 620 130 0 0 {name=l547 lab=vss}
+C {lab_pin.sym} 620 100 0 0 {name=l548 lab=vss}
+C {pfet.sym} 600 200 0 0 {name=MPR_nor w=0.15u l=0.13u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u spiceprefix=X}
+T {as the and latch} 660 190 0 0 0.15 0.15 {}
+C {lab_pin.sym} 620 170 0 0 {name=l549 lab=vddp}
+C {lab_pin.sym} 580 200 0 0 {name=l550 lab=nor_state_n}
+C {lab_pin.sym} 620 230 0 0 {name=l551 lab=nor_state}
+C {lab_pin.sym} 620 200 0 0 {name=l552 lab=vddp}
+C {nfet.sym} 600 300 0 0 {name=MNR_nor w=0.15u l=0.13u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u spiceprefix=X}
+T {as the and latch} 660 290 0 0 0.15 0.15 {}
+C {lab_pin.sym} 620 270 0 0 {name=l553 lab=nor_state}
+C {lab_pin.sym} 580 300 0 0 {name=l554 lab=nor_state_n}
+C {lab_pin.sym} 620 330 0 0 {name=l555 lab=vss}
+C {lab_pin.sym} 620 300 0 0 {name=l556 lab=vss}
+C {pfet.sym} 900 -200 0 0 {name=MPO_nor w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u spiceprefix=X}
+T {as the and latch} 960 -210 0 0 0.15 0.15 {}
+C {lab_pin.sym} 920 -230 0 0 {name=l557 lab=vddp}
+C {lab_pin.sym} 880 -200 0 0 {name=l558 lab=nor_state_n}
+C {lab_pin.sym} 920 -170 0 0 {name=l559 lab=nor_q}
+C {lab_pin.sym} 920 -200 0 0 {name=l560 lab=vddp}
+C {nfet.sym} 900 -100 0 0 {name=MNO_nor w=0.15u l=0.13u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u spiceprefix=X}
+T {as the and latch} 960 -110 0 0 0.15 0.15 {}
+C {lab_pin.sym} 920 -130 0 0 {name=l561 lab=nor_q}
+C {lab_pin.sym} 880 -100 0 0 {name=l562 lab=nor_state_n}
+C {lab_pin.sym} 920 -70 0 0 {name=l563 lab=vss}
+C {lab_pin.sym} 920 -100 0 0 {name=l564 lab=vss}
 T {xor of the latches} 1200 -300 0 0 0.2 0.2 {}
 C {pfet.sym} 1200 -200 0 0 {name=MPX1 w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.114p ps=1.88u pd=1.58u spiceprefix=X}
 T {series pair, 2x} 1260 -210 0 0 0.15 0.15 {}

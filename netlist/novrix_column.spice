@@ -1,7 +1,7 @@
 * novrix column: 16 cells and the column periphery
 
 .subckt novrix_column wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ pre_n se rd clamp din wsel wb dout vdd vddp vssa vss
++ pre_n se clr rd clamp din wsel wb dout vdd vddp vssa vss
 
 xcell0 bl blb wl0 vdd vssa vss novrix_bitcell
 xcell1 bl blb wl1 vdd vssa vss novrix_bitcell
@@ -21,8 +21,8 @@ xcell14 bl blb wl14 vdd vssa vss novrix_bitcell
 xcell15 bl blb wl15 vdd vssa vss novrix_bitcell
 
 xprecharge bl blb pre_n vdd novrix_precharge
-xsense bl blb se sa_n sb_n vddp vss novrix_sense
-xlatch sa_n sb_n se rd clamp and_q nor_q dout vddp vss novrix_latch
+xsense bl blb se sa sb vdd vss novrix_sense
+xlatch sa sb clr rd clamp and_q nor_q dout vddp vss novrix_latch
 xwrite and_q nor_q din wsel wb bl blb vddp vss novrix_write_driver
 
 * bitline wire, about 60 um of metal2 over 16 cells and the periphery

@@ -1,7 +1,7 @@
 * novrix rows: three decoders, 16 word-line drivers, the delay line and the sleep switch
 .subckt novrix_rows ra0 ra1 ra2 ra3 rb0 rb1 rb2 rb3 rd0 rd1 rd2 rd3 clk gclk wop ibias trim0 trim1 trim2
 + sleep rst_n wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ pre_n se wb_column clamp vddp vssa vdd vss
++ pre_n se clr wb_column clamp vddp vssa vdd vss
 
 * decoders
 xdecode_a ra0 ra1 ra2 ra3 sa0 sa1 sa2 sa3 sa4 sa5 sa6 sa7 sa8 sa9 sa10 sa11 sa12 sa13 sa14 sa15 vddp vss novrix_decoder
@@ -27,11 +27,12 @@ xdriver14 sa14 sb14 sd14 pa pb wb clamp wl14 vddp vss novrix_wordline_driver
 xdriver15 sa15 sb15 sd15 pa pb wb clamp wl15 vddp vss novrix_wordline_driver
 
 * timing and power
-xdelay clk gclk wop ibias trim0 trim1 trim2 clamp pa pb se_early pre_early wb vddp vss novrix_delay_line
+xdelay clk gclk wop ibias trim0 trim1 trim2 clamp pa pb se_early pre_early wb clr_early vddp vss novrix_delay_line
 
-* Sense enable, precharge and the write drivers' enable pass through replicas of the word-line
+* Sense enable, latch clear, precharge and the write drivers' enable pass through replicas of the word-line
 * driver, so that they move when the word lines do at the cells and not one driver delay early.
 xreplica_se vddp vss vss se_early vss vss clamp se vddp vss novrix_wordline_driver
+xreplica_clear vddp vss vss clr_early vss vss clamp clr vddp vss novrix_wordline_driver
 xreplica_precharge vddp vss vss pre_early vss vss clamp pre_n vddp vss novrix_wordline_driver
 xreplica_write vddp vss vss wb vss vss clamp wb_column vddp vss novrix_wordline_driver
 xsleep sleep rst_n vddp vssa clamp clamp_n vdd vss novrix_sleep_switch
@@ -58,6 +59,7 @@ xwire_wl15 wl15 vss cparasitic c=10f
 xwire_pa pa vss cparasitic c=12f
 xwire_pb pb vss cparasitic c=12f
 xwire_se se vss cparasitic c=12f
+xwire_clr clr vss cparasitic c=12f
 xwire_pre_n pre_n vss cparasitic c=12f
 xwire_wb wb vss cparasitic c=12f
 xwire_wb_column wb_column vss cparasitic c=12f

@@ -1,0 +1,57 @@
+* novrix history: row 0 XOR row 1 into row 0, four cycles in a row, so every result differs from the last
+.param vdd=1.2 trim_code=3
+.include column_bench.inc
+
+* row 0 is both operand A and destination D, row 1 is operand B
+xdriver_ad vddp 0 vddp pa pb wb clamp wl_ad vddp 0 novrix_wordline_driver
+xdriver_b 0 vddp 0 pa pb wb clamp wl_b vddp 0 novrix_wordline_driver
+xload_ad 0 wl_ad 0 0 sg13_lv_nmos w=5.6u l=0.13u
+xload_b 0 wl_b 0 0 sg13_lv_nmos w=5.6u l=0.13u
+xwire_ad wl_ad 0 cparasitic c=10f
+xwire_b wl_b 0 cparasitic c=10f
+
+* two columns: row 0 starts at 0 in the first and at 1 in the second, row 1 holds 1 in both
+xfirst wl_ad wl_b 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pre_n se clr 0 clamp 0 0 wb_column dout_first vdd vddp vssa 0 novrix_column
+xsecond wl_ad wl_b 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pre_n se clr 0 clamp 0 0 wb_column dout_second vdd vddp vssa 0 novrix_column
+xfirst_load first_load dout_first vbench 0 sg13g2_inv_1
+xsecond_load second_load dout_second vbench 0 sg13g2_inv_1
+.ic v(xfirst.xcell0.q)=0 v(xfirst.xcell0.qb)={vdd} v(xfirst.xcell1.q)={vdd} v(xfirst.xcell1.qb)=0
+.ic v(xsecond.xcell0.q)={vdd} v(xsecond.xcell0.qb)=0 v(xsecond.xcell1.q)={vdd} v(xsecond.xcell1.qb)=0
+
+.save v(vdd) v(xfirst.xcell0.q) v(xsecond.xcell0.q) v(xfirst.and_q) v(xsecond.and_q) v(xfirst.nor_q) v(xsecond.nor_q)
+
+.control
+tran 10p 40.6n 0 20p
+let supply = 1e6
+meas tran supply find v(vdd) at=0.2n
+let half = supply / 2
+let errors = 0
+foreach start 0 1
+  set column = xfirst
+  if $start = 1
+    set column = xsecond
+  end
+  let state = $start
+  foreach cycle 0 1 2 3
+    let latched_at = $cycle * 10e-9 + 5.3e-9
+    let stored_at = $cycle * 10e-9 + 10.4e-9
+    let and_level = 1e6
+    let nor_level = 1e6
+    let stored = 1e6
+    meas tran and_level find v({$column}.and_q) at=$&latched_at
+    meas tran nor_level find v({$column}.nor_q) at=$&latched_at
+    meas tran stored find v({$column}.xcell0.q) at=$&stored_at
+    if and_level > 1e5 | nor_level > 1e5 | stored > 1e5
+      echo "Error: no latch or cell value in $column, cycle $cycle"
+    end
+    let and_bit = and_level gt half
+    let nor_bit = nor_level gt half
+    let stored_bit = stored gt half
+    let state = 1 - state
+    let errors = errors + (and_bit ne (1 - state)) + (nor_bit ne 0) + (stored_bit ne state)
+    echo "$column cycle $cycle: and $&and_level nor $&nor_level stored $&stored"
+  end
+end
+echo "errors = $&errors"
+.endc
+.end
