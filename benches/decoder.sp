@@ -76,6 +76,7 @@ end
 let worst_ps = worst*1e12
 echo "decoder_errors = $&errors"
 echo "decoder_delay_ps = $&worst_ps"
+rusage
 .endc
 
 .end

@@ -193,6 +193,7 @@ else
   echo stray_pulse_v = $&stray
   echo cycle_energy_pj = $&energy
 end
+rusage
 .endc
 
 .end

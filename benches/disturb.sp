@@ -59,5 +59,6 @@ foreach column xcol xcol_10
 end
 echo "disturbance_mv = $disturbance"
 echo "flips = $flips"
+rusage
 .endc
 .end

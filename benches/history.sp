@@ -53,5 +53,6 @@ foreach start 0 1
   end
 end
 echo "errors = $&errors"
+rusage
 .endc
 .end

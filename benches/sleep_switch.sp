@@ -91,6 +91,7 @@ echo "sleep_supply_na = $&total_na"
 echo "clamp_errors = $&clamp_errors"
 echo "wake_ns = $&wake_ns"
 echo "vssa_woken_mv = $&vssa_woken_mv"
+rusage
 .endc
 
 .end

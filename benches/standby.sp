@@ -654,5 +654,6 @@ while cell lt 256
   let cell = cell + 1
 end
 echo "stored_errors = $&stored_errors"
+rusage
 .endc
 .end

@@ -5,5 +5,6 @@
 .control
 * the untrimmed part sits at the reset code 3
 echo "bitline_error_untrimmed_mv = $bitline_error_code3"
+rusage
 .endc
 .end

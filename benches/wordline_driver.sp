@@ -68,6 +68,7 @@ echo "wl_width_mismatch_pct = $&width_mismatch_pct"
 echo "wl_clamped_max_mv = $&clamped_mv"
 echo "wl_unselected_max_mv = $&unselected_mv"
 echo "wl_vddp_off_max_mv = $&vddp_off_mv"
+rusage
 .endc
 
 .end

@@ -20,5 +20,6 @@ let trip_mv = trip * 1000
 let below_half_mv = (supply / 2 - trip) * 1000
 echo "trip_mv = $&trip_mv"
 echo "trip_below_half_mv = $&below_half_mv"
+rusage
 .endc
 .end

@@ -5,21 +5,23 @@ V {}
 S {}
 E {}
 T {each side fires only when its own bitline stands a pmos threshold above the other one} -300 -420 0 0 0.3 0.3 {}
-T {wells and enable drivers sit on vdd, because the sources face bitlines that precharge holds at vdd in sleep} -300 -390 0 0 0.3 0.3 {}
+T {the enables and their driver sit on vdd, because their sources face bitlines that precharge holds at vdd in sleep} -300 -390 0 0 0.3 0.3 {}
+T {the clears sit on vddp, so in sleep no leakage path runs from a bitline through the sense devices to ground} -300 -360 0 0 0.3 0.3 {}
 C {iopin.sym} -600 -300 0 0 {name=p1 lab=bl}
 C {iopin.sym} -600 -270 0 0 {name=p2 lab=blb}
 C {ipin.sym} -600 -240 0 0 {name=p3 lab=se}
 C {opin.sym} -600 -210 0 0 {name=p4 lab=sa}
 C {opin.sym} -600 -180 0 0 {name=p5 lab=sb}
 C {iopin.sym} -600 -150 0 0 {name=p6 lab=vdd}
-C {iopin.sym} -600 -120 0 0 {name=p7 lab=vss}
+C {iopin.sym} -600 -120 0 0 {name=p7 lab=vddp}
+C {iopin.sym} -600 -90 0 0 {name=p8 lab=vss}
 T {clear, then enable} -300 -300 0 0 0.2 0.2 {}
 C {pfet.sym} -300 -200 0 0 {name=MPC w=0.15u l=0.5u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u spiceprefix=X}
 T {long, so the clear returns well after the enables are off and a firing side has time to set its latch} -240 -210 0 0 0.15 0.15 {}
-C {lab_pin.sym} -280 -230 0 0 {name=l1 lab=vdd}
+C {lab_pin.sym} -280 -230 0 0 {name=l1 lab=vddp}
 C {lab_pin.sym} -320 -200 0 0 {name=l2 lab=se}
 C {lab_pin.sym} -280 -170 0 0 {name=l3 lab=clear}
-C {lab_pin.sym} -280 -200 0 0 {name=l4 lab=vdd}
+C {lab_pin.sym} -280 -200 0 0 {name=l4 lab=vddp}
 C {nfet.sym} -300 -100 0 0 {name=MNC w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u spiceprefix=X}
 T {strong, so the clear lets go first} -240 -110 0 0 0.15 0.15 {}
 C {lab_pin.sym} -280 -130 0 0 {name=l5 lab=clear}

@@ -28,10 +28,9 @@ findings 9 to 12. Findings that are still open are listed in ``signoff/pending``
      - A ground-referenced skewed inverter cannot trip above about VDD - abs(Vtp) at
        ss_cold, while the half-discharged bitline can sit at 0.66 V.
      - blocks every XOR row at ss_cold
-     - Each skewed inverter returns its NMOS source to the opposite bitline through the
-       sense enable. Its low level is that bitline's, so the latch input is skewed high,
-       which a CMOS stage can do only up to VDD - abs(Vtp). Still open at ss_cold and
-       sf_cold, and thin at tt.
+     - First cut: each skewed inverter returned its NMOS source to the opposite bitline.
+       Its low level was that bitline's, which failed at ss_cold and sf_cold and was thin
+       at tt. Replaced by a PMOS sense referenced to its own bitline (R2 below).
      - sense bench at ss_cold, sf_cold, ff_hot and fs_hot; macro bench at every corner
    * - 3
      - At ff_hot the sequencer's flops, the word-line drivers and the cell pull-ups at
@@ -96,10 +95,11 @@ findings 9 to 12. Findings that are still open are listed in ``signoff/pending``
      - Sense outputs were never reset, so an output left low by an earlier read or XOR
        could be captured by the next XOR at ss_cold.
      - wrong XOR after a read
-     - Two PMOS in series pull each sense output high, one gated by sense enable and
-       one by a late copy of it, so the reset stops as sensing starts and starts only
-       after the latch has closed.
-     - macro sequence reads a 1 and then computes 1 XOR 0 in the same columns
+     - First cut: two PMOS in series reset each output high. The present sense clears
+       each output to ground until sense and clears both latches in every compute
+       (R1 and R2 below).
+     - macro sequence reads a 1 and then computes 1 XOR 0 in the same columns; history
+       bench
    * - 12
      - Write drivers with PMOS pull-ups on the switched supply would feed that supply
        backwards from the precharged bitlines in sleep.
@@ -107,3 +107,91 @@ findings 9 to 12. Findings that are still open are listed in ``signoff/pending``
      - The write drivers have no pull-up. Precharge on the ungated supply restores both
        bitlines after sense, and the driver pulls one line low during write-back.
      - standby bench
+
+Review of the first landing
+---------------------------
+
+The first landing was reviewed again after its whole-macro runs, and the plan was corrected
+for the sense, the latches, dout, precharge and the CPU time of CI. Findings R1 to R11 below
+are that review's. Those marked open are listed in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Transparent latches with keepers kept the previous result: every XOR that directly
+       followed an XOR at tt missed the bits whose latch had to rise.
+     - blocks function_typical
+     - Set latches, cleared by a pulse from the delay line in the precharge window of
+       every compute and set only by the sense pair (doc/failure_latch_history.md).
+     - history bench at every corner; macro bench
+   * - R2
+     - The sense output fell only to the opposite bitline's level, which the latch could
+       not tell from a high at ss_cold and sf_cold.
+     - blocks every row at ss_cold and sf_cold
+     - PMOS sense gated by the opposite bitline, drawing from its own bitline through an
+       enable, output cleared to ground until sense (doc/failure_sense_split.md).
+     - sense bench at four corners and over 30 mismatch samples at ss_cold and ff_hot;
+       macro bench
+   * - R3
+     - dout is decoded from the latches and the registered read select, so in the cycle
+       after a read it falls to the XOR of a complementary pair.
+     - wrong dout after a read
+     - Open: dout is still taken from the latches through the read select.
+     - pending, dout_after_read
+   * - R4
+     - Write-back off and precharge on travel equal paths, so drivers and precharge
+       overlap at each edge.
+     - driver and precharge fight
+     - Open.
+     - pending, release_gap
+   * - R5
+     - Energy over the limit, 4.86 pJ at tt in the first landing.
+     - breaks energy_per_cycle
+     - Open. The present sense and latch clear raised it (see signoff/pending).
+     - macro bench at tt
+   * - R6
+     - Standby current taken 20 to 36 ns into sleep, with the array source at 42 mV of
+       its settled 0.3 V.
+     - standby_leakage unproven
+     - Open: the standby deck still measures before the source has settled.
+     - pending, standby_settled_source
+   * - R7
+     - CI needs more CPU than a 2-core machine has in 120 minutes.
+     - blocks landing on a small machine
+     - Partly done: ``.options klu`` in every whole-macro deck and an explicit maximum
+       step on every transient. The macro decks are not yet cut to eight preloaded
+       cycles.
+     - CPU table in the README; pending, ci_cpu_budget
+   * - R8
+     - At ss_cold with a 0.6 VDD split the firing sense device cuts off once its own
+       bitline has fallen by about 0.1 V, so a large output node starves.
+     - breaks the sense budget at ss_cold
+     - The bitline-fed output is about 1.5 fF (drain of the 1 um sense device and the
+       0.6 um set transistor) and drives the set latch, whose pull-up is 0.15/0.3 um.
+     - sense bench at ss_cold over 30 mismatch samples
+   * - R9
+     - Sense enables with sources on precharged bitlines and wells on the gated supply
+       forward-bias in sleep.
+     - breaks standby_leakage
+     - The enables, their wells and their driver sit on vdd, and the driver's PMOS holds
+       them off in sleep. The output clears sit on vddp, so no bitline leaks through the
+       sense devices to ground in sleep.
+     - standby bench at ff_hot
+   * - R10
+     - Precharge started only by a write-back would leave the bitlines low after a read.
+     - cell flips after a read
+     - Precharge is a level in the delay line: on whenever no compute window, sense or
+       write-back is on. The write enable does not yet wait for precharge to turn off.
+     - macro sequence with a read followed by an XOR; pending, release_gap
+   * - R11
+     - The delay line's mirror may not settle within two idle cycles after ibias returns.
+     - XOR after wake writes 0xFFFF
+     - Open: no minimum time is given yet and the standby deck wakes into a read.
+     - pending, bias_after_wake
