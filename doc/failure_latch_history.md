@@ -6,7 +6,7 @@ In the whole macro at tt (schematic) every XOR that directly followed another XO
 
 ## Fix
 
-Each latch is now a set latch. The delay line makes a clear pulse from the compute edge to the end of release (clr, through a replica of the word-line driver like sense enable), which resets both latches in the precharge window of every read and XOR. During sense only the firing side of the sense pair can pull a latch's inner node low through a 0.6 um NMOS, against a 0.15/0.3 um pull-up, so no result depends on the cycle before. The latches then hold through the write-back and until the next compute's clear.
+Each latch is now a set latch. The delay line makes a clear pulse from the compute edge to the end of the precharge window (clr, through a replica of the word-line driver like sense enable), which resets both latches in the precharge window of every read and XOR. During sense only the firing side of the sense pair can pull a latch's inner node low through a 0.6 um NMOS, against a 0.15/0.3 um pull-up, so no result depends on the cycle before. The latches then hold through the write-back and until the next compute's clear.
 
 The history bench XORs row 0 with row 1 into row 0 four times in two columns, so that the AND latch and the stored bit alternate in every cycle, both ways round. It gave 0 wrong bits at tt, ss_cold, ff_hot, sf_cold and fs_hot (`signoff sim signoff/novrix.toml history`, schematic, trim code 3).
 
