@@ -47,8 +47,8 @@ foreach start 0 1
     let and_bit = and_level gt half
     let nor_bit = nor_level gt half
     let stored_bit = stored gt half
+    let errors = errors + (and_bit ne state) + (nor_bit ne 0) + (stored_bit ne (1 - state))
     let state = 1 - state
-    let errors = errors + (and_bit ne (1 - state)) + (nor_bit ne 0) + (stored_bit ne state)
     echo "$column cycle $cycle: and $&and_level nor $&nor_level stored $&stored"
   end
 end

@@ -24,7 +24,7 @@ C {lab_pin.sym} -20 -200 0 0 {name=l502 lab=clr}
 C {lab_pin.sym} 20 -170 0 0 {name=l503 lab=vss}
 C {lab_pin.sym} 20 -200 0 0 {name=l504 lab=vss}
 C {nfet.sym} 0 -100 0 0 {name=MST_and w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.204p ps=1.88u pd=1.88u spiceprefix=X}
-T {about 0.7 fF on the sense node, beats the pull-up with 0.7 V on its gate at ss_cold} 60 -110 0 0 0.15 0.15 {}
+T {about 0.7 fF on the sense node, sets the latch at ss_cold where sa peaks near 0.84 V} 60 -110 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 -130 0 0 {name=l505 lab=and_state_n}
 C {lab_pin.sym} -20 -100 0 0 {name=l506 lab=sa}
 C {lab_pin.sym} 20 -70 0 0 {name=l507 lab=vss}

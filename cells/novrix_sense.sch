@@ -48,13 +48,13 @@ C {lab_pin.sym} -20 -200 0 0 {name=l18 lab=enable_n}
 C {lab_pin.sym} 20 -170 0 0 {name=l19 lab=xa}
 C {lab_pin.sym} 20 -200 0 0 {name=l20 lab=vdd}
 C {pfet.sym} 0 -100 0 0 {name=MPA w=1u l=0.13u ng=1 m=1 as=0.19p ad=0.34p ps=2.38u pd=2.68u spiceprefix=X}
-T {43 uA at ss_cold with blb at 0.2 vdd, a few uA at 0.4 vdd} 60 -110 0 0 0.15 0.15 {}
+T {43 uA at ss_cold with blb at 0.2 vdd (kit models)} 60 -110 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 -130 0 0 {name=l21 lab=xa}
 C {lab_pin.sym} -20 -100 0 0 {name=l22 lab=blb}
 C {lab_pin.sym} 20 -70 0 0 {name=l23 lab=sa}
 C {lab_pin.sym} 20 -100 0 0 {name=l24 lab=vdd}
 C {nfet.sym} 0 0 0 0 {name=MCA w=0.15u l=0.13u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u spiceprefix=X}
-T {minimum, keeps sa near 1 ff} 60 -10 0 0 0.15 0.15 {}
+T {minimum, keeps sa small} 60 -10 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 -30 0 0 {name=l25 lab=sa}
 C {lab_pin.sym} -20 0 0 0 {name=l26 lab=clear}
 C {lab_pin.sym} 20 30 0 0 {name=l27 lab=vss}
