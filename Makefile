@@ -7,7 +7,7 @@ NETLISTS := $(addprefix $(BUILD)/netlist/,$(addsuffix .spice,$(CELLS)))
 
 export XSCHEM_USER_LIBRARY_PATH := $(CURDIR)/cells
 
-.PHONY: all netlists test plots
+.PHONY: all netlists test plots crossings decks
 all: netlists sequencer
 
 include rtl/sequencer.mk
@@ -25,3 +25,14 @@ test: all
 
 plots:
 	python3 doc/plots/trim_plot.py build/signoff/novrix/spec doc/trim.png
+
+decks: benches/standby.sp
+
+benches/standby.sp: benches/standby_deck.py
+	python3 benches/standby_deck.py --output $@
+
+CROSSING_BENCHES ?= write_trip sense decoder wordline_driver sleep_switch delay_line history trim
+CROSSING_JOBS ?= 3
+
+crossings: netlists
+	signoff sim benches/crossings/crossings.toml $(CROSSING_BENCHES) -j $(CROSSING_JOBS) --out $(BUILD)/signoff/crossings

@@ -33,17 +33,22 @@ xgate gclk clk vddp vddp 0 sg13g2_lgcp_1
 xdelay clk gclk wop ibias trim0 trim1 trim2 clamp pa pb se_early pre_early wb clr_early vddp 0 novrix_delay_line
 xreplica_se vddp 0 0 se_early 0 0 clamp se vddp 0 novrix_wordline_driver
 xreplica_clear vddp 0 0 clr_early 0 0 clamp clr vddp 0 novrix_wordline_driver
-xreplica_precharge vddp 0 0 pre_early 0 0 clamp pre_n vddp 0 novrix_wordline_driver
-xreplica_write vddp 0 0 wb 0 0 clamp wb_column vddp 0 novrix_wordline_driver
+xreplica_precharge vddp wb_column 0 pre_early vddp 0 clamp pre_n vddp 0 novrix_wordline_driver
+xreplica_write pre_n 0 0 wb 0 0 clamp wb_column vddp 0 novrix_wordline_driver
 
-* the other 15 columns on the control lines: sense-enable inverters, latch clears, precharge and
-* write-driver gates
-xload_se_n 0 se 0 0 sg13_lv_nmos w=15u l=0.13u
-xload_se_p vdd se vdd vdd sg13_lv_pmos w=14u l=0.13u
+* the precharge and write-enable replicas hold each other, so start the operating point from their idle state
+.nodeset v(pre_n)=0 v(wb_column)=0 v(wb)=0
+
+* the other 15 columns on the control lines: sense-enable and dout-hold inverters, latch clears,
+* precharge and write-driver gates, and the word-line drivers on the write enable
+xload_se_n 0 se 0 0 sg13_lv_nmos w=17u l=0.13u
+xload_se_p vdd se vdd vdd sg13_lv_pmos w=19u l=0.13u
 xload_clear 0 clr 0 0 sg13_lv_nmos w=12u l=0.13u
 xload_precharge vdd pre_n vdd vdd sg13_lv_pmos w=30u l=0.13u
 xload_write 0 wb_column 0 0 sg13_lv_nmos w=15u l=0.13u
+xload_rows_n 0 wb_column 0 0 sg13_lv_nmos w=11u l=0.13u
+xload_rows_p vddp wb_column vddp vddp sg13_lv_pmos w=5.6u l=0.13u
 xwire_se se 0 cparasitic c=12f
 xwire_clear clr 0 cparasitic c=12f
 xwire_precharge pre_n 0 cparasitic c=12f
-xwire_write wb_column 0 cparasitic c=12f
+xwire_write wb_column 0 cparasitic c=24f

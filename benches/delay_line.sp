@@ -35,18 +35,38 @@ rtrim2 trim2_source trim2 1k
 vclamp clamp_source 0 0
 rclamp clamp_source clamp 1k
 
-xdut clk gclk wop ibias trim0 trim1 trim2 clamp pa pb se pre_n wb clr vddp vss novrix_delay_line
+xdut clk gclk wop ibias trim0 trim1 trim2 clamp pa pb se_early pre_early wb clr_early vddp vss novrix_delay_line
 
-* loads
+* replica drivers and word line A, as in the rows
+xreplica_se vddp vss vss se_early vss vss clamp se vddp vss novrix_wordline_driver
+xreplica_clear vddp vss vss clr_early vss vss clamp clr vddp vss novrix_wordline_driver
+xreplica_precharge vddp wb_column vss pre_early vddp vss clamp pre_n vddp vss novrix_wordline_driver
+xreplica_write pre_n vss vss wb vss vss clamp wb_column vddp vss novrix_wordline_driver
+xdriver_a vddp vss vss pa pb wb_column clamp wla vddp vss novrix_wordline_driver
+
+* the precharge and write-enable replicas hold each other, so start the operating point from their idle state
+.nodeset v(pre_n)=0 v(wb_column)=0 v(wb)=0
+
+* 16 word-line drivers on pa, pb and the write enable, 16 columns on the control lines, 32 access gates
+* on word line A
 cpa pa 0 40f
 cpb pb 0 40f
-cse se 0 60f
-cpre pre_n 0 80f
-cwb wb 0 80f
-cclr clr 0 20f
+xload_se_n vss se vss vss sg13_lv_nmos w=18u l=0.13u
+xload_se_p vddp se vddp vddp sg13_lv_pmos w=20u l=0.13u
+xload_clear vss clr vss vss sg13_lv_nmos w=12.8u l=0.13u
+xload_precharge vddp pre_n vddp vddp sg13_lv_pmos w=32u l=0.13u
+xload_write vss wb_column vss vss sg13_lv_nmos w=16u l=0.13u
+xload_rows_n vss wb_column vss vss sg13_lv_nmos w=12u l=0.13u
+xload_rows_p vddp wb_column vddp vddp sg13_lv_pmos w=6u l=0.13u
+xload_wla vss wla vss vss sg13_lv_nmos w=6.4u l=0.13u
+xwire_se se vss cparasitic c=12f
+xwire_clear clr vss cparasitic c=12f
+xwire_precharge pre_n vss cparasitic c=12f
+xwire_write wb_column vss cparasitic c=24f
+xwire_wla wla vss cparasitic c=10f
 
 .options method=gear reltol=1e-4
-.save v(vddp) v(clk) v(gclk) v(pa) v(pb) v(se) v(pre_n) v(wb) i(vsupply)
+.save v(vddp) v(clk) v(gclk) v(pa) v(pb) v(se) v(pre_n) v(wb) v(wb_column) v(wla) i(vsupply)
 
 .control
 let codes = 8
@@ -77,8 +97,13 @@ while code_index < codes
   let se_rise = -1
   let se_fall = -1
   let pre_fall = -1
-  let release_xor = -1
-  let release_write = -1
+  let wla_rise = -1
+* the gaps may be negative, so a failed measure leaves -1 ms there instead
+  let release_xor = -1e-3
+  let release_write = -1e-3
+  let wait_xor = -1e-3
+  let wait_write = -1e-3
+  let pre_read = -1
   meas tran gclk_rise when v(gclk)=$&half rise=2
   meas tran pa_rise when v(pa)=$&half rise=2
   meas tran pa_fall when v(pa)=$&half fall=2
@@ -86,10 +111,20 @@ while code_index < codes
   meas tran pb_fall when v(pb)=$&half fall=2
   meas tran se_rise when v(se)=$&half rise=2
   meas tran se_fall when v(se)=$&half fall=2
+
+* at the columns pre_n rises for each compute and each write-back, and falls after each sense and
+* at the edges that end the two write-backs
   meas tran pre_fall when v(pre_n)=$&half fall=3
-  meas tran release_xor trig v(clk) val=$&half rise=2 targ v(pre_n) val=$&half fall=2
-  meas tran release_write trig v(clk) val=$&half rise=3 targ v(pre_n) val=$&half fall=3
-  if gclk_rise < 0 or pa_rise < 0 or pa_fall < 0 or pb_rise < 0 or pb_fall < 0 or se_rise < 0 or se_fall < 0 or pre_fall < 0 or release_xor < 0 or release_write < 0
+  meas tran wla_rise when v(wla)=$&half rise=2
+  meas tran release_xor trig v(wb_column) val=$&half fall=1 targ v(pre_n) val=$&half fall=2
+  meas tran release_write trig v(wb_column) val=$&half fall=2 targ v(pre_n) val=$&half fall=3
+  meas tran wait_xor trig v(pre_n) val=$&half rise=2 targ v(wb_column) val=$&half rise=1
+  meas tran wait_write trig v(pre_n) val=$&half rise=3 targ v(wb_column) val=$&half rise=2
+  meas tran pre_read find v(pre_n) at=30n
+  if gclk_rise < 0 or pa_rise < 0 or pa_fall < 0 or pb_rise < 0 or pb_fall < 0 or se_rise < 0 or se_fall < 0 or pre_fall < 0 or wla_rise < 0
+    let failed = failed + 1
+  end
+  if release_xor < -1e-6 or release_write < -1e-6 or wait_xor < -1e-6 or wait_write < -1e-6 or pre_read < 0
     let failed = failed + 1
   end
 
@@ -116,10 +151,14 @@ end
 
 * fixed windows, edges and stray pulses from the code 7 run
 let t1 = 1e9*(pa_rise - gclk_rise)
-let precharge = 1e9*(pa_rise - pre_fall)
+let precharge = 1e9*(wla_rise - pre_fall)
 let release = 1e9*release_write
 if 1e9*release_xor < release
   let release = 1e9*release_xor
+end
+let wait = 1e9*wait_write
+if 1e9*wait_xor < wait
+  let wait = 1e9*wait_xor
 end
 
 let pa_edge = -1
@@ -129,7 +168,7 @@ let wb_edge = -1
 meas tran pa_edge trig v(pa) val=$&low rise=2 targ v(pa) val=$&high rise=2
 meas tran se_edge trig v(se) val=$&low rise=2 targ v(se) val=$&high rise=2
 meas tran pre_edge trig v(pre_n) val=$&high fall=3 targ v(pre_n) val=$&low fall=3
-meas tran wb_edge trig v(wb) val=$&low rise=1 targ v(wb) val=$&high rise=1
+meas tran wb_edge trig v(wb_column) val=$&low rise=1 targ v(wb_column) val=$&high rise=1
 if pa_edge < 0 or se_edge < 0 or pre_edge < 0 or wb_edge < 0
   let failed = failed + 1
 end
@@ -169,6 +208,8 @@ else
   echo gap_max_ns = $&gap_max
   echo sense_ns = $&sense_max
   echo release_ns = $&release
+  echo write_wait_ns = $&wait
+  echo precharge_after_read_v = $&pre_read
   let value = 1e9*width_a[0]
   echo t_code0_ns = $&value
   let value = 1e9*width_a[1]

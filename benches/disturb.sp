@@ -12,7 +12,7 @@ xdout_10_load dout_10_load dout_10 vbench 0 sg13g2_inv_1
 
 .control
 * one compute with the chosen code; its windows end by 4.5 ns and the clock falls at 5.5 ns
-tran 10p 5.4n 0 10p
+tran 20p 5.4n 0 20p
 meas tran supply find v(vdd) at=0.2n
 set disturbance = 0
 set flips = 0

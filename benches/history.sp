@@ -3,8 +3,8 @@
 .include column_bench.inc
 
 * row 0 is both operand A and destination D, row 1 is operand B
-xdriver_ad vddp 0 vddp pa pb wb clamp wl_ad vddp 0 novrix_wordline_driver
-xdriver_b 0 vddp 0 pa pb wb clamp wl_b vddp 0 novrix_wordline_driver
+xdriver_ad vddp 0 vddp pa pb wb_column clamp wl_ad vddp 0 novrix_wordline_driver
+xdriver_b 0 vddp 0 pa pb wb_column clamp wl_b vddp 0 novrix_wordline_driver
 xload_ad 0 wl_ad 0 0 sg13_lv_nmos w=5.6u l=0.13u
 xload_b 0 wl_b 0 0 sg13_lv_nmos w=5.6u l=0.13u
 xwire_ad wl_ad 0 cparasitic c=10f
@@ -19,6 +19,7 @@ xsecond_load second_load dout_second vbench 0 sg13g2_inv_1
 .ic v(xsecond.xcell0.q)={vdd} v(xsecond.xcell0.qb)=0 v(xsecond.xcell1.q)={vdd} v(xsecond.xcell1.qb)=0
 
 .save v(vdd) v(xfirst.xcell0.q) v(xsecond.xcell0.q) v(xfirst.and_q) v(xsecond.and_q) v(xfirst.nor_q) v(xsecond.nor_q)
+.save v(dout_first) v(dout_second)
 
 .control
 tran 10p 40.6n 0 20p
@@ -28,8 +29,10 @@ let half = supply / 2
 let errors = 0
 foreach start 0 1
   set column = xfirst
+  set output = dout_first
   if $start = 1
     set column = xsecond
+    set output = dout_second
   end
   let state = $start
   foreach cycle 0 1 2 3
@@ -38,18 +41,22 @@ foreach start 0 1
     let and_level = 1e6
     let nor_level = 1e6
     let stored = 1e6
+    let held = 1e6
     meas tran and_level find v({$column}.and_q) at=$&latched_at
     meas tran nor_level find v({$column}.nor_q) at=$&latched_at
     meas tran stored find v({$column}.xcell0.q) at=$&stored_at
-    if and_level > 1e5 | nor_level > 1e5 | stored > 1e5
+* dout holds the result across the next edge and the latch clear
+    meas tran held find v($output) at=$&stored_at
+    if and_level > 1e5 | nor_level > 1e5 | stored > 1e5 | held > 1e5
       echo "Error: no latch or cell value in $column, cycle $cycle"
     end
     let and_bit = and_level gt half
     let nor_bit = nor_level gt half
     let stored_bit = stored gt half
-    let errors = errors + (and_bit ne state) + (nor_bit ne 0) + (stored_bit ne (1 - state))
+    let held_bit = held gt half
+    let errors = errors + (and_bit ne state) + (nor_bit ne 0) + (stored_bit ne (1 - state)) + (held_bit ne (1 - state))
     let state = 1 - state
-    echo "$column cycle $cycle: and $&and_level nor $&nor_level stored $&stored"
+    echo "$column cycle $cycle: and $&and_level nor $&nor_level stored $&stored dout $&held"
   end
 end
 echo "errors = $&errors"

@@ -2,25 +2,46 @@
 import argparse
 import os
 import re
+import signal
 import subprocess
 import sys
-import time
 from dataclasses import dataclass, field
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+MACRO = ROOT / "netlist" / "novrix_macro.spice"
 WORDS = 16
 BITS = 16
+MASK = (1 << BITS) - 1
 EDGE = 50e-12
-IBIAS = 10e-6
+RESET_RELEASE = 2e-9
+FIRST_EDGE = 4e-9
+MAX_STEP = 0.5e-9
 FIRST_PATTERN = 0xA5C3
 SECOND_PATTERN = 0x6F09
 FILL_PATTERN = 0x5A96
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
+# supply meters of the macro copy: block, instances, supply pin, metered net
+METERS = (
+    ("array", r"xcolumn\d+", "vdd", "vdd_columns"),
+    ("column_periphery", r"xcolumn\d+", "vddp", "vddp_columns"),
+    ("sequencer", r"xsequencer", "vddp", "vddp_sequencer"),
+)
+# The columns' array supply is a global net on a source of its own in the deck, not a meter hung on vdd,
+# because a zero-volt source on the supply node slowed the whole-macro transient several times over with KLU.
+# The bench's vdd is ideal, so both sources hold the same level.
+OWN_SOURCE = {"array"}
+BLOCKS = ("array", "column_periphery", "rows", "sequencer", "bias")
+
+SEQUENCE_CASES = ("every_pair", "back_to_back_xors_differ", "xor_of_written_row", "read_write_idle",
+                  "xor_after_read_of_other_rows", "xor_in_place")
+
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)(?:\s+(?:at|from|to|targ|trig)=.*)?\s*$")
 FAILURE = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:|failed!|Timestep too small|simulation\(s\) aborted|"
-                     r"Unable to open|no such vector|Warning from checkvalid")
+                     r"Unable to open|no such vector|Warning from checkvalid|source stepping failed|Transient op started")
+ANALYSIS_TIME = re.compile(r"^Total analysis time \(seconds\) = (\S+)\s*$", re.M)
+TRANSIENT_TIME = re.compile(r"^Transient analysis time = (\S+)\s*$", re.M)
 
 
 class BenchError(Exception):
@@ -56,48 +77,52 @@ class Plan:
 
 
 def complement(word):
-    return ~word & (1 << BITS) - 1
+    return ~word & MASK
 
 
 def run_sequence(initial, operations):
-    """The macro's function, one operation a cycle: returns what dout must show and the final rows."""
-    rows, expected = list(initial), []
+    """The macro's function, one operation a cycle: what dout must show at the end of each cycle, and the final rows.
+    dout holds the last compute's or read's result through the write and idle cycles after it."""
+    rows, expected, shown = list(initial), [], None
     for cycle, operation in enumerate(operations):
         if operation.kind == "write":
             rows[operation.d] = operation.data
         elif operation.kind == "read":
-            expected.append(Expectation(cycle, "read", rows[operation.a]))
+            shown = rows[operation.a]
+            expected.append(Expectation(cycle, "read", shown))
+            continue
         elif operation.kind == "xor":
-            result = rows[operation.a] ^ rows[operation.b]
-            rows[operation.d] = result
-            expected.append(Expectation(cycle, "xor", result))
+            shown = rows[operation.a] ^ rows[operation.b]
+            rows[operation.d] = shown
+            expected.append(Expectation(cycle, "xor", shown))
+            continue
+        if shown is not None:
+            expected.append(Expectation(cycle, "hold", shown))
     return expected, rows
 
 
-def full_plan():
+def preloaded_rows():
     p, q = FIRST_PATTERN, SECOND_PATTERN
-    initial = [FILL_PATTERN if row % 2 else complement(FILL_PATTERN) for row in range(WORDS)]
+    rows = [FILL_PATTERN if row % 2 else complement(FILL_PATTERN) for row in range(WORDS)]
+    rows[0:4] = [p, q, complement(p), complement(q)]
+    return rows
+
+
+def full_plan():
     operations = [
-        Operation("write", d=0, data=p),
-        Operation("write", d=1, data=q),
-        Operation("write", d=2, data=complement(p)),
-        Operation("write", d=3, data=complement(q)),
-        Operation("xor", a=0, b=3, d=4),
         Operation("xor", a=0, b=1, d=5),
-        Operation("idle"),
-        Operation("read", a=2),
-        Operation("xor", a=2, b=1, d=6),
-        Operation("xor", a=2, b=3, d=2),
+        Operation("xor", a=0, b=3, d=6),
         Operation("read", a=5),
-        Operation("read", a=4),
+        Operation("write", d=4, data=complement(FIRST_PATTERN)),
+        Operation("idle"),
+        Operation("xor", a=4, b=3, d=4),
+        Operation("read", a=6),
+        Operation("xor", a=2, b=1, d=7),
     ]
-    return plan_of(initial, operations)
+    return plan_of(preloaded_rows(), operations)
 
 
 def preloaded_plan():
-    p, q = FIRST_PATTERN, SECOND_PATTERN
-    initial = [FILL_PATTERN if row % 2 else complement(FILL_PATTERN) for row in range(WORDS)]
-    initial[0:4] = [p, q, complement(p), complement(q)]
     operations = [
         Operation("xor", a=0, b=1, d=4),
         Operation("xor", a=2, b=3, d=5),
@@ -105,7 +130,16 @@ def preloaded_plan():
         Operation("xor", a=2, b=1, d=7),
         Operation("read", a=4),
     ]
-    return plan_of(initial, operations)
+    return plan_of(preloaded_rows(), operations)
+
+
+def plan_of(initial, operations):
+    expected, final = run_sequence(initial, operations)
+    return Plan(initial, operations, expected, final)
+
+
+def rows_before(plan, cycle):
+    return run_sequence(plan.initial, plan.operations[:cycle])[1]
 
 
 def idle_after_write(plan):
@@ -118,15 +152,7 @@ def first_xor(plan):
     return next((cycle for cycle, operation in enumerate(plan.operations) if operation.kind == "xor"), None)
 
 
-def split(plan, at):
-    """Two plans that run one after the other, the second starting from the rows the first leaves."""
-    return [plan_of(plan.initial, plan.operations[:at]), plan_of(rows_before(plan, at), plan.operations[at:])]
-
-
-def plan_of(initial, operations):
-    expected, final = run_sequence(initial, operations)
-    return Plan(initial, operations, expected, final)
-
+# coverage of the sequence
 
 def covers_every_pair(plan):
     """Whether every column sees all four operand pairs across the plan's XORs."""
@@ -139,36 +165,109 @@ def covers_every_pair(plan):
     return all(len(pairs) == 4 for pairs in seen)
 
 
-def rows_before(plan, cycle):
-    return run_sequence(plan.initial, plan.operations[:cycle])[1]
+def latched(plan, cycle):
+    """AND and NOR words that an XOR latches."""
+    operation = plan.operations[cycle]
+    rows = rows_before(plan, cycle)
+    first, second = rows[operation.a], rows[operation.b]
+    return first & second, complement(first | second)
+
+
+def sequence_cases(plan):
+    """The cases of SEQUENCE_CASES that the plan contains."""
+    cases = {"every_pair"} if covers_every_pair(plan) else set()
+    operations = plan.operations
+    kinds = [operation.kind for operation in operations]
+    for cycle, operation in enumerate(operations):
+        before = operations[cycle - 1] if cycle > 0 else None
+        if operation.kind == "read" and kinds[cycle + 1:cycle + 3] == ["write", "idle"]:
+            cases.add("read_write_idle")
+        if operation.kind != "xor":
+            continue
+        operands = (operation.a, operation.b)
+        if operation.d == operation.a:
+            cases.add("xor_in_place")
+        if before and before.kind == "xor":
+            (and_before, nor_before), (and_now, nor_now) = latched(plan, cycle - 1), latched(plan, cycle)
+            if (and_before ^ and_now) | (nor_before ^ nor_now) == MASK:
+                cases.add("back_to_back_xors_differ")
+        if before and before.kind == "read" and before.a not in operands:
+            cases.add("xor_after_read_of_other_rows")
+        stores = [earlier for earlier in operations[:cycle] if earlier.kind in ("write", "xor")]
+        if stores and stores[-1].kind == "write" and stores[-1].d in operands:
+            cases.add("xor_of_written_row")
+    return cases
+
+
+# metered macro
+
+def metered_macro(text, folder):
+    """The macro netlist with the supply pins of the sequencer and the columns on nets of their own, each fed from
+    its supply through a zero-volt meter, or from a global net that the deck supplies (OWN_SOURCE). Relative
+    includes become absolute, because the copy lives elsewhere."""
+    lines, subcircuit, instance, macros = [], None, None, 0
+    renamed = {block: 0 for block, *_ in METERS}
+    for line in text.split("\n"):
+        words = line.lower().split()
+        if words and words[0] == ".include" and not Path(line.split()[1]).is_absolute():
+            line = f"{line.split()[0]} {(folder / line.split()[1]).resolve()}"
+        if words and not words[0].startswith("+"):
+            instance = words[0]
+        if words[:1] == [".subckt"]:
+            subcircuit = words[1]
+            if subcircuit == "novrix_macro":
+                lines += [f".global {net}" for block, _, _, net in METERS if block in OWN_SOURCE]
+                macros += 1
+        if subcircuit == "novrix_macro":
+            for block, pattern, supply, net in METERS:
+                if re.fullmatch(pattern, instance or ""):
+                    line, count = re.subn(rf"(?<!\S){supply}(?!\S)", net, line)
+                    renamed[block] += count
+            if words[:1] == [".ends"]:
+                lines += [f"vmeter_{block} {supply} {net} 0" for block, _, supply, net in METERS if block not in OWN_SOURCE]
+        if words[:1] == [".ends"]:
+            subcircuit = None
+        lines.append(line)
+    if macros != 1:
+        raise BenchError(f"the netlist defines novrix_macro {macros} times, not once")
+    if renamed != {"array": WORDS, "column_periphery": WORDS, "sequencer": 1}:
+        raise BenchError(f"supply pins renamed for the meters: {renamed}")
+    return "\n".join(lines)
+
+
+def meter_current(block):
+    return f"i(vmeter_{block})" if block in OWN_SOURCE else f"i(v.xmacro.vmeter_{block})"
+
+
+def supply_lines():
+    return ["vdd vdd 0 {vdd}"] + [f"vmeter_{block} {net} 0 {{vdd}}" for block, _, _, net in METERS if block in OWN_SOURCE]
 
 
 # stimulus
 
 def edge_time(period, cycle):
-    """Rising edge of a cycle. One period of reset comes first."""
-    return period * (cycle + 1)
+    return FIRST_EDGE + period * cycle
 
 
 def pin_levels(plan, period, vdd):
-    """{pin: [(time, volts)]}: inputs change half a nanosecond after each falling edge."""
+    """{pin: [(time, volts)]}: the first cycle's inputs stand from the start, each later cycle's change half a
+    nanosecond after the falling edge before it, and op returns to idle for the edge that closes the sequence."""
     levels = {}
 
     def put(pin, time, bit):
-        levels.setdefault(pin, [(0.0, 0.0)])
-        if levels[pin][-1][1] != bit * vdd:
-            levels[pin].append((time, bit * vdd))
+        points = levels.setdefault(pin, [(0.0, bit * vdd)])
+        if points[-1][1] != bit * vdd:
+            points.append((time, bit * vdd))
 
-    for pin in [f"op{n}" for n in range(2)] + [f"addr_{r}{n}" for r in "abd" for n in range(4)] + [f"din{n}" for n in range(BITS)]:
-        put(pin, 0.0, 0)
-    for cycle, operation in enumerate(plan.operations):
-        start = edge_time(period, cycle) - period / 2 + 0.5e-9
+    for cycle, operation in enumerate(plan.operations + [Operation("idle")]):
+        start = 0.0 if cycle == 0 else edge_time(period, cycle) - period / 2 + 0.5e-9
         for n in range(2):
             put(f"op{n}", start, operation.code >> n & 1)
-        for name, row in (("a", operation.a), ("b", operation.b), ("d", operation.d)):
-            for n in range(4):
-                put(f"addr_{name}{n}", start, row >> n & 1)
-        if operation.kind == "write":
+        if cycle == 0 or operation.kind != "idle":
+            for name, row in (("a", operation.a), ("b", operation.b), ("d", operation.d)):
+                for n in range(4):
+                    put(f"addr_{name}{n}", start, row >> n & 1)
+        if cycle == 0 or operation.kind == "write":
             for n in range(BITS):
                 put(f"din{n}", start, operation.data >> n & 1)
     return levels
@@ -182,18 +281,26 @@ def pwl(points):
     return "pwl(" + " ".join(words) + ")"
 
 
-def deck_text(plan, period, trim_code, vdd, header, netlist):
+def bitline_column(plan):
+    """A column whose operand A holds 0 in the first XOR, so that its BL stands near half the supply at word line B."""
+    first = first_xor(plan)
+    if first is None:
+        return None
+    operand = rows_before(plan, first)[plan.operations[first].a]
+    return next((bit for bit in range(BITS) if not operand >> bit & 1), None)
+
+
+def deck_text(plan, period, trim_code, vdd, header, netlist, macro, ibias=10e-6, max_step=MAX_STEP):
     cycles = len(plan.operations)
-    stop = edge_time(period, cycles) + 0.5e-9
+    stop = edge_time(period, cycles) + 1e-9
     lines = [f"* novrix macro, {cycles} cycles of {period * 1e9:.3g} ns, trim code {trim_code}",
-             f".include {header}", f".include {netlist}",
-             f".include {KIT_CELLS}", f".include {ROOT}/netlist/novrix_macro.spice", ""]
-    lines += [".options klu rshunt=1e12", "vdd vdd 0 {vdd}", "vbench vbench 0 {vdd}", ""]
+             f".include {header}", f".include {netlist}", f".include {KIT_CELLS}", f".include {macro}", ""]
+    lines += [".options klu rshunt=1e12", *supply_lines(), "vbench vbench 0 {vdd}", ""]
 
     lines += ["* clock, reset and inputs through kit buffers on the bench supply"]
-    lines.append(f"vclock clock_source 0 pulse(0 {{vdd}} {edge_time(period, 0):.4e} {EDGE:.3e} {EDGE:.3e} {period / 2 - EDGE:.4e} {period:.4e})")
+    lines.append(f"vclock clock_source 0 pulse(0 {{vdd}} {FIRST_EDGE:.4e} {EDGE:.3e} {EDGE:.3e} {period / 2 - EDGE:.4e} {period:.4e})")
     lines.append("xclock_buffer clk clock_source vbench 0 sg13g2_buf_4")
-    lines.append(f"vreset rst_n_source 0 pwl(0 0 {period * 0.75:.4e} 0 {period * 0.75 + EDGE:.4e} {{vdd}})")
+    lines.append(f"vreset rst_n_source 0 pwl(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + EDGE:.4e} {{vdd}})")
     lines.append("xreset_buffer rst_n rst_n_source vbench 0 sg13g2_buf_1")
     for pin, points in pin_levels(plan, period, vdd).items():
         lines.append(f"v{pin} {pin}_source 0 {pwl(points)}")
@@ -202,11 +309,11 @@ def deck_text(plan, period, trim_code, vdd, header, netlist):
         lines.append(f"vtrim{n} trim{n}_source 0 {{vdd * {trim_code >> n & 1}}}")
         lines.append(f"xtrim{n}_buffer trim{n} trim{n}_source vbench 0 sg13g2_buf_1")
     lines += ["vsleep sleep_source 0 0", "xsleep_buffer sleep sleep_source vbench 0 sg13g2_buf_1"]
-    lines += [f"ibias vbench ibias_meter {IBIAS:g}", "ribias vbench ibias_meter 10meg", "vibias_meter ibias_meter ibias 0", ""]
+    lines += [f"ibias vbench ibias_meter {ibias:g}", "ribias vbench ibias_meter 10meg", "vibias_meter ibias_meter ibias 0", ""]
 
     pins = ("clk rst_n op0 op1 " + " ".join(f"addr_{r}{n}" for r in "abd" for n in range(4)) + " "
             + " ".join(f"din{n}" for n in range(BITS)) + " " + " ".join(f"dout{n}" for n in range(BITS)) + " trim0 trim1 trim2 sleep ibias vdd 0")
-    lines += ["* macro, with a kit inverter on each output", f"xmacro {pins} novrix_macro"]
+    lines += ["* macro with its supply meters, and a kit inverter on each output", f"xmacro {pins} novrix_macro"]
     lines += [f"xload{n} dout_load{n} dout{n} vbench 0 sg13g2_inv_1" for n in range(BITS)]
     lines.append("")
 
@@ -217,15 +324,18 @@ def deck_text(plan, period, trim_code, vdd, header, netlist):
             lines.append(f".ic v(xmacro.xcolumn{bit}.xcell{row}.q)={level * vdd:.4g} v(xmacro.xcolumn{bit}.xcell{row}.qb)={(1 - level) * vdd:.4g}")
     lines.append("")
 
+    column = bitline_column(plan)
     saved = [f"v(dout{n})" for n in range(BITS)] + ["v(vdd)", "i(vdd)", "i(vibias_meter)"]
+    saved += [meter_current(block) for block, *_ in METERS]
     saved += [f"v(xmacro.xcolumn{bit}.xcell{row}.q)" for row in range(WORDS) for bit in range(BITS)]
-    saved += ["v(xmacro.xcolumn0.bl)", "v(xmacro.xcolumn0.blb)"] + [f"v(xmacro.wl{row})" for row in range(WORDS)]
+    if column is not None:
+        saved += [f"v(xmacro.xcolumn{column}.bl)", f"v(xmacro.xcolumn{column}.blb)"]
+    saved += [f"v(xmacro.wl{row})" for row in range(WORDS)]
     lines += [".save " + " ".join(saved[start:start + 8]) for start in range(0, len(saved), 8)]
-    lines.append(f".tran 0.1n {stop:.4e} 0 0.5n")
     lines.append("")
 
     lines += measures(plan, period, vdd)
-    lines.append(".end")
+    lines += ["", ".control", f"tran 0.1n {stop:.4e} 0 {max_step:.3g}", "rusage all", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -234,25 +344,29 @@ def measures(plan, period, vdd):
     for expectation in plan.expected:
         sample = edge_time(period, expectation.cycle + 1) - 0.3e-9
         lines += [f".meas tran dout_c{expectation.cycle}_b{bit} find v(dout{bit}) at={sample:.4e}" for bit in range(BITS)]
-    end = edge_time(period, len(plan.operations)) + 0.4e-9
+    end = edge_time(period, len(plan.operations)) + 0.8e-9
     lines += [f".meas tran q_r{row}_b{bit} find v(xmacro.xcolumn{bit}.xcell{row}.q) at={end:.4e}" for row in range(WORDS) for bit in range(BITS)]
     lines.append(".meas tran supply find v(vdd) at=1e-10")
     for cycle, operation in enumerate(plan.operations):
         if operation.kind == "xor":
-            start = edge_time(period, cycle)
-            lines.append(f".meas tran charge_c{cycle} integ i(vdd) from={start:.4e} to={start + period:.4e}")
-            lines.append(f".meas tran bias_c{cycle} integ i(vibias_meter) from={start:.4e} to={start + period:.4e}")
+            lines += energy_measures(cycle, edge_time(period, cycle), edge_time(period, cycle + 1))
     for cycle, row in idle_after_write(plan):
         # the low phase only, because the write-back before it closes its word line just after the edge
         start = edge_time(period, cycle) + period / 2
         lines.append(f".meas tran idle_wordline_c{cycle} max v(xmacro.wl{row}) from={start:.4e} to={start + period / 2:.4e}")
-    first = first_xor(plan)
-    if first is None:
-        return lines
-    operation = plan.operations[first]
-    column = next(bit for bit in range(BITS) if not rows_before(plan, first)[operation.a] >> bit & 1)
-    lines.append(f".meas tran bitline_c{first} find v(xmacro.xcolumn{column}.bl) when v(xmacro.wl{operation.b})={vdd / 2:.4g} rise=1 from={edge_time(period, first):.4e}")
+    column = bitline_column(plan)
+    if column is not None:
+        first = first_xor(plan)
+        wordline_b = plan.operations[first].b
+        lines.append(f".meas tran bitline_c{first} find v(xmacro.xcolumn{column}.bl) when v(xmacro.wl{wordline_b})={vdd / 2:.4g} rise=1 "
+                     f"from={edge_time(period, first):.4e}")
     return lines
+
+
+def energy_measures(cycle, start, stop):
+    window = f"from={start:.4e} to={stop:.4e}"
+    lines = [f".meas tran charge_c{cycle} integ i(vdd) {window}", f".meas tran bias_c{cycle} integ i(vibias_meter) {window}"]
+    return lines + [f".meas tran {block}_c{cycle} integ {meter_current(block)} {window}" for block, *_ in METERS]
 
 
 # results
@@ -273,6 +387,17 @@ def read_values(text):
     return values
 
 
+def cpu_seconds(text):
+    """Analysis CPU time of a deck and the part of it spent in the transient, from ngspice's rusage."""
+    total, transient = ANALYSIS_TIME.findall(text), TRANSIENT_TIME.findall(text)
+    if not total or not transient:
+        raise BenchError("no rusage in the ngspice log")
+    try:
+        return float(total[-1]), float(transient[-1])
+    except ValueError:
+        raise BenchError(f"unreadable rusage: {total[-1]}, {transient[-1]}") from None
+
+
 def need(values, name):
     if name not in values:
         raise BenchError(f"no value for {name}")
@@ -286,7 +411,7 @@ def judge(plan, values, period):
         raise BenchError(f"supply reads {supply} V")
     half = supply / 2
     figures = {}
-    wrong_dout = {"xor": 0, "read": 0}
+    wrong_dout = {"xor": 0, "read": 0, "hold": 0}
     for expectation in plan.expected:
         for bit in range(BITS):
             seen = need(values, f"dout_c{expectation.cycle}_b{bit}") > half
@@ -300,47 +425,30 @@ def judge(plan, values, period):
             wrong_rows += wrong
             wrong_results += wrong and row in results
     idle_openings = sum(need(values, f"idle_wordline_c{cycle}") > half for cycle, _ in idle_after_write(plan))
-    figures["errors"] = wrong_dout["xor"] + wrong_dout["read"] + wrong_rows + idle_openings
+    figures["errors"] = sum(wrong_dout.values()) + wrong_rows + idle_openings
     figures["xor_errors"] = wrong_dout["xor"] + wrong_results
-    figures["dout_errors_xor"] = wrong_dout["xor"]
-    figures["dout_errors_read"] = wrong_dout["read"]
+    for kind, count in wrong_dout.items():
+        figures[f"dout_errors_{kind}"] = count
     figures["stored_errors"] = wrong_rows
     figures["idle_wordline_openings"] = idle_openings
 
-    energies = []
-    for cycle, operation in enumerate(plan.operations):
-        if operation.kind == "xor":
-            energy = cycle_energy(need(values, f"charge_c{cycle}"), need(values, f"bias_c{cycle}"), supply)
-            figures[f"energy_cycle{cycle}_pj"] = energy * 1e12
-            energies.append(energy)
-    if energies:
-        figures["energy_pj"] = worst_energy(energies) * 1e12
+    cycles = [cycle for cycle, operation in enumerate(plan.operations) if operation.kind == "xor"]
+    if cycles:
+        blocks = {cycle: block_energies(values, cycle, supply) for cycle in cycles}
+        totals = {cycle: sum(energies.values()) for cycle, energies in blocks.items()}
+        for cycle in cycles:
+            figures[f"energy_cycle{cycle}_pj"] = totals[cycle] * 1e12
+        worst = worst_cycle(totals)
+        figures["energy_pj"] = totals[worst] * 1e12
+        figures["energy_worst_cycle"] = worst
+        figures["energy_mean_pj"] = sum(totals.values()) / len(cycles) * 1e12
+        for block in BLOCKS:
+            figures[f"energy_{block}_pj"] = blocks[worst][block] * 1e12
+            figures[f"energy_{block}_mean_pj"] = sum(energies[block] for energies in blocks.values()) / len(cycles) * 1e12
     first = first_xor(plan)
     if first is not None:
         figures["bitline_at_wordline_b_mv"] = (need(values, f"bitline_c{first}") - half) * 1000
     return figures
-
-
-def combine(parts):
-    """One set of figures from the figures of plans run one after the other: counts add, the worst energy is kept,
-    each cycle's energy is renamed by its place in the whole sequence, and the first bitline figure stands."""
-    whole, offset = {}, 0
-    for plan, figures in parts:
-        for name, value in figures.items():
-            cycle = re.fullmatch(r"energy_cycle(\d+)_pj", name)
-            if cycle:
-                whole[f"energy_cycle{int(cycle[1]) + offset}_pj"] = value
-            elif name == "energy_pj":
-                whole[name] = max(whole.get(name, value), value)
-            elif name == "bitline_at_wordline_b_mv":
-                whole.setdefault(name, value)
-            else:
-                whole[name] = whole.get(name, 0) + value
-        offset += len(plan.operations)
-    for name in ("errors", "xor_errors", "energy_pj"):
-        if name not in whole:
-            raise BenchError(f"no {name} in any part of the sequence")
-    return whole
 
 
 def cycle_energy(charge, bias_charge, supply):
@@ -352,10 +460,26 @@ def cycle_energy(charge, bias_charge, supply):
     return (delivered + bias_charge) * supply
 
 
-def worst_energy(energies):
+def block_energies(values, cycle, supply):
+    """{block: joules} of one XOR cycle. A block on a source of its own reads a negative charge, like vdd, and the
+    two sources together deliver what vdd alone delivers to the product. The rows' share is that charge less the
+    metered blocks, so the blocks add up to cycle_energy."""
+    own = sum(need(values, f"{block}_c{cycle}") for block in OWN_SOURCE)
+    total = cycle_energy(need(values, f"charge_c{cycle}") + own, need(values, f"bias_c{cycle}"), supply)
+    charges = {block: need(values, f"{block}_c{cycle}") * (-1 if block in OWN_SOURCE else 1) for block, *_ in METERS}
+    charges["bias"] = need(values, f"bias_c{cycle}")
+    charges["rows"] = total / supply - sum(charges.values())
+    negative = [block for block, charge in charges.items() if charge < 0]
+    if negative:
+        raise BenchError(f"cycle {cycle}: {', '.join(negative)} delivered charge instead of drawing it")
+    return {block: charges[block] * supply for block in BLOCKS}
+
+
+def worst_cycle(energies):
+    """The cycle of the highest energy in {cycle: energy}."""
     if not energies:
         raise BenchError("no XOR cycle to take energy from")
-    return max(energies)
+    return max(energies, key=energies.get)
 
 
 def trim_result(values):
@@ -367,43 +491,35 @@ def trim_result(values):
 
 # running
 
-def simulate(deck, folder, name, minutes):
-    return simulate_all([(deck, folder, name)], minutes)[0]
-
-
-def simulate_all(runs, minutes):
-    """Run the decks side by side, one ngspice process each, and read their values."""
-    started = []
-    for deck, folder, name in runs:
-        folder.mkdir(parents=True, exist_ok=True)
-        (folder / f"{name}.sp").write_text(deck)
-        log = open(folder / f"{name}.log", "w")
-        started.append((subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT), log))
-    deadline = time.monotonic() + minutes * 60
-    try:
-        for process, _ in started:
-            process.wait(timeout=max(1.0, deadline - time.monotonic()))
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"a macro deck ran past {minutes} minutes") from None
-    finally:
-        for process, log in started:
+def simulate(deck, folder, name):
+    """Run one deck and return its log."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / f"{name}.sp").write_text(deck)
+    with open(folder / f"{name}.log", "w") as log:
+        process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+        try:
+            process.wait()
+        finally:
             if process.poll() is None:
                 process.kill()
-            log.close()
-    values = []
-    for (deck, folder, name), (process, _) in zip(runs, started):
-        if process.returncode != 0:
-            raise BenchError(f"ngspice exit code {process.returncode} in {name}; see {folder / name}.log")
-        values.append(read_values((folder / f"{name}.log").read_text()))
-    return values
+                process.wait()
+    if process.returncode != 0:
+        raise BenchError(f"ngspice exit code {process.returncode} in {name}; see {folder / name}.log")
+    return (folder / f"{name}.log").read_text()
+
+
+def stop_on_terminate(number, frame):
+    raise SystemExit(128 + number)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--period", type=float, required=True)
     parser.add_argument("--preload", action="store_true")
-    parser.add_argument("--minutes", type=float, default=66)
+    parser.add_argument("--ibias", type=float, default=10e-6)
     args = parser.parse_args(argv)
+    if not 0 < args.ibias <= 10e-6:
+        raise BenchError(f"ibias {args.ibias} A is outside (0, 10 uA]")
     header, netlist, folder = (os.environ.get(name) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
     if not (header and netlist and folder):
         raise BenchError("SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR must be set")
@@ -411,22 +527,27 @@ def main(argv=None):
     if vdd <= 0:
         raise BenchError("SIGNOFF_VDD must be set")
 
+    # a terminated bench takes its ngspice run down with it
+    signal.signal(signal.SIGTERM, stop_on_terminate)
+
     trim_deck = "\n".join([f"* novrix trim search at {os.environ.get('SIGNOFF_CORNER', '')}", f".include {header}", f".include {netlist}",
                            f".include {KIT_CELLS}", f".include {ROOT}/benches/trim_column.inc", f".param trim_code=3 vdd={vdd}",
                            f".include {ROOT}/benches/trim_search.inc", ".end", ""])
-    trim_values = simulate(trim_deck, folder / "trim", "trim", 5)
-    code, trim_error = trim_result(trim_values)
+    code, trim_error = trim_result(read_values(simulate(trim_deck, folder / "trim", "trim")))
 
-    # The whole sequence runs as two decks side by side, the second preloaded with what the first leaves,
-    # because one deck of twelve cycles runs past the time that CI allows.
-    parts = [preloaded_plan()] if args.preload else split(full_plan(), 7)
-    runs = [(deck_text(part, args.period, code, vdd, header, netlist), folder / f"macro{index}", "macro") for index, part in enumerate(parts)]
-    values = simulate_all(runs, args.minutes)
-    figures = combine([(part, judge(part, part_values, args.period)) for part, part_values in zip(parts, values)])
+    plan = preloaded_plan() if args.preload else full_plan()
+    macro = folder / "macro" / "novrix_macro_metered.spice"
+    macro.parent.mkdir(parents=True, exist_ok=True)
+    macro.write_text(metered_macro(MACRO.read_text(), MACRO.parent))
+    log = simulate(deck_text(plan, args.period, code, vdd, header, netlist, macro, args.ibias), folder / "macro", "macro")
+    figures = judge(plan, read_values(log), args.period)
+    total, transient = cpu_seconds(log)
     print(f"trim_code = {code}")
     print(f"trim_bitline_error_mv = {trim_error:.4g}")
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    print(f"macro_cpu_s = {total:.4g}")
+    print(f"macro_transient_cpu_s = {transient:.4g}")
     return 0
 
 

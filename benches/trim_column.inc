@@ -3,9 +3,9 @@
 * high node of cell B sits on it while word line B is open.
 .include column_bench.inc
 
-xdriver_a vddp 0 0 pa pb wb clamp wla vddp 0 novrix_wordline_driver
-xdriver_b 0 vddp 0 pa pb wb clamp wlb vddp 0 novrix_wordline_driver
-xdriver_d 0 0 vddp pa pb wb clamp wld vddp 0 novrix_wordline_driver
+xdriver_a vddp 0 0 pa pb wb_column clamp wla vddp 0 novrix_wordline_driver
+xdriver_b 0 vddp 0 pa pb wb_column clamp wlb vddp 0 novrix_wordline_driver
+xdriver_d 0 0 vddp pa pb wb_column clamp wld vddp 0 novrix_wordline_driver
 
 * the other 15 columns on each word line: 30 access gates and their wire
 xload_a 0 wla 0 0 sg13_lv_nmos w=6u l=0.13u

@@ -13,7 +13,7 @@ set searching = 1
 while $searching > 0
   alterparam trim_code = $code
   reset
-  tran 10p 4n 0 10p
+  tran 20p 4n 0 20p
   let supply = 1e6
   meas tran supply find v(vdd) at=0.2n
   let half = supply / 2

@@ -129,39 +129,51 @@ are that review's. Those marked open are listed in ``signoff/pending``.
        followed an XOR at tt missed the bits whose latch had to rise.
      - blocks function_typical
      - Set latches, cleared by a pulse from the delay line in the precharge window of
-       every compute and set only by the sense pair (doc/failure_latch_history.md).
+       every compute and set only by the sense pair (see "Latches that kept the previous result").
      - history bench at every corner; macro bench
    * - R2
      - The sense output fell only to the opposite bitline's level, which the latch could
        not tell from a high at ss_cold and sf_cold.
      - blocks every row at ss_cold and sf_cold
      - PMOS sense gated by the opposite bitline, drawing from its own bitline through an
-       enable, output cleared to ground until sense (doc/failure_sense_split.md).
+       enable, output cleared to ground until sense (see "Sense pair at a 0.6 VDD split, cold corners").
      - sense bench at four corners and over 30 mismatch samples at ss_cold and ff_hot;
        macro bench
    * - R3
      - dout is decoded from the latches and the registered read select, so in the cycle
        after a read it falls to the XOR of a complementary pair.
      - wrong dout after a read
-     - Open: dout is still taken from the latches through the read select.
-     - pending, dout_after_read
+     - A pass-gate latch after the read select, opened by a pulse stretcher from sense
+       enable, takes dout when the set latches have settled and holds it until the next
+       sense (see "dout hold that closed before the latches settled").
+     - history bench checks dout across the next edge at every corner; macro bench
+       checks dout at the end of the write and idle cycles after a read
    * - R4
      - Write-back off and precharge on travel equal paths, so drivers and precharge
        overlap at each edge.
      - driver and precharge fight
-     - Open.
-     - pending, release_gap
+     - The precharge replica holds precharge off while the columns' write enable is high,
+       and the write-enable replica waits for precharge to be off. Word line D follows
+       the columns' write enable (see "Word line D opened before the write drivers").
+     - delay_line bench at the columns, both edges: release_window and write_wait, at
+       least 0.1 ns (0.218 and 0.211 ns at ff_hot)
    * - R5
      - Energy over the limit, 4.86 pJ at tt in the first landing.
      - breaks energy_per_cycle
-     - Open. The present sense and latch clear raised it (see signoff/pending).
-     - macro bench at tt
+     - Open. The delay line's output chains were sized for their real loads (0.44 pJ
+       less in its own bench), and the macro bench reads each block from its own supply
+       meter: 4.73 pJ in the worst cycle at tt, the rows 1.98 pJ of it (see "Energy per
+       XOR cycle over 4 pJ", three attempts).
+     - macro bench at tt, energy by block; signoff/pending
    * - R6
      - Standby current taken 20 to 36 ns into sleep, with the array source at 42 mV of
        its settled 0.3 V.
      - standby_leakage unproven
-     - Open: the standby deck still measures before the source has settled.
-     - pending, standby_settled_source
+     - The standby deck holds only each cell's high node, so the array source starts at
+       its sleeping level, and takes the current between two readings of vssa 1 us apart,
+       which must agree within 5 mV. Settled, the macro draws 1.42 uA at ff_hot, over the
+       limit (see "Standby leakage at ff_hot").
+     - standby bench at ff_hot; signoff/pending, standby_leakage
    * - R7
      - CI needs more CPU than a 2-core machine has in 120 minutes.
      - blocks landing on a small machine
@@ -187,11 +199,49 @@ are that review's. Those marked open are listed in ``signoff/pending``.
    * - R10
      - Precharge started only by a write-back would leave the bitlines low after a read.
      - cell flips after a read
-     - Precharge is a level in the delay line: on whenever no compute window, sense or
-       write-back is on. The write enable does not yet wait for precharge to turn off.
-     - macro sequence with a read followed by an XOR; pending, release_gap
+     - Precharge is a level: on whenever no compute window or sense is open and neither
+       the write-back level nor the columns' write enable is high. The write enable waits
+       for precharge to turn off (R4).
+     - delay_line bench, precharge_after_read; macro sequence with a read followed by
+       an XOR
    * - R11
      - The delay line's mirror may not settle within two idle cycles after ibias returns.
      - XOR after wake writes 0xFFFF
-     - Open: no minimum time is given yet and the standby deck wakes into a read.
-     - pending, bias_after_wake
+     - ibias must be on at least C (V_GS + 5 I/g_m) / I before the first cycle that is
+       not idle, 51 ns at 10 uA (datasheet, Standby and wake). Idle cycles do not start
+       the delay line, so this replaces the plan's rule that ibias returns before sleep
+       falls. The deck turns ibias on at that latest time and runs an XOR after two
+       idle cycles.
+     - standby bench at ff_hot: wake XOR and every cell checked
+
+Corner crossings
+----------------
+
+The shortest testbench of each block was run once at four crossings of process, supply,
+temperature and passives (see "Corner crossings"). The two findings below are open, and the
+circuit has not been changed for them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - X1
+     - At ff, 125 C and 1.08 V the parts of the delay line that the leg current does not
+       set grow by half, and the 12 um leg of code 0 leaves saturation, so code 7 is only
+       2.58 times code 0.
+     - misses trim_span at ff_hot_low; bitline_at_wordline_b still met (+3.7 mV)
+     - Open. Proposed: a code-0 leg of 15 um with a 3 um switch and the other codes
+       spaced again, in stages 2 and 4 ("Delay line at fast process, 125 C and 1.08 V").
+     - delay_line at ff_hot_low in the crossings configuration
+   * - X2
+     - At the same crossing the release path, made of plain gates, slows more than the
+       current-starved stage 1, so precharge lasts 0.589 ns.
+     - misses precharge_window at ff_hot_low; history and trim still pass
+     - Open. Proposed: about 25 ps less from the columns' write enable to pre_n, which
+       leaves release near 0.19 ns at ff_hot_wcs.
+     - delay_line at ff_hot_low in the crossings configuration

@@ -22,7 +22,7 @@ xcell15 bl blb wl15 vdd vssa vss novrix_bitcell
 
 xprecharge bl blb pre_n vdd novrix_precharge
 xsense bl blb se sa sb vdd vddp vss novrix_sense
-xlatch sa sb clr rd clamp and_q nor_q dout vddp vss novrix_latch
+xlatch sa sb clr rd clamp se and_q nor_q dout vddp vss novrix_latch
 xwrite and_q nor_q din wsel wb bl blb vddp vss novrix_write_driver
 
 * bitline wire, about 60 um of metal2 over 16 cells and the periphery

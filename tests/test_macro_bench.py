@@ -11,9 +11,16 @@ sys.path.insert(0, str(ROOT / "benches"))
 import macro  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
+P, Q = macro.FIRST_PATTERN, macro.SECOND_PATTERN
+NOT_P, NOT_Q = macro.complement(P), macro.complement(Q)
+
+# charges of one XOR cycle, in coulombs, and what they give at 1.2 V, in pJ; vdd and the array's own source
+# deliver 2.5 pC between them
+CHARGES = {"charge": -1.5e-12, "array": -1.0e-12, "bias": 0.2e-12, "column_periphery": 0.6e-12, "sequencer": 0.4e-12}
+BLOCK_PJ = {"array": 1.2, "column_periphery": 0.72, "rows": 0.6, "sequencer": 0.48, "bias": 0.24}
 
 
-def correct_values(plan, period, supply=1.2):
+def correct_values(plan, supply=1.2):
     values = {"supply": supply}
     for expectation in plan.expected:
         for bit in range(macro.BITS):
@@ -23,42 +30,70 @@ def correct_values(plan, period, supply=1.2):
             values[f"q_r{row}_b{bit}"] = supply * (plan.final[row] >> bit & 1)
     for cycle, operation in enumerate(plan.operations):
         if operation.kind == "xor":
-            values[f"charge_c{cycle}"] = -2.5e-12
-            values[f"bias_c{cycle}"] = 0.2e-12
-        if operation.kind == "idle" and cycle > 0 and plan.operations[cycle - 1].kind in ("write", "xor"):
-            values[f"idle_wordline_c{cycle}"] = 0.01
-    first = next(cycle for cycle, operation in enumerate(plan.operations) if operation.kind == "xor")
-    values[f"bitline_c{first}"] = supply / 2 + 0.05
+            values.update({f"{name}_c{cycle}": charge for name, charge in CHARGES.items()})
+    for cycle, _ in macro.idle_after_write(plan):
+        values[f"idle_wordline_c{cycle}"] = 0.01
+    values[f"bitline_c{macro.first_xor(plan)}"] = supply / 2 + 0.05
+    return values
+
+
+def scaled(values, cycle, factor):
+    """values with every charge of one cycle scaled, so that cycle's energy and each of its blocks scale alike."""
+    values = dict(values)
+    for name in CHARGES:
+        values[f"{name}_c{cycle}"] *= factor
     return values
 
 
 # function model
 
-def test_xor_results_follow_the_written_rows():
+def test_full_plan_results_and_final_rows():
     plan = macro.full_plan()
-    p, q = macro.FIRST_PATTERN, macro.SECOND_PATTERN
-    xors = [expectation.dout for expectation in plan.expected if expectation.kind == "xor"]
-    assert xors == [p ^ macro.complement(q), p ^ q, macro.complement(p) ^ q, macro.complement(p) ^ macro.complement(q)]
-    assert plan.final[2] == p ^ q
-    reads = [expectation.dout for expectation in plan.expected if expectation.kind == "read"]
-    assert reads[1] == macro.complement(reads[2])
+    assert plan.initial[0:4] == [P, Q, NOT_P, NOT_Q]
+    assert [(e.cycle, e.kind, e.dout) for e in plan.expected] == [
+        (0, "xor", P ^ Q), (1, "xor", P ^ NOT_Q), (2, "read", P ^ Q), (3, "hold", P ^ Q),
+        (4, "hold", P ^ Q), (5, "xor", NOT_P ^ NOT_Q), (6, "read", P ^ NOT_Q), (7, "xor", NOT_P ^ Q)]
+    assert plan.final[4:8] == [NOT_P ^ NOT_Q, P ^ Q, P ^ NOT_Q, NOT_P ^ Q]
+    assert plan.final[0:4] == plan.initial[0:4] and plan.final[8:] == plan.initial[8:]
+
+
+def test_dout_holds_only_after_a_result():
+    operations = [macro.Operation("idle"), macro.Operation("read", a=1), macro.Operation("write", d=2, data=7), macro.Operation("idle")]
+    plan = macro.plan_of([0, 5, 0] + [0] * 13, operations)
+    assert [(e.cycle, e.kind, e.dout) for e in plan.expected] == [(1, "read", 5), (2, "hold", 5), (3, "hold", 5)]
 
 
 def test_plans_cover_every_operand_pair_in_every_column():
     assert macro.covers_every_pair(macro.full_plan())
     assert macro.covers_every_pair(macro.preloaded_plan())
-    single = macro.plan_of([0] * macro.WORDS, [macro.Operation("xor", a=0, b=1, d=2)])
+    single = macro.plan_of(macro.preloaded_rows(), [macro.Operation("xor", a=0, b=1, d=5), macro.Operation("xor", a=2, b=3, d=6)])
     assert not macro.covers_every_pair(single)
 
 
-def test_read_of_one_is_followed_by_xor_of_one_and_zero():
+def test_full_plan_holds_every_sequence_case():
     plan = macro.full_plan()
-    kinds = [operation.kind for operation in plan.operations]
-    read = kinds.index("read")
-    assert kinds[read + 1] == "xor"
-    rows = macro.rows_before(plan, read + 1)
-    operation = plan.operations[read + 1]
-    assert any(rows[operation.a] >> bit & 1 and not rows[operation.b] >> bit & 1 for bit in range(macro.BITS))
+    assert len(plan.operations) == 8
+    assert macro.sequence_cases(plan) == set(macro.SEQUENCE_CASES)
+
+
+@pytest.mark.parametrize("missing, cycle, operation", [
+    ({"back_to_back_xors_differ", "every_pair"}, 1, macro.Operation("xor", a=2, b=3, d=6)),
+    ({"read_write_idle"}, 4, macro.Operation("read", a=5)),
+    ({"xor_of_written_row", "every_pair"}, 3, macro.Operation("write", d=8, data=NOT_P)),
+    ({"xor_in_place"}, 5, macro.Operation("xor", a=4, b=3, d=8)),
+    ({"xor_after_read_of_other_rows", "every_pair"}, 7, macro.Operation("xor", a=2, b=6, d=7)),
+    ({"every_pair"}, 7, macro.Operation("xor", a=0, b=1, d=7)),
+])
+def test_each_sequence_case_is_missed_without_its_cycle(missing, cycle, operation):
+    operations = list(macro.full_plan().operations)
+    operations[cycle] = operation
+    assert set(macro.SEQUENCE_CASES) - macro.sequence_cases(macro.plan_of(macro.preloaded_rows(), operations)) == missing
+
+
+def test_preloaded_plan_runs_four_xors_and_a_read():
+    plan = macro.preloaded_plan()
+    assert [operation.kind for operation in plan.operations] == ["xor"] * 4 + ["read"]
+    assert [e.dout for e in plan.expected] == [P ^ Q, NOT_P ^ NOT_Q, P ^ NOT_Q, NOT_P ^ Q, P ^ Q]
 
 
 # stimulus
@@ -68,41 +103,212 @@ def test_pwl_holds_then_moves_in_one_edge():
         "pwl(0 0 1.0000e-09 0 1.0500e-09 1.2 3.0000e-09 1.2 3.0500e-09 0)"
 
 
-def test_inputs_change_half_a_nanosecond_after_the_falling_edge():
-    plan = macro.plan_of([0] * macro.WORDS, [macro.Operation("idle"), macro.Operation("write", d=5, data=1)])
+def test_first_inputs_stand_from_the_start_and_later_ones_follow_the_falling_edge():
+    plan = macro.plan_of([0] * macro.WORDS, [macro.Operation("read", a=3), macro.Operation("write", d=5, data=1)])
     levels = macro.pin_levels(plan, 20e-9, 1.2)
-    start = macro.edge_time(20e-9, 1) - 10e-9 + 0.5e-9
-    assert levels["op0"] == [(0.0, 0.0), (start, 1.2)]
-    assert levels["op1"] == [(0.0, 0.0)]
-    assert levels["addr_d0"] == [(0.0, 0.0), (start, 1.2)] and levels["addr_d1"] == [(0.0, 0.0)]
-    assert levels["din0"][-1] == (start, 1.2)
+    second = macro.FIRST_EDGE + 20e-9 - 10e-9 + 0.5e-9
+    closing = macro.FIRST_EDGE + 40e-9 - 10e-9 + 0.5e-9
+    assert levels["op1"] == [(0.0, 1.2), (second, 0.0)]
+    assert levels["op0"] == [(0.0, 0.0), (second, 1.2), (closing, 0.0)]
+    assert levels["addr_a0"] == [(0.0, 1.2), (second, 0.0)] and levels["addr_a2"] == [(0.0, 0.0)]
+    assert levels["addr_d0"] == [(0.0, 0.0), (second, 1.2)] and levels["addr_d1"] == [(0.0, 0.0)]
+    assert levels["din0"] == [(0.0, 0.0), (second, 1.2)] and levels["din1"] == [(0.0, 0.0)]
+
+
+def test_idle_cycle_keeps_the_addresses():
+    plan = macro.plan_of([0] * macro.WORDS, [macro.Operation("xor", a=1, b=2, d=3), macro.Operation("idle")])
+    levels = macro.pin_levels(plan, 20e-9, 1.2)
+    assert levels["addr_a0"] == [(0.0, 1.2)] and levels["addr_d1"] == [(0.0, 1.2)]
+    assert levels["op0"][-1] == (pytest.approx(macro.FIRST_EDGE + 10.5e-9), 0.0)
+
+
+def test_deck_meters_bias_step_and_rusage(tmp_path):
+    plan = macro.full_plan()
+    deck = macro.deck_text(plan, 20e-9, 2, 1.2, "header.spice", "cells.spice", tmp_path / "metered.spice", 2e-6, 0.5e-9)
+    lines = deck.split("\n")
+    assert lines[0].startswith("*") and ".options klu rshunt=1e12" in lines
+    assert "ibias vbench ibias_meter 2e-06" in lines
+    assert "vdd vdd 0 {vdd}" in lines and "vmeter_array vdd_columns 0 {vdd}" in lines
+    assert f".include {tmp_path / 'metered.spice'}" in lines and "novrix_macro.spice" not in deck
+    assert ".meas tran array_c0 integ i(vmeter_array) from=4.0000e-09 to=2.4000e-08" in lines
+    assert ".meas tran column_periphery_c0 integ i(v.xmacro.vmeter_column_periphery) from=4.0000e-09 to=2.4000e-08" in lines
+    assert ".meas tran sequencer_c7 integ i(v.xmacro.vmeter_sequencer) from=1.4400e-07 to=1.6400e-07" in lines
+    assert ".meas tran dout_c3_b0 find v(dout0) at=8.3700e-08" in lines
+    assert ".meas tran q_r0_b0 find v(xmacro.xcolumn0.xcell0.q) at=1.6480e-07" in lines
+    assert ".meas tran idle_wordline_c4 max v(xmacro.wl4) from=9.4000e-08 to=1.0400e-07" in lines
+    assert ".meas tran bitline_c0 find v(xmacro.xcolumn2.bl) when v(xmacro.wl1)=0.6 rise=1 from=4.0000e-09" in lines
+    control = lines[lines.index(".control"):]
+    assert control == [".control", "tran 0.1n 1.6500e-07 0 5e-10", "rusage all", ".endc", ".end", ""]
+
+
+# metered macro
+
+def logical_lines(text):
+    lines = []
+    for line in text.split("\n"):
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def ports(text, name):
+    line = next(line for line in logical_lines(text) if line.lower().startswith(f".subckt {name} "))
+    return line.split()[2:]
+
+
+def test_metered_copy_differs_from_the_macro_only_by_meters_and_supply_nets():
+    original = macro.MACRO.read_text()
+    copy = macro.metered_macro(original, macro.MACRO.parent)
+    assert macro.MACRO.read_text() == original
+    meters = [line for line in copy.split("\n") if line.startswith(("vmeter_", ".global"))]
+    assert meters == [".global vdd_columns", "vmeter_column_periphery vddp vddp_columns 0",
+                      "vmeter_sequencer vddp vddp_sequencer 0"]
+    assert copy.split("\n").index(".global vdd_columns") + 1 == copy.split("\n").index(
+        next(line for line in copy.split("\n") if line.startswith(".subckt novrix_macro")))
+    kept = [line for line in copy.split("\n") if not line.startswith(("vmeter_", ".global"))]
+    before = original.split("\n")
+    assert len(kept) == len(before)
+    for old, new in zip(before, kept):
+        if old.startswith(".include"):
+            assert Path(new.split()[1]) == (macro.MACRO.parent / old.split()[1]).resolve()
+            continue
+        assert len(old.split()) == len(new.split())
+        for old_word, new_word in zip(old.split(), new.split()):
+            assert old_word == new_word or (old_word, new_word) in {
+                ("vdd", "vdd_columns"), ("vddp", "vddp_columns"), ("vddp", "vddp_sequencer")}
+
+    # renamed words are exactly the supply pins of the columns and the sequencer
+    column_ports = ports((ROOT / "netlist" / "novrix_column.spice").read_text(), "novrix_column")
+    sequencer_ports = ports((ROOT / "build" / "netlist" / "novrix_sequencer.spice").read_text(), "novrix_sequencer")
+    instances = {line.split()[0]: line.split()[1:-1] for line in logical_lines(copy) if line.startswith("x")}
+    for bit in range(macro.BITS):
+        pins = dict(zip(column_ports, instances[f"xcolumn{bit}"]))
+        assert pins["vdd"] == "vdd_columns" and pins["vddp"] == "vddp_columns"
+        assert sum("_columns" in net for net in pins.values()) == 2
+    pins = dict(zip(sequencer_ports, instances["xsequencer"]))
+    assert [port for port, net in pins.items() if net == "vddp_sequencer"] == ["vddp"]
+    assert "vddp_" not in " ".join(instances["xrows"])
+
+
+def test_metered_copy_of_a_macro_without_the_named_supply_fails():
+    with pytest.raises(macro.BenchError, match="sequencer"):
+        macro.metered_macro((CASES / "macro_renamed_supply.spice").read_text(), CASES)
+    text = (CASES / "macro_standin.spice").read_text()
+    with pytest.raises(macro.BenchError):
+        macro.metered_macro(text.replace(".subckt novrix_macro", ".subckt other_macro"), CASES)
+    with pytest.raises(macro.BenchError):
+        macro.metered_macro(text + text[text.index(".subckt novrix_macro"):], CASES)
+
+
+def test_meters_read_known_currents_in_ngspice(tmp_path):
+    """Stand-in resistors draw 1 uA a column from the array supply, 0.5 uA a column and 2 uA for the sequencer from
+    the switched supply, and 1 uA for the rows themselves, for 20 ns at 1.2 V."""
+    if not shutil.which("ngspice"):
+        pytest.fail("ngspice is not installed")
+    (tmp_path / "metered.spice").write_text(macro.metered_macro((CASES / "macro_standin.spice").read_text(), CASES))
+    deck = ["* meters on a stand-in macro", ".param vdd=1.2", ".include metered.spice", *macro.supply_lines(),
+            "xmacro vdd 0 novrix_macro",
+            "vibias_meter bias 0 0", ".meas tran supply find v(vdd) at=1n", *macro.energy_measures(0, 0, 20e-9),
+            ".control", "tran 1n 20n 0 1n", "rusage all", ".endc", ".end", ""]
+    (tmp_path / "meters.sp").write_text("\n".join(deck))
+    done = subprocess.run(["ngspice", "-b", "meters.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    values = macro.read_values(done.stdout + done.stderr)
+    assert values["array_c0"] == pytest.approx(-16 * 1e-6 * 20e-9, rel=1e-3)
+    assert values["charge_c0"] == pytest.approx(-(16 * 0.5e-6 + 2e-6 + 1e-6) * 20e-9, rel=1e-3)
+    assert values["column_periphery_c0"] == pytest.approx(16 * 0.5e-6 * 20e-9, rel=1e-3)
+    assert values["sequencer_c0"] == pytest.approx(2e-6 * 20e-9, rel=1e-3)
+    values["bias_c0"] = 0.0
+    blocks = macro.block_energies(values, 0, 1.2)
+    assert blocks["rows"] == pytest.approx(1e-6 * 20e-9 * 1.2, rel=1e-2)
+    assert blocks["array"] == pytest.approx(16 * 1e-6 * 20e-9 * 1.2, rel=1e-3)
+    assert macro.cpu_seconds(done.stdout)[0] >= 0
 
 
 # figures
 
-def test_correct_run_has_no_errors_and_its_energy():
+def test_correct_run_has_no_errors_and_its_energy_by_block():
     plan = macro.full_plan()
-    figures = macro.judge(plan, correct_values(plan, 20e-9), 20e-9)
-    assert figures["errors"] == 0 and figures["xor_errors"] == 0
-    assert figures["energy_pj"] == pytest.approx(3.24)
+    figures = macro.judge(plan, correct_values(plan), 20e-9)
+    assert figures["errors"] == 0 and figures["xor_errors"] == 0 and figures["dout_errors_hold"] == 0
+    assert figures["energy_pj"] == pytest.approx(3.24) and figures["energy_mean_pj"] == pytest.approx(3.24)
+    for block, energy in BLOCK_PJ.items():
+        assert figures[f"energy_{block}_pj"] == pytest.approx(energy)
+        assert figures[f"energy_{block}_mean_pj"] == pytest.approx(energy)
     assert figures["bitline_at_wordline_b_mv"] == pytest.approx(50)
+
+
+@pytest.mark.parametrize("high, low", [(0, 7), (7, 0)])
+def test_worst_cycle_gives_the_blocks_of_that_cycle_in_both_orders(high, low):
+    plan = macro.full_plan()
+    values = scaled(scaled(correct_values(plan), high, 1.5), low, 0.5)
+    figures = macro.judge(plan, values, 20e-9)
+    assert figures["energy_worst_cycle"] == high
+    assert figures["energy_pj"] == pytest.approx(3.24 * 1.5)
+    assert figures[f"energy_cycle{low}_pj"] == pytest.approx(3.24 * 0.5)
+    assert figures["energy_mean_pj"] == pytest.approx(3.24 * (1.5 + 0.5 + 2) / 4)
+    for block, energy in BLOCK_PJ.items():
+        assert figures[f"energy_{block}_pj"] == pytest.approx(energy * 1.5)
+        assert figures[f"energy_{block}_mean_pj"] == pytest.approx(energy)
+
+
+def test_block_that_delivers_charge_fails():
+    plan = macro.full_plan()
+    values = correct_values(plan)
+    values["sequencer_c5"] = -0.1e-12
+    with pytest.raises(macro.BenchError, match="sequencer"):
+        macro.judge(plan, values, 20e-9)
+    values = correct_values(plan)
+    values["array_c5"] = 0.1e-12
+    with pytest.raises(macro.BenchError, match="array"):
+        macro.judge(plan, values, 20e-9)
+    values = correct_values(plan)
+    values["column_periphery_c5"] = 3e-12
+    with pytest.raises(macro.BenchError, match="rows"):
+        macro.judge(plan, values, 20e-9)
 
 
 def test_one_wrong_xor_output_bit_counts_once_in_both_figures():
     plan = macro.full_plan()
-    values = correct_values(plan, 20e-9)
-    cycle = next(expectation.cycle for expectation in plan.expected if expectation.kind == "xor")
-    values[f"dout_c{cycle}_b7"] = 1.2 - values[f"dout_c{cycle}_b7"]
+    values = correct_values(plan)
+    values["dout_c1_b7"] = 1.2 - values["dout_c1_b7"]
     figures = macro.judge(plan, values, 20e-9)
-    assert figures["errors"] == 1 and figures["xor_errors"] == 1
+    assert figures["errors"] == 1 and figures["xor_errors"] == 1 and figures["dout_errors_xor"] == 1
+
+
+def test_dout_falling_after_a_read_is_a_hold_error_only():
+    plan = macro.full_plan()
+    values = correct_values(plan)
+    for bit in range(macro.BITS):
+        values[f"dout_c3_b{bit}"] = 0.0
+    figures = macro.judge(plan, values, 20e-9)
+    assert figures["dout_errors_hold"] == bin(P ^ Q).count("1") == 8
+    assert figures["errors"] == 8 and figures["xor_errors"] == 0 and figures["dout_errors_read"] == 0
 
 
 def test_disturbed_operand_row_is_an_error_but_not_an_xor_error():
     plan = macro.full_plan()
-    values = correct_values(plan, 20e-9)
+    values = correct_values(plan)
     values["q_r1_b3"] = 1.2 - values["q_r1_b3"]
     figures = macro.judge(plan, values, 20e-9)
     assert figures["errors"] == 1 and figures["xor_errors"] == 0 and figures["stored_errors"] == 1
+
+
+def test_wrong_result_row_is_an_xor_error():
+    plan = macro.full_plan()
+    values = correct_values(plan)
+    values["q_r4_b0"] = 1.2 - values["q_r4_b0"]
+    figures = macro.judge(plan, values, 20e-9)
+    assert figures["errors"] == 1 and figures["xor_errors"] == 1
+
+
+def test_word_line_opened_in_an_idle_cycle_is_an_error():
+    plan = macro.full_plan()
+    values = correct_values(plan)
+    values["idle_wordline_c4"] = 1.1
+    figures = macro.judge(plan, values, 20e-9)
+    assert figures["errors"] == 1 and figures["idle_wordline_openings"] == 1
 
 
 def test_cycle_energy_counts_delivered_charge_and_bias():
@@ -111,19 +317,20 @@ def test_cycle_energy_counts_delivered_charge_and_bias():
         macro.cycle_energy(2.5e-12, 0.2e-12, 1.2)
 
 
-def test_worst_energy_in_both_orders():
-    assert macro.worst_energy([1e-12, 2e-12]) == 2e-12
-    assert macro.worst_energy([2e-12, 1e-12]) == 2e-12
+def test_worst_cycle_in_both_orders():
+    assert macro.worst_cycle({0: 1e-12, 5: 2e-12}) == 5
+    assert macro.worst_cycle({0: 2e-12, 5: 1e-12}) == 0
     with pytest.raises(macro.BenchError):
-        macro.worst_energy([])
+        macro.worst_cycle({})
 
 
 def test_missing_value_fails():
     plan = macro.full_plan()
-    values = correct_values(plan, 20e-9)
-    del values["q_r15_b15"]
-    with pytest.raises(macro.BenchError):
-        macro.judge(plan, values, 20e-9)
+    for name in ("q_r15_b15", "dout_c4_b0", "column_periphery_c7", "bias_c0"):
+        values = correct_values(plan)
+        del values[name]
+        with pytest.raises(macro.BenchError):
+            macro.judge(plan, values, 20e-9)
 
 
 def test_failed_measure_and_garbled_value_fail():
@@ -132,6 +339,28 @@ def test_failed_measure_and_garbled_value_fail():
     with pytest.raises(macro.BenchError):
         macro.read_values("dout_c5_b0 = 1.2x\n")
     assert macro.read_values("dout_c5_b0 = 1.2\nother text\n") == {"dout_c5_b0": 1.2}
+
+
+def test_operating_point_that_fell_back_to_a_transient_fails():
+    log = "Note: Starting source stepping\nWarning: source stepping failed\nNote: Transient op started\nsupply = 1.2\n"
+    with pytest.raises(macro.BenchError, match="source stepping failed"):
+        macro.read_values(log)
+    assert macro.read_values("Note: Dynamic gmin stepping completed\nsupply = 1.2\n") == {"supply": 1.2}
+
+
+def test_cpu_time_from_rusage():
+    log = (CASES / "macro_rusage.log").read_text()
+    assert macro.cpu_seconds(log) == (612.5, 490.25)
+    with pytest.raises(macro.BenchError):
+        macro.cpu_seconds(log.replace("Transient analysis time", "Transient time"))
+    with pytest.raises(macro.BenchError):
+        macro.cpu_seconds(log.replace("= 612.5", "= 6x2.5"))
+
+
+def test_bias_above_the_datasheet_or_off_is_refused():
+    for ibias in ("11e-6", "0"):
+        with pytest.raises(macro.BenchError, match="ibias"):
+            macro.main(["--period", "20e-9", "--ibias", ibias])
 
 
 def test_trim_code_out_of_range_fails():
@@ -176,32 +405,3 @@ def test_search_walks_down_to_the_lowest_code(tmp_path):
 def test_search_walks_up_to_the_highest_code(tmp_path):
     values = macro.read_values(search("trim_search_high_end.sp", tmp_path))
     assert macro.trim_result(values) == (7, pytest.approx(40))
-
-
-def test_split_sequence_ends_where_the_whole_does():
-    plan = macro.full_plan()
-    first, second = macro.split(plan, 7)
-    assert second.initial == macro.rows_before(plan, 7)
-    assert second.final == plan.final
-    assert [e.dout for e in first.expected + second.expected] == [e.dout for e in plan.expected]
-
-
-def test_word_line_opened_in_an_idle_cycle_is_an_error():
-    first, _ = macro.split(macro.full_plan(), 7)
-    values = correct_values(first, 20e-9)
-    values["idle_wordline_c6"] = 1.1
-    figures = macro.judge(first, values, 20e-9)
-    assert figures["errors"] == 1 and figures["idle_wordline_openings"] == 1
-
-
-def test_combined_figures_add_counts_and_keep_the_worst_energy_in_both_orders():
-    first, second = macro.split(macro.full_plan(), 7)
-    low = {"errors": 1, "xor_errors": 0, "energy_pj": 3.0, "energy_cycle4_pj": 3.0, "bitline_at_wordline_b_mv": 10.0}
-    high = {"errors": 2, "xor_errors": 1, "energy_pj": 3.5, "energy_cycle1_pj": 3.5, "bitline_at_wordline_b_mv": -20.0}
-    for parts in ([(first, low), (second, high)], [(first, high), (second, low)]):
-        whole = macro.combine(parts)
-        assert whole["errors"] == 3 and whole["xor_errors"] == 1 and whole["energy_pj"] == 3.5
-    whole = macro.combine([(first, low), (second, high)])
-    assert whole["energy_cycle8_pj"] == 3.5 and whole["bitline_at_wordline_b_mv"] == 10.0
-    with pytest.raises(macro.BenchError):
-        macro.combine([(first, {"errors": 0})])

@@ -1,0 +1,10 @@
+* stand-in bitcell whose blb side never flips, its access too weak against the pull-up
+.subckt novrix_bitcell bl blb wl vdd vssa vss
+.param k=400 gup=50u gdown=500u
+bpull_q vdd q i = gup * 0.5 * (1 - tanh(k * (v(qb) - v(vdd) / 2))) * v(vdd, q)
+bdrop_q q vss i = gdown * 0.5 * (1 + tanh(k * (v(qb) - v(vdd) / 2))) * v(q, vss)
+bpull_qb vdd qb i = gup * 0.5 * (1 - tanh(k * (v(q) - v(vdd) / 2))) * v(vdd, qb)
+bdrop_qb qb vss i = gdown * 0.5 * (1 + tanh(k * (v(q) - v(vdd) / 2))) * v(qb, vss)
+rbl bl q 10k
+rblb blb qb 100k
+.ends

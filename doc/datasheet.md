@@ -68,9 +68,55 @@ The trim bench chose these codes in the same run, on the schematic column. The p
 | sf_cold | 3 | 40 | 40 |
 | fs_hot | 2 | -31 | -149 |
 
-## Standby
+## Standby and wake
 
-The host stops the clock low, asserts sleep and switches ibias off. The sleep switch then turns off a PMOS header over the sequencer, decoders, word-line drivers, delay line and column periphery, and the array footer turns off so that the array's source rises until a long-channel clamp holds it, at about 0.3 V for 0.5 uA of array leakage (sleep switch bench). In the whole macro at ff_hot the standby deck measures 0.976 uA in sleep, with the array source still at 42 mV on its way to that level (CI run of 2026-12-21, schematic), so the settled figure is not yet known. Clamps on the always-on supply hold every word line low, precharge on and dout low. To wake, the host drives rst_n low, turns ibias on, releases sleep, releases rst_n once the periphery supply is up, and gives two idle cycles before the next operation.
+To enter standby, the host stops clk low with op idle, asserts sleep and switches ibias off. The sleep switch then turns off a PMOS header over the sequencer, decoders, word-line drivers, delay line and column periphery, and turns off the array footer, so that the array's source (vssa) rises until a long-channel clamp holds it. Clamps on the always-on supply hold every word line low, precharge on and dout low. The cells keep their data with vssa raised.
+
+The standby current is the whole macro's vdd current once vssa has settled. The standby testbench (benches/standby.sp, written by benches/standby_deck.py) holds the high node of every cell by .ic, so that its operating point starts vssa at its sleeping level. It reads vssa twice, 1 us apart, and averages the vdd current between the two readings. A run whose readings differ by more than 5 mV stops with an error.
+
+| Corner | Standby current (uA) | vssa (mV) | vssa drift over 1 us (mV) | vddp (mV) |
+|---|---|---|---|---|
+| ff_hot | 1.42 | 472 | 0.01 | 4.3 |
+| tt | 0.017 | 6.6 | 0.00 | 5.8 |
+| ss_cold | 0.0023 | 0.42 | 0.00 | 50 |
+
+At ff_hot the standby current exceeds the specification's 1 uA. Most of it is the cells' pull-ups and the bitlines' leakage into the switched-off write drivers, as the design note Standby leakage at ff_hot explains. vssa settles above the 350 mV that the clamp was sized for, and every cell still holds its bit.
+
+To wake, the host drives rst_n low, releases sleep, releases rst_n once the periphery supply is up, and gives two idle cycles before the first operation. The standby testbench runs this sequence with the intervals below. Shorter intervals were not simulated.
+
+| Step | Pin | Time |
+|---|---|---|
+| 1 | rst_n low | |
+| 2 | sleep low | 2 ns after rst_n falls |
+| 3 | rst_n high | 8 ns after sleep falls |
+| 4 | clk, two idle cycles | first rising edge 10 ns after rst_n rises |
+| 5 | first read, write or XOR | third rising edge |
+
+ibias must be on at least t_min before the rising edge of the first cycle that is not idle. Idle cycles do not start the delay line, so ibias may still be off when sleep falls. The lead lets the reference current charge the gates of the delay line's bias mirror from ground and lets the mirror settle:
+
+t_min = C (V_GS + 5 I / g_m) / I
+
+C is the gate capacitance of the mirror on the ibias pin, V_GS the gate voltage at which the mirror's diode carries I, and g_m the diode's transconductance. The first term is the time that I takes to charge the gates, and the second is five time constants C/g_m, after which the mirror's current is within 1% of its final value. The values come from an operating point and a small-signal analysis of the delay line at each corner, and ss_cold needs the longest lead.
+
+| ibias | C (pF) | V_GS (V) | I/g_m (mV) | t_min (ns) |
+|---|---|---|---|---|
+| 10 uA | 0.64 | 0.47 | 64 | 51 |
+| 5 uA | 0.59 | 0.43 | 50 | 81 |
+
+Between 5 and 10 uA the standby testbench takes the lead as 0.31 pC / I + 20 ns, which is at least the formula's value at every corner, checked at each whole microampere from 5 to 10. A step of ibias into the delay line alone, with the pin starting from ground, brought the mirror's gate within the voltage that moves its current by 1% after at most 37 ns at 10 uA and 55 ns at 5 uA (fs_hot in both cases).
+
+The testbench turns ibias on exactly that lead before the rising edge of an XOR of rows 3 and 12 into row 9, whose old content is the complement of the result. With 10 uA this is 7 ns after sleep falls. It checks dout at the end of the XOR cycle and of the idle cycle after it, and both storage nodes of every cell.
+
+| Corner | ibias | Lead (ns) | Trim code | Wrong dout bits | Wrong cells | ngspice analysis time (s) |
+|---|---|---|---|---|---|---|
+| ff_hot | 10 uA | 51 | 3 | 0 | 0 | 217 |
+| ff_hot | 5 uA | 82 | 3 | 0 | 0 | 213 |
+| tt | 10 uA | 51 | 2 | 0 | 0 | 211 |
+| ss_cold | 10 uA | 51 | 3 | 0 | 0 | 439 |
+
+CI runs the testbench at ff_hot with 10 uA. The other rows were run once with `signoff sim`, setting ibias_ua or trim_code with --at. At ss_cold the operating point fails as the testbench stands, and with a 1 TOhm shunt on every node the transient still stopped 4 ns after sleep fell, so the ss_cold rows of both tables come from a run by hand with the shunt and reltol = 1e-4. The same options at ff_hot moved the standby current by 1.5 nA and took 335 s.
+
+dout is not defined from the release of sleep until the end of the first read or XOR.
 
 ## Design figures
 

@@ -12,7 +12,7 @@ The latch input was skewed to trip near 0.65 VDD (PMOS 1/0.13 um against NMOS 0.
 
 ## Fix
 
-Each sense device is now a PMOS whose gate is the opposite bitline and whose source is its own bitline, through a PMOS enable. Its output is cleared to ground until sense. It conducts only when its own line stands a threshold above the other, which in a compute happens only with its own line near VDD and the other discharged twice. The firing device then has its source at VDD, where its well on vdd gives it no body effect, while in the hold case its source sits at 0.65 VDD and the well raises its threshold. The output swings from ground towards VDD and drives the set transistor of the latch (doc/failure_latch_history.md).
+Each sense device is now a PMOS whose gate is the opposite bitline and whose source is its own bitline, through a PMOS enable. Its output is cleared to ground until sense. It conducts only when its own line stands a threshold above the other, which in a compute happens only with its own line near VDD and the other discharged twice. The firing device then has its source at VDD, where its well on vdd gives it no body effect, while in the hold case its source sits at 0.65 VDD and the well raises its threshold. The output swings from ground towards VDD and drives the set transistor of the latch (see "Latches that kept the previous result").
 
 Two timing details made the cold corners work. The enables and the output clears are driven by separate inverters from sense enable, sized so that the clear lets go before the enables open and returns only after they have closed (a long 0.15/0.5 um pull-up), because a three-inverter chain had spent half of the window at sf_cold. At ss_cold the sense device with the other line at 0.4 VDD has little overdrive and took about 200 ps to lift its output to 0.4 V, so it is 1 um wide, and the latch's set NMOS is 0.6 um against a 0.15/0.3 um pull-up.
 

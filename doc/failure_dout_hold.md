@@ -1,0 +1,16 @@
+# dout hold that closed before the latches settled
+
+## Failure
+
+dout used to be decoded from the AND and NOR latches through the registered read select, so in the idle or write cycle after a read it fell to the XOR of a complementary pair. A pass-gate latch was added after the read select, open while sense enable is high and shut one inverter after it. In the history bench at tt it kept the value from before sense in the column whose AND latch had to rise: the XOR output fell 45 ps before sense enable, but the read-select gate's output was still rising when the pass gate shut.
+
+At ss_cold the set latch itself settles after sense enable has fallen. Sense enable rose at 3.76 ns, the sense output crossed half the supply at 4.00 ns, sense enable fell at 4.16 ns, the AND latch's output rose at 4.30 ns and the read-select output at 4.49 ns. Two changes did not hold it:
+
+- A plain keeper of 0.15/0.5 um was nearly as strong as the read-select gate through the pass gate, and the held node stopped at 0.48 V at tt.
+- Slow inverters of L = 1 um in the delay to the pass gate swallowed the 0.4 ns sense pulse, so the pass gate never opened.
+
+## Fix
+
+The pass gate is driven by a pulse stretcher of four inverters, in which every rising edge passes quickly and every falling edge is slowed by one device of 0.15/2 um. The gate opens two gate delays after sense enable rises and shuts about 1.3 ns after it falls at ss_cold, well before the next clock edge can change the read select. The keeper is clocked and is switched on only as the pass gate shuts, so it never fights the read-select gate. dout is now taken when sense has settled and holds through idle and write cycles until the next compute's sense.
+
+The history bench checks dout after each of its four XORs, across the next edge and latch clear.
