@@ -15,7 +15,9 @@ Every input is sampled on the rising edge of clk. The operation on op selects wh
 
 addr_d may equal addr_a or addr_b, so the XOR steps of a quarter round can run in place.
 
-A compute cycle (read or XOR) runs its windows from the rising edge while clk is high. Precharge restores both bitlines, word line A opens for a pulse T, and after a gap word line B opens for an equal pulse. A bitline stays high only when both cells hold 1 (BL) or both hold 0 (BLB). Both latches are cleared in the precharge window, the sense pair then sets the AND or the NOR latch, precharge comes back, and on the low phase of clk the write driver pulls one bitline of each column low while word line D is open. A read is a compute with row B equal to row A, and it has no write-back.
+A compute cycle (read or XOR) runs its windows from the rising edge while clk is high. Precharge restores both bitlines, word line A opens for a pulse T, and after a gap word line B opens for an equal pulse. A bitline stays high only when both cells hold 1 (BL) or both hold 0 (BLB). Both latches are cleared in the precharge window, the sense pair then sets the AND or the NOR latch, and precharge comes back. On the low phase of clk precharge turns off, the columns' write enable follows one driver delay later, and word line D opens one driver delay after that, while the write driver pulls one bitline of each column low. At the next rising edge the write enable falls first, and precharge and word line D follow it. A read is a compute with row B equal to row A, and it has no write-back.
+
+dout is taken from the latches once they have settled after sense, and holds through idle and write cycles until the next compute's sense. It is not defined from power-up or wake until the end of the first read or XOR.
 
 The windows come from a current-starved delay line biased by ibias. The table gives its schematic figures, from `benches/delay_line.sp` in the CI run of 2026-12-21 (`signoff run signoff/novrix.toml`). End of sense is at code 7. Each window reaches the cells one word-line driver delay later (about 245 ps at tt), through the word-line drivers for word lines and through replicas of them for sense, precharge and write-back.
 
@@ -41,7 +43,7 @@ The latch clear runs from the compute edge until the delay line's first stage cl
 | dout | output | 16 | stored row after a read, XOR result after a compute, low in sleep and reset |
 | trim | input | 3 | delay code, static |
 | sleep | input | 1 | standby |
-| ibias | input | 1 | 10 uA into the pin |
+| ibias | input | 1 | 10 uA into the pin, on at least 51 ns before the first read or XOR after wake |
 | vdd, vss | supply | 1 each | 1.08 to 1.32 V |
 
 Inputs must be held for at least 0.5 ns after the rising edge, because the address and data registers are clocked through clock gates.
