@@ -177,10 +177,11 @@ are that review's. Those marked open are listed in ``signoff/pending``.
    * - R7
      - CI needs more CPU than a 2-core machine has in 120 minutes.
      - blocks landing on a small machine
-     - Partly done: ``.options klu`` in every whole-macro deck and an explicit maximum
-       step on every transient. The macro decks are not yet cut to eight preloaded
-       cycles.
-     - CPU table in the README; pending, ci_cpu_budget
+     - ``.options klu`` in every whole-macro deck, an explicit maximum step on every
+       transient, one macro deck of eight cycles with preloaded operands (10 to 13
+       CPU-minutes a corner), and 20 ps steps in the column searches. The whole run
+       still took 232 CPU-minutes on 8 cores, so it stays open.
+     - CPU table in the README; signoff/pending, ci_cpu_budget
    * - R8
      - At ss_cold with a 0.6 VDD split the firing sense device cuts off once its own
        bitline has fallen by about 0.1 V, so a large output node starves.

@@ -25,65 +25,69 @@ Compute opens word line A for a pulse T, closes it, and opens word line B for an
 
 ## Results
 
-Every figure below comes from the schematic (junction areas given, wire loads estimated). The column is not drawn yet, so no figure comes from an extracted column, and the model does not exist yet. Every figure comes from one whole run of `.ci/run` on a clean clone on 2026-12-21 (`signoff run signoff/novrix.toml`, SIGNOFF OPEN), unless it says otherwise. Rows still open are listed in `signoff/pending` with their reasons.
+Every figure below comes from the schematic (junction areas given, wire loads estimated). The column is not drawn yet, so no figure comes from an extracted column, and the model does not exist yet. Unless a line says otherwise, every figure comes from the whole run of `.ci/run` on a clean clone of commit bfa6d4b on 2026-12-21 (`signoff run signoff/novrix.toml`). That run ended SIGNOFF FAIL, because the ff_hot macro deck and one disturbance sample stopped in ngspice. Both are now listed in `signoff/pending`. The whole run of the following commit, b2ba71d, which changed only documents and that list, stopped at the same two places and ended SIGNOFF OPEN.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
 | function_typical | 0 bits | 0 | tt | met on the schematic |
-| function_every_corner | 0 bits | 0 | every corner | met on the schematic |
+| function_every_corner | 0 bits | 0 at four corners | tt, ss_cold, sf_cold, fs_hot | open: the ff_hot deck stopped with 'timestep too small' at 47.1 ns |
 | xor_100mhz_typical | 0 bits | 0 | tt | met on the schematic |
-| xor_50mhz_trimmed | 0 bits | 0 | every corner | met on the schematic column; the extracted column is still to come |
-| bitline_at_wordline_b | +-120 mV | -55.8 mV | ff_hot (code 3) | met on the schematic column |
-| storage_disturbance | 300 mV | 224 mV | ff_hot, 30 samples | met on the schematic column |
-| storage_flips | 0 cells | 0 | ss_cold and ff_hot, 60 samples | met on the schematic column |
-| energy_per_cycle | 4 pJ | 5.49 pJ | tt | open, not yet split by block |
-| standby_leakage | 1 uA | 0.976 uA | ff_hot | met on the schematic, but on an array source that has not settled (42 mV); the wake with write on the op pins left all 256 cells intact and read row 5 back with 0 errors |
+| xor_50mhz_trimmed | 0 bits | 0 at four corners | as above | open with function_every_corner; the extracted column is still to come |
+| bitline_at_wordline_b | +-120 mV | -52.6 mV | ff_hot (code 3) | met on the schematic column |
+| storage_disturbance | 300 mV | 226.7 mV | ff_hot, 30 samples | open: ss_cold sample 28 stopped in its operating point; the other 59 samples met |
+| storage_flips | 0 cells | 0 | 59 of 60 samples | open with storage_disturbance |
+| energy_per_cycle | 4 pJ | 4.73 pJ | tt | open |
+| standby_leakage | 1 uA | 1.42 uA | ff_hot | open, on a settled array source (vssa 472 mV); the wake XOR and all 256 cells were right |
 | model_access_time | +-15% | none | | open: no model |
 | xor_100mhz_every_corner (stretch) | 0 bits | 0 | every corner | met on the schematic |
 
-The macro bench printed these trim codes and bitline levels as word line B rose in the first XOR of the whole macro: tt code 2, +30 mV; ss_cold code 3, +69 mV; ff_hot code 3, -40 mV; sf_cold code 3, +81 mV; fs_hot code 2, +0.2 mV. The column deck of the trim row gives the figures in the datasheet.
+The macro bench reads each block's energy from its own supply meter. At tt the worst XOR cycle took 4.73 pJ: bitlines and array 0.89, column periphery 0.97, rows with the delay line 1.98, sequencer 0.64 and bias 0.24 pJ. The design note "Energy per XOR cycle over 4 pJ" gives the attempts so far.
+
+The macro bench printed these trim codes and bitline levels as word line B rose in the first XOR of the whole macro: tt code 2, +26.7 mV; ss_cold code 3, +50.3 mV; sf_cold code 3, +78.6 mV; fs_hot code 2, -12.3 mV. The ff_hot deck stopped before it printed.
 
 The project's own rows, from the budgets of the plan, all from the same run:
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
 | sense pair, 0.6 VDD split switches and 0.3 VDD holds | 0 wrong bits | 0 | ss_cold, sf_cold, ff_hot and fs_hot |
-| latch history, four in-place XORs with alternating results | 0 wrong bits | 0 | every corner |
-| bitcell write trip below half the supply | at least 220 mV | 295 mV | fs_hot |
-| bitcell write trip | at least 60 mV | 141 mV | sf_cold |
+| latch history, four in-place XORs with alternating results, dout held across the next edge | 0 wrong bits | 0 | every corner |
+| bitcell write trip below half the supply | at least 220 mV | 294.7 mV nominal, 254.7 mV over 30 samples, 236.1 mV mean less 3 sigma | fs_hot |
+| bitcell write trip | at least 60 mV | 141.2 mV nominal, 83.2 mV over 30 samples, 71.1 mV mean less 3 sigma | sf_cold |
 | decoder outputs | 0 wrong | 0 | every corner |
 | word-line pulses A against B | at most 5% | 0.0007% | fs_hot |
 | array source in sleep | 200 to 350 mV | 327 mV | tt |
 | sleep clamps | 0 wrong | 0 | every corner |
 | delay line trim span | at least 2.8 | 2.85 | fs_hot |
-| delay line pulse B against pulse A | at most 5% | 1.0% | sf_cold |
-| precharge window | at least 0.6 ns | 0.645 ns | ff_hot |
-| release window | at least 0.1 ns | 0.256 ns | ff_hot |
-| sense window | at most 0.4 ns | 0.379 ns | ss_cold |
-| end of sense at code 7 | at most 4 ns | 3.59 ns | ss_cold |
+| delay line pulse B against pulse A | at most 5% | 1.25% | sf_cold |
+| precharge at the columns to word line A | at least 0.6 ns | 0.623 ns | ff_hot |
+| write enable off to precharge on, at the columns | at least 0.1 ns | 0.218 ns | ff_hot |
+| precharge off to write enable on, at the columns | at least 0.1 ns | 0.211 ns | ff_hot |
+| precharge back on after a read | at most 0.1 V on pre_n | 0.00002 V | ff_hot |
+| sense window | at most 0.4 ns | 0.392 ns | ss_cold |
+| end of sense at code 7 | at most 4 ns | 3.98 ns | ss_cold |
 
-Outside CI, `signoff sim signoff/novrix.toml sense --samples 30` at ss_cold and at ff_hot gave 0 wrong bits over 30 mismatch samples each. The thinnest case is the 0.3 VDD hold at ff_hot, where the sense output rose to 0.60 to 0.67 V and the latch held.
+The planted fault (the sense pair gated by its own bitlines, tests/faults/sense_on_own_bitlines.patch) made the sense row fail at all four of its corners, and the faults check passed.
+
+Outside CI, each block's shortest bench was run once at four crossings of process, supply, temperature and passives. Two delay-line rows missed at ff, 1.08 V and 125 C (trim span 2.58, precharge window 0.589 ns), and every other row held (design note "Corner crossings"). The sense bench over 30 mismatch samples at ss_cold and at ff_hot gave 0 wrong bits before the dout hold was added to the latch, and has not been rerun since.
 
 ## Simulation time
 
-The whole run of `.ci/run` on a clean clone took 2,267 s of wall time on 8 cores and 287.5 CPU-minutes (user time of the run, from `time`). That is more than the 200 CPU-minutes that a 2-core machine allows in 120 minutes, so the run would not land there yet (signoff/pending, ci_cpu_budget). The table gives the time that ngspice reported for each bench in that run, summed over corners and samples. ngspice's analysis time is lost when a deck resets its circuit (the trim searches), so the table uses the elapsed time that ngspice prints for every run. Up to eight runs shared the 8 cores, so the elapsed time overstates the CPU time. Run alone with `signoff sim`, the macro bench used 18.5 to 20.3 CPU-minutes a corner (user time), macro_100 9.1 at tt and standby 5.9.
+The whole run of `.ci/run` on a clean clone of bfa6d4b took 31.6 minutes of wall time on 8 cores and 232 CPU-minutes of user time (from `time`). The run of b2ba71d took 39.1 minutes and 291 CPU-minutes, with another simulation sharing the machine for part of it. Both are more than the 200 CPU-minutes that a 2-core machine allows in 120 minutes (signoff/pending, ci_cpu_budget). The table comes from the run of bfa6d4b. The table gives the time that ngspice reported for each bench, summed over corners and samples. ngspice's analysis time is lost when a deck resets its circuit (the trim searches), so the table uses the elapsed time that ngspice prints for every run, and up to eight runs shared the cores. For the macro decks the bench also prints ngspice's own CPU time (macro_cpu_s): 595 to 799 s a deck at 50 MHz and 450 to 616 s at 100 MHz, of which about two minutes is the operating point.
 
 | Bench | Runs | ngspice elapsed, all runs (min) | Longest run (min) |
 |---|---|---|---|
-| macro | 10 decks | 154.6 | 16.8 |
-| disturb | 60 | 106.5 | 3.0 |
-| macro_100 | 5 decks | 48.3 | 14.7 |
-| delay_line | 5 | 14.5 | 3.1 |
-| trim | 5 | 9.6 | 2.7 |
-| sleep_switch | 5 | 8.5 | 1.9 |
-| history | 5 | 5.7 | 1.3 |
-| standby | 1 | 5.7 | 5.7 |
-| decoder | 5 | 1.6 | 0.4 |
-| wordline_driver | 5 | 0.7 | 0.1 |
+| macro, with its trim search | 5 | 106.3 | 13.5 |
+| macro_100, with its trim search | 5 | 91.6 | 10.5 |
+| disturb | 60 | 75.6 | 1.8 |
+| delay_line | 5 | 26.7 | 5.8 |
+| sleep_switch | 5 | 7.9 | 1.8 |
+| history | 5 | 5.9 | 1.3 |
+| trim | 5 | 3.7 | 1.2 |
+| standby | 1 | 2.7 | 2.7 |
+| decoder | 5 | 1.7 | 0.4 |
+| write_trip | 93 | 0.8 | under 0.1 |
+| wordline_driver | 5 | 0.6 | 0.2 |
 | sense | 4 | 0.2 | 0.1 |
-| write_trip | 3 | under 0.1 | under 0.1 |
-
-The trim searches that open the macro and macro_100 benches are not in the table, because their logs carry no time.
 
 ## Use
 
@@ -100,6 +104,8 @@ Run the tests:
 ```
 make test
 ```
+
+The standby deck is generated: `make decks` writes benches/standby.sp from benches/standby_deck.py, and a test checks that the committed deck matches. `make crossings` runs the blocks' shortest benches at the four crossing corners, which CI does not run.
 
 `.ci/run` builds everything, runs the tests and `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. Its last whole run is described under Simulation time.
 

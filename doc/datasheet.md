@@ -19,15 +19,17 @@ A compute cycle (read or XOR) runs its windows from the rising edge while clk is
 
 dout is taken from the latches once they have settled after sense, and holds through idle and write cycles until the next compute's sense. It is not defined from power-up or wake until the end of the first read or XOR.
 
-The windows come from a current-starved delay line biased by ibias. The table gives its schematic figures, from `benches/delay_line.sp` in the CI run of 2026-12-21 (`signoff run signoff/novrix.toml`). End of sense is at code 7. Each window reaches the cells one word-line driver delay later (about 245 ps at tt), through the word-line drivers for word lines and through replicas of them for sense, precharge and write-back.
+The windows come from a current-starved delay line biased by ibias. The table gives its schematic figures, from the delay-line bench in the CI run of commit bfa6d4b on 2026-12-21 (`signoff run signoff/novrix.toml`). The bench drives the replica drivers and the 16 columns' loads, and takes precharge at the columns. End of sense is at code 7. Each window reaches the cells one word-line driver delay later (about 245 ps at tt), through the word-line drivers for word lines and through replicas of them for sense, precharge and write-back.
 
 | Window | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| Word line A after the rising edge (ns) | 1.07 | 1.40 | 0.90 |
-| Precharge (ns) | 0.73 | 0.88 | 0.65 |
+| Word line A after the rising edge (ns) | 1.13 | 1.47 | 0.96 |
+| Precharge, at the columns, to word line A at the cells (ns) | 0.67 | 0.76 | 0.62 |
 | Gap between the pulses (ns) | 0.17 | 0.26 | 0.12 |
-| Sense enable (ns) | 0.29 | 0.38 | 0.22 |
-| End of sense (ns) | 2.57 | 3.59 | 1.99 |
+| Sense enable (ns) | 0.30 | 0.39 | 0.23 |
+| End of sense (ns) | 2.82 | 3.98 | 2.19 |
+| Write enable off to precharge on, at the columns (ns) | 0.30 | 0.48 | 0.22 |
+| Precharge off to write enable on, at the columns (ns) | 0.29 | 0.46 | 0.21 |
 
 The latch clear runs from the compute edge until the delay line's first stage closes the precharge window, two gate delays before word line A opens. No bench measures its width yet.
 
@@ -54,8 +56,8 @@ T follows the code geometrically, in steps of 12% at the low codes to 20% at the
 
 | Code | T at tt (ns) | T at ss_cold (ns) | T at ff_hot (ns) |
 |---|---|---|---|
-| 0 | 0.176 | 0.256 | 0.123 |
-| 3 | 0.256 | 0.370 | 0.177 |
+| 0 | 0.175 | 0.256 | 0.123 |
+| 3 | 0.255 | 0.371 | 0.176 |
 | 7 | 0.501 | 0.746 | 0.356 |
 
 The trim bench chose these codes in the same run, on the schematic column. The plot (doc/trim.png, made by `make plots` with doc/plots/trim_plot.py from that run's logs) shows T against code for the delay line alone and the bitline error for each code that the search tried.
@@ -64,11 +66,26 @@ The trim bench chose these codes in the same run, on the schematic column. The p
 
 | Corner | Code | Bitline at word line B less 0.5 VDD, trimmed (mV) | At code 3 (mV) |
 |---|---|---|---|
-| tt | 2 | -15 | -126 |
-| ss_cold | 3 | 9 | 9 |
-| ff_hot | 3 | -56 | -56 |
-| sf_cold | 3 | 40 | 40 |
-| fs_hot | 2 | -31 | -149 |
+| tt | 2 | -13 | -120 |
+| ss_cold | 3 | 11 | 11 |
+| ff_hot | 3 | -53 | -53 |
+| sf_cold | 3 | 41 | 41 |
+| fs_hot | 2 | -26 | -143 |
+
+## Energy
+
+Energy per cycle counts the charge drawn from vdd and the bias current times VDD over one 20 ns cycle. The macro bench reads each block from its own supply meter in its eight-cycle sequence at tt, 50 MHz, trim code 2 (schematic, CI run of bfa6d4b). The specification allows 4 pJ per XOR cycle, and the figure is still over it.
+
+| Block | Worst XOR cycle (pJ) | Mean of four XOR cycles (pJ) |
+|---|---|---|
+| Bitlines and array | 0.89 | 0.62 |
+| Column periphery: sense, latches, write drivers | 0.97 | 1.03 |
+| Rows: decoders, word-line drivers, replicas, delay line, sleep switch | 1.98 | 1.87 |
+| Sequencer | 0.64 | 0.64 |
+| Bias, 10 uA | 0.24 | 0.24 |
+| Total | 4.73 | 4.40 |
+
+At 100 MHz (macro_100, tt) the worst XOR cycle took 4.52 pJ, with 0.12 pJ of bias.
 
 ## Standby and wake
 
