@@ -2,8 +2,9 @@
 * with the other 15 columns' load on every control line
 .include ../netlist/novrix_column.spice
 
-* A shunt of 1 Tohm on every node lets the operating point converge at ss_cold.
-.options rshunt=1e12
+* A shunt of 1 Tohm on every node lets the operating point converge at ss_cold. KLU finds the operating
+* point where the default solver failed in one mismatch sample at ss_cold.
+.options rshunt=1e12 klu
 
 vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}

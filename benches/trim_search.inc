@@ -1,8 +1,9 @@
 * trim search, shared by the trim, disturb and macro benches
 * The including deck has the column instance xcol, word line B on node wlb, the supply on node vdd
 * and the parameter trim_code. Codes 3 and 4 run first. The search then walks away from the worse
-* of the two while the bitline error as word line B rises keeps shrinking, and leaves the best code
-* in place. Results live in shell variables, because every tran starts a new plot.
+* of the two while the bitline error as word line B rises keeps shrinking, stops where the error
+* changes sign, since the error moves one way with the code, and leaves the best code in place.
+* Results live in shell variables, because every tran starts a new plot.
 .control
 set best_code = -1
 set best_abs = 1e6
@@ -33,6 +34,14 @@ while $searching > 0
     set best_code = $code
     set best_abs = "$&error_abs"
     set best_error = "$&error_mv"
+  end
+  if $step = 0
+    set first_error = "$&error_mv"
+  end
+  let first = $first_error
+  let crossed = error_mv * first lt 0
+  if crossed
+    set searching = 0
   end
   if $step = 0
     set step = 1

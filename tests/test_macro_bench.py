@@ -1,3 +1,4 @@
+import re
 import shutil
 import subprocess
 import sys
@@ -390,6 +391,12 @@ def test_search_picks_nearest_code_on_a_rising_bitline(tmp_path):
 def test_search_picks_nearest_code_on_a_falling_bitline(tmp_path):
     values = macro.read_values(search("trim_search_falling.sp", tmp_path))
     assert macro.trim_result(values) == (4, pytest.approx(-20))
+
+
+def test_search_stops_where_the_error_changes_sign(tmp_path):
+    output = search("trim_search_stops_at_crossing.sp", tmp_path)
+    assert macro.trim_result(macro.read_values(output)) == (2, pytest.approx(10))
+    assert re.findall(r"^bitline_error_code(\d) = ", output, re.M) == ["3", "4", "2"]
 
 
 def test_search_without_word_line_fails(tmp_path):
