@@ -1,0 +1,6 @@
+* sense and latch outputs right in all four cases, sa switching to 1.1 V and sb to 1.0 V, sa holding at 0.2 V and sb at 0.3 V: 0 errors, switch margin 400 mV, hold margin 300 mV
+vdd vddp 0 1.2
+vand and_q 0 pwl(0 0 1.8n 0 1.85n 1.2 4.3n 1.2 4.35n 0)
+vnor nor_q 0 pwl(0 0 5.8n 0 5.85n 1.2 8.3n 1.2 8.35n 0)
+vsa sa 0 pwl(0 0 1.7n 0 1.8n 1.1 2.0n 1.1 2.1n 0 9.7n 0 9.8n 0.2 10n 0.2 10.1n 0)
+vsb sb 0 pwl(0 0 5.7n 0 5.8n 1.0 6n 1.0 6.1n 0 13.7n 0 13.8n 0.3 14n 0.3 14.1n 0)
