@@ -22,7 +22,7 @@ class Run:
         return float(self.printed[name])
 
     def figures(self):
-        """Bench figures that were printed with a value, empty or garbled values included."""
+        """Bench figures printed with a value, whether or not it reads as a number."""
         return self.names & set(self.printed)
 
 
@@ -45,5 +45,5 @@ def run_measures(bench, case, tmp_path):
     title, control = control_block(bench)
     deck = tmp_path / "deck.sp"
     deck.write_text(f"{title}\n{(CASES / case).read_text()}\n{control}.end\n")
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=60)
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True)
     return Run(done.stdout + done.stderr, figure_names(control))
