@@ -43,7 +43,13 @@ cs15 s15 0 3f
 
 .control
 run
-let supply = v(vddp)[0]
+let supply = 1e6
+meas tran supply find v(vddp) at=0
+set failed = 0
+if supply > 1e5
+  echo "Error: no supply level"
+  set failed = 1
+end
 let half = supply/2
 let errors = 0
 let worst = 0
@@ -51,8 +57,14 @@ let previous = 15
 foreach address 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let start = ($address+1)*1n + 20p
   let sample = ($address+2)*1n - 50p
+  let rise_delay = 1e6
+  let fall_delay = 1e6
   meas tran rise_delay trig at=$&start targ v(s$address) val=$&half td=$&start rise=1
   meas tran fall_delay trig at=$&start targ v(s$&previous) val=$&half td=$&start fall=1
+  if rise_delay > 1e5 | fall_delay > 1e5
+    echo "Error: no output edge for address $address"
+    set failed = 1
+  end
   if rise_delay > worst
     let worst = rise_delay
   end
@@ -60,7 +72,12 @@ foreach address 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
     let worst = fall_delay
   end
   foreach output 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    let level = 1e6
     meas tran level find v(s$output) at=$&sample
+    if level > 1e5
+      echo "Error: no level of output $output"
+      set failed = 1
+    end
     if $output = $address
       if level < 0.9*supply
         let errors = errors + 1
@@ -73,9 +90,11 @@ foreach address 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   end
   let previous = $address
 end
-let worst_ps = worst*1e12
-echo "decoder_errors = $&errors"
-echo "decoder_delay_ps = $&worst_ps"
+if $failed = 0
+  let worst_ps = worst*1e12
+  echo "decoder_errors = $&errors"
+  echo "decoder_delay_ps = $&worst_ps"
+end
 rusage
 .endc
 

@@ -13,7 +13,13 @@ xdout_10_load dout_10_load dout_10 vbench 0 sg13g2_inv_1
 .control
 * one compute with the chosen code; its windows end by 4.5 ns and the clock falls at 5.5 ns
 tran 20p 5.4n 0 20p
+let supply = 1e6
 meas tran supply find v(vdd) at=0.2n
+set failed = 0
+if supply > 1e5
+  echo "Error: no supply level"
+  set failed = 1
+end
 set disturbance = 0
 set flips = 0
 foreach column xcol xcol_10
@@ -32,6 +38,7 @@ foreach column xcol xcol_10
     meas tran qb_bottom min v({$column}.{$cell}.qb) from=0.5n to=4.5n
     if q_start > 1e5 | q_end > 1e5 | q_top > 1e5 | q_bottom > 1e5 | qb_top > 1e5 | qb_bottom > 1e5
       echo "Error: no storage-node value in {$column} {$cell}"
+      set failed = 1
     end
     if q_start > supply / 2
       let high_drop = (supply - q_bottom) * 1000
@@ -57,8 +64,10 @@ foreach column xcol xcol_10
     echo "moved by $&moved mV: {$column} {$cell}"
   end
 end
-echo "disturbance_mv = $disturbance"
-echo "flips = $flips"
+if $failed = 0
+  echo "disturbance_mv = $disturbance"
+  echo "flips = $flips"
+end
 rusage
 .endc
 .end

@@ -22,9 +22,14 @@ xsecond_load second_load dout_second vbench 0 sg13g2_inv_1
 .save v(dout_first) v(dout_second)
 
 .control
-tran 10p 40.6n 0 20p
+tran 10p 41.6n 0 20p
 let supply = 1e6
 meas tran supply find v(vdd) at=0.2n
+set failed = 0
+if supply > 1e5
+  echo "Error: no supply level"
+  set failed = 1
+end
 let half = supply / 2
 let errors = 0
 foreach start 0 1
@@ -38,6 +43,7 @@ foreach start 0 1
   foreach cycle 0 1 2 3
     let latched_at = $cycle * 10e-9 + 5.3e-9
     let stored_at = $cycle * 10e-9 + 10.4e-9
+    let held_at = $cycle * 10e-9 + 11.5e-9
     let and_level = 1e6
     let nor_level = 1e6
     let stored = 1e6
@@ -45,10 +51,11 @@ foreach start 0 1
     meas tran and_level find v({$column}.and_q) at=$&latched_at
     meas tran nor_level find v({$column}.nor_q) at=$&latched_at
     meas tran stored find v({$column}.xcell0.q) at=$&stored_at
-* dout holds the result across the next edge and the latch clear
-    meas tran held find v($output) at=$&stored_at
+* dout must still hold 1 ns after the next edge, past the latch clear and before that cycle's sense
+    meas tran held find v($output) at=$&held_at
     if and_level > 1e5 | nor_level > 1e5 | stored > 1e5 | held > 1e5
       echo "Error: no latch or cell value in $column, cycle $cycle"
+      set failed = 1
     end
     let and_bit = and_level gt half
     let nor_bit = nor_level gt half
@@ -59,7 +66,9 @@ foreach start 0 1
     echo "$column cycle $cycle: and $&and_level nor $&nor_level stored $&stored dout $&held"
   end
 end
-echo "errors = $&errors"
+if $failed = 0
+  echo "errors = $&errors"
+end
 rusage
 .endc
 .end

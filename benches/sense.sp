@@ -31,7 +31,9 @@ xdout_load dout_load dout vbench 0 sg13g2_inv_1
 
 .control
 tran 10p 16n 0 10p
+let supply = 1e6
 meas tran supply find v(vddp) at=0.5n
+let failed = supply gt 1e5
 let half = supply / 2
 let errors = 0
 foreach case 0 1 2 3
@@ -42,6 +44,7 @@ foreach case 0 1 2 3
   meas tran nor_level find v(nor_q) at=$&at_time
   if and_level > 1e5 | nor_level > 1e5
     echo "Error: no latch value in case $case"
+    let failed = 1
   end
   let and_bit = and_level gt half
   let nor_bit = nor_level gt half
@@ -49,20 +52,30 @@ foreach case 0 1 2 3
   let nor_wanted = $case eq 1
   let errors = errors + (and_bit ne and_wanted) + (nor_bit ne nor_wanted)
 end
+
+* sa switches in the first case and sb in its mirror; sa holds in the third case and sb in the fourth
 let switch_high = 1e6
+let switch_high_b = 1e6
 let hold_high = 1e6
 let hold_high_b = 1e6
 meas tran switch_high max v(sa) from=1.6n to=2.2n
+meas tran switch_high_b max v(sb) from=5.6n to=6.2n
 meas tran hold_high max v(sa) from=9.6n to=10.2n
 meas tran hold_high_b max v(sb) from=13.6n to=14.2n
-if switch_high > 1e5 | hold_high > 1e5 | hold_high_b > 1e5
+if switch_high > 1e5 | switch_high_b > 1e5 | hold_high > 1e5 | hold_high_b > 1e5
   echo "Error: no sense output level"
+  let failed = 1
 end
-let hold_margin_mv = (half - max(hold_high, hold_high_b)) * 1000
-let switch_margin_mv = (switch_high - half) * 1000
-echo "sense_errors = $&errors"
-echo "hold_margin_mv = $&hold_margin_mv"
-echo "switch_margin_mv = $&switch_margin_mv"
+if supply > 1e5
+  echo "Error: no supply level"
+end
+if failed = 0
+  let hold_margin_mv = (half - max(hold_high, hold_high_b)) * 1000
+  let switch_margin_mv = (min(switch_high, switch_high_b) - half) * 1000
+  echo "sense_errors = $&errors"
+  echo "hold_margin_mv = $&hold_margin_mv"
+  echo "switch_margin_mv = $&switch_margin_mv"
+end
 rusage
 .endc
 .end

@@ -53,7 +53,7 @@ let fall_ps = wl_fall*1e12
 let width_a_error_ps = (wl_width_a-pa_width)*1e12
 let width_b_error_ps = (wl_width_b-pb_width)*1e12
 let width_d_error_ps = (wl_width_d-wb_width)*1e12
-let width_mismatch_pct = 100*(wl_width_b-wl_width_a)/wl_width_a
+let width_mismatch_pct = 100*abs(wl_width_b-wl_width_a)/wl_width_a
 let clamped_mv = wl_clamped_max*1e3
 let unselected_mv = wl_unselected_max*1e3
 let vddp_off_mv = wl_vddp_off_max*1e3

@@ -2,10 +2,6 @@ import pytest
 
 from standin import run_measures
 
-LEFT_BEHIND = pytest.mark.xfail(strict=True, reason="the decoder bench has no check on its measures and prints figures "
-                                                    "that a failed measure left behind")
-
-
 @pytest.mark.parametrize("case, delay", [("decoder_rise_slowest.sp", 150), ("decoder_fall_slowest.sp", 170)])
 def test_worst_delay_is_the_slowest_rise_or_fall(case, delay, tmp_path):
     run = run_measures("decoder.sp", case, tmp_path)
@@ -20,17 +16,13 @@ def test_weak_selected_and_stray_unselected_outputs_count_once_each(tmp_path):
     assert run["decoder_errors"] == 2
 
 
-@pytest.mark.parametrize("case", [
-    pytest.param("decoder_no_s9.sp", marks=LEFT_BEHIND),
-    pytest.param("decoder_no_supply.sp", marks=LEFT_BEHIND),
-])
+@pytest.mark.parametrize("case", ["decoder_no_s9.sp", "decoder_no_supply.sp"])
 def test_missing_node_prints_no_figure(case, tmp_path):
     run = run_measures("decoder.sp", case, tmp_path)
     assert run.errors
     assert run.figures() == set()
 
 
-@LEFT_BEHIND
 def test_output_that_never_rises_prints_no_delay(tmp_path):
     run = run_measures("decoder.sp", "decoder_s6_never_rises.sp", tmp_path)
     assert run.errors

@@ -2,9 +2,6 @@ import pytest
 
 from standin import run_measures
 
-LEFT_BEHIND = pytest.mark.xfail(strict=True, reason="the disturb bench prints its figures after a failed measure")
-
-
 @pytest.mark.parametrize("case, disturbance", [
     ("disturb_first_low_node_rises.sp", 250),
     ("disturb_last_high_node_drops.sp", 280),
@@ -25,10 +22,7 @@ def test_cells_that_end_on_the_other_side_are_flips(tmp_path):
     assert run["disturbance_mv"] == pytest.approx(1200, abs=2)
 
 
-@pytest.mark.parametrize("case", [
-    pytest.param("disturb_no_qb.sp", marks=LEFT_BEHIND),
-    pytest.param("disturb_no_supply.sp", marks=LEFT_BEHIND),
-])
+@pytest.mark.parametrize("case", ["disturb_no_qb.sp", "disturb_no_supply.sp"])
 def test_missing_node_prints_no_figure(case, tmp_path):
     run = run_measures("disturb.sp", case, tmp_path)
     assert run.errors

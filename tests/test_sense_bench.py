@@ -2,9 +2,6 @@ import pytest
 
 from standin import run_measures
 
-LEFT_BEHIND = pytest.mark.xfail(strict=True, reason="the sense bench prints its figures after a failed measure")
-
-
 def test_right_outputs_give_no_errors_and_both_margins(tmp_path):
     run = run_measures("sense.sp", "sense_sa_hold_higher.sp", tmp_path)
     assert run.errors == []
@@ -25,21 +22,13 @@ def test_hold_margin_takes_the_higher_output(case, tmp_path):
     assert run["hold_margin_mv"] == pytest.approx(300, abs=5)
 
 
-@pytest.mark.parametrize("case", [
-    "sense_sa_hold_higher.sp",
-    pytest.param("sense_sb_hold_higher.sp", marks=pytest.mark.xfail(
-        strict=True, reason="the switch margin reads sa in the first case only, so a weaker sb in the mirror case is not seen")),
-])
+@pytest.mark.parametrize("case", ["sense_sa_hold_higher.sp", "sense_sb_hold_higher.sp"])
 def test_switch_margin_takes_the_weaker_output(case, tmp_path):
     run = run_measures("sense.sp", case, tmp_path)
     assert run["switch_margin_mv"] == pytest.approx(400, abs=5)
 
 
-@pytest.mark.parametrize("case", [
-    pytest.param("sense_no_nor_latch.sp", marks=LEFT_BEHIND),
-    pytest.param("sense_no_sb.sp", marks=LEFT_BEHIND),
-    pytest.param("sense_no_supply.sp", marks=LEFT_BEHIND),
-])
+@pytest.mark.parametrize("case", ["sense_no_nor_latch.sp", "sense_no_sb.sp", "sense_no_supply.sp"])
 def test_missing_node_prints_no_figure(case, tmp_path):
     run = run_measures("sense.sp", case, tmp_path)
     assert run.errors

@@ -23,9 +23,7 @@ def test_delays_edges_widths_and_off_levels(tmp_path):
 
 @pytest.mark.parametrize("case, mismatch", [
     ("wordline_b_longer.sp", 10),
-    pytest.param("wordline_b_shorter.sp", 100 * 29 / 319, marks=pytest.mark.xfail(
-        strict=True, reason="the pulse mismatch keeps its sign, so a word line B shorter than A prints a negative "
-                            "figure against a maximum")),
+    ("wordline_b_shorter.sp", 100 * 29 / 319),
 ])
 def test_pulse_mismatch_is_the_size_of_the_difference_in_both_orders(case, mismatch, tmp_path):
     run = run_measures("wordline_driver.sp", case, tmp_path)

@@ -1,4 +1,4 @@
-* dout takes each result 0.8 ns after the rising edge instead of at the end of sense, so no result holds across the next edge: at least 6 errors
+* dout takes each result 0.8 ns after the rising edge instead of at the end of sense, so no result holds across the next edge: 8 errors, one for each sample
 vdd vdd 0 1.2
 
 .subckt first_cell
