@@ -16,7 +16,9 @@ MASK = (1 << BITS) - 1
 EDGE = 50e-12
 RESET_RELEASE = 2e-9
 FIRST_EDGE = 4e-9
-MAX_STEP = 0.5e-9
+# With 0.5 ns, ngspice stopped at ff_hot with its timestep too small as the latches' dout hold closed.
+# 0.25 ns ran through and cost 4% more CPU at tt.
+MAX_STEP = 0.25e-9
 FIRST_PATTERN = 0xA5C3
 SECOND_PATTERN = 0x6F09
 FILL_PATTERN = 0x5A96

@@ -139,7 +139,7 @@ def test_deck_meters_bias_step_and_rusage(tmp_path):
     assert ".meas tran idle_wordline_c4 max v(xmacro.wl4) from=9.4000e-08 to=1.0400e-07" in lines
     assert ".meas tran bitline_c0 find v(xmacro.xcolumn2.bl) when v(xmacro.wl1)=0.6 rise=1 from=4.0000e-09" in lines
     control = lines[lines.index(".control"):]
-    assert control == [".control", "tran 0.1n 1.6500e-07 0 5e-10", "rusage all", ".endc", ".end", ""]
+    assert control == [".control", "tran 0.1n 1.6500e-07 0 2.5e-10", "rusage all", ".endc", ".end", ""]
 
 
 # metered macro
