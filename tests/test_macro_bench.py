@@ -125,7 +125,7 @@ def test_idle_cycle_keeps_the_addresses():
 
 def test_deck_meters_bias_step_and_rusage(tmp_path):
     plan = macro.full_plan()
-    deck = macro.deck_text(plan, 20e-9, 2, 1.2, "header.spice", "cells.spice", tmp_path / "metered.spice", 2e-6, 0.5e-9)
+    deck = macro.deck_text(plan, 20e-9, 2, 1.2, "header.spice", "cells.spice", tmp_path / "metered.spice", 2e-6)
     lines = deck.split("\n")
     assert lines[0].startswith("*") and ".options klu rshunt=1e12" in lines
     assert "ibias vbench ibias_meter 2e-06" in lines
