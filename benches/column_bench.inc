@@ -2,9 +2,10 @@
 * with the other 15 columns' load on every control line
 .include ../netlist/novrix_column.spice
 
-* A shunt of 1 Tohm on every node lets the operating point converge at ss_cold. KLU finds the operating
-* point where the default solver failed in one mismatch sample at ss_cold.
-.options rshunt=1e12 klu
+* A shunt of 10 Gohm on every node lets the operating point converge in every mismatch sample at ss_cold,
+* where 1 Tohm failed in two of 30. It draws 60 pA at half the supply and its time constant on a 1 fF node
+* is 10 us, both far outside what these decks measure.
+.options rshunt=1e10 klu
 
 vdd vdd 0 {vdd}
 vbench vbench 0 {vdd}

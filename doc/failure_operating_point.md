@@ -7,3 +7,13 @@ At ss_cold the column deck's operating point failed ('Transient op failed, times
 ## Fix
 
 The column decks and the macro deck add a shunt of 1 Tohm from every node (.options rshunt=1e12). Every code then converged at ss_cold. The shunt draws about 1 pA per volt from a node, so it does not move any measured figure. The standby deck does not use it, because its figure is a leakage current.
+
+## Mismatch samples at ss_cold
+
+With 1 Tohm, the disturbance deck's operating point still failed in two of the 30 mismatch samples at ss_cold (samples 28 and 30), each for one trim code, and the run gave no figure. The direct Newton iteration of these decks ends in NaN from a zero start, so every operating point relies on gmin stepping, and in those two samples gmin stepping and source stepping both failed. KLU alone let sample 28 converge but not sample 30.
+
+The column decks now use a shunt of 10 Gohm and KLU (.options rshunt=1e10 klu). Both samples converged for every code, in about 13 s of CPU against 53 s for the failing attempt. The shunt draws 60 pA at half the supply, which moves a bitline by well under 1 mV in the 2 ns that it floats at ss_cold, and a 1 fF node's time constant through it is 10 us. The macro deck keeps 1 Tohm, because its energy figure would count the shunts' current.
+
+## Timestep at ff_hot
+
+The eight-cycle macro deck stopped at ff_hot with 'timestep too small' at 47.1 ns, in the third cycle, with a 0.5 ns maximum step. The node that ngspice named was in the bench's clock buffer and was not moving. The only nodes in transition were those of the latches' dout hold in all 16 columns, where the delayed sense enable closes the pass gate and the keeper takes over. The same deck ran through with a 0.25 ns maximum step (0 errors), with a 1e-17 F shunt capacitor on every node, and with reltol 5e-4, and it stopped at the same time with a 0.05 ns print step. Halving the maximum step cost 4% more CPU at tt, the least of the three, so the macro decks now step at most 0.25 ns at every corner. The energy at tt moved from 4.73 to 4.77 pJ with it.
