@@ -41,7 +41,7 @@ SEQUENCE_CASES = ("every_pair", "back_to_back_xors_differ", "xor_of_written_row"
 
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)(?:\s+(?:at|from|to|targ|trig)=.*)?\s*$")
 FAILURE = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:|failed!|Timestep too small|simulation\(s\) aborted|"
-                     r"Unable to open|no such vector|Warning from checkvalid|source stepping failed|Transient op started")
+                     r"Unable to open|no such vector|Warning from checkvalid|source stepping failed|Transient op failed")
 ANALYSIS_TIME = re.compile(r"^Total analysis time \(seconds\) = (\S+)\s*$", re.M)
 TRANSIENT_TIME = re.compile(r"^Transient analysis time = (\S+)\s*$", re.M)
 

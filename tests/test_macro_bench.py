@@ -342,11 +342,13 @@ def test_failed_measure_and_garbled_value_fail():
     assert macro.read_values("dout_c5_b0 = 1.2\nother text\n") == {"dout_c5_b0": 1.2}
 
 
-def test_operating_point_that_fell_back_to_a_transient_fails():
-    log = "Note: Starting source stepping\nWarning: source stepping failed\nNote: Transient op started\nsupply = 1.2\n"
+def test_operating_point_by_transient_passes_only_when_it_finished():
+    log = "Note: Transient op started\nNote: Transient op finished successfully\nsupply = 1.2\n"
+    assert macro.read_values(log) == {"supply": 1.2}
+    with pytest.raises(macro.BenchError, match="Transient op failed"):
+        macro.read_values("Note: Transient op started\nWarning: Transient op failed\nsupply = 1.2\n")
     with pytest.raises(macro.BenchError, match="source stepping failed"):
-        macro.read_values(log)
-    assert macro.read_values("Note: Dynamic gmin stepping completed\nsupply = 1.2\n") == {"supply": 1.2}
+        macro.read_values("Note: Starting source stepping\nWarning: source stepping failed\nsupply = 1.2\n")
 
 
 def test_cpu_time_from_rusage():

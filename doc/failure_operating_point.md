@@ -17,3 +17,7 @@ The column decks now use a shunt of 10 Gohm and KLU (.options rshunt=1e10 klu). 
 ## Timestep at ff_hot
 
 The eight-cycle macro deck stopped at ff_hot with 'timestep too small' at 47.1 ns, in the third cycle, with a 0.5 ns maximum step. The node that ngspice named was in the bench's clock buffer and was not moving. The only nodes in transition were those of the latches' dout hold in all 16 columns, where the delayed sense enable closes the pass gate and the keeper takes over. The same deck ran through with a 0.25 ns maximum step (0 errors), with a 1e-17 F shunt capacitor on every node, and with reltol 5e-4, and it stopped at the same time with a 0.05 ns print step. Halving the maximum step cost 4% more CPU at tt, the least of the three, so the macro decks now step at most 0.25 ns at every corner. The energy at tt moved from 4.73 to 4.77 pJ with it.
+
+## Operating point by transient
+
+The macro deck's operating point takes about two minutes of CPU at tt, most of it in gmin stepping. ngspice can find it by a transient instead (`optran 0 0 0 1n 200n 0`, 200 ns with the sources at their values at 0 s). This reached the same node voltages except in bistable and floating nodes (the dout hold latches came up in the other state, and some stack nodes between two off devices) in a fifth of the CPU time. The transient that followed then stopped at tt with 'timestep too small' at 7.7 ns, again as the dout hold closed in all 16 columns, and with a 1e-17 F shunt capacitor on every node the transient operating point itself failed. The macro decks therefore keep gmin stepping.
