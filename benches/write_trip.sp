@@ -4,7 +4,9 @@ vdd vdd 0 {vdd}
 vwl wl 0 {vdd}
 vbl bl 0 {vdd}
 vblb blb 0 {vdd}
-xcell bl blb wl vdd 0 0 novrix_bitcell
+xcell bl blb wl vdda vdd 0 0 novrix_bitcell
+* the cell draws its pull-up current through its column's array header
+xsupply bl blb vdd 0 vdda vdd novrix_precharge
 .nodeset v(xcell.q)={vdd*side} v(xcell.qb)={vdd*(1-side)}
 
 .control

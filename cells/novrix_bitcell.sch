@@ -8,12 +8,13 @@ T {6t cell, one row open at a time} -180 -260 0 0 0.3 0.3 {}
 C {iopin.sym} -400 -200 0 0 {name=p1 lab=bl}
 C {iopin.sym} -400 -170 0 0 {name=p2 lab=blb}
 C {ipin.sym} -400 -140 0 0 {name=p3 lab=wl}
-C {iopin.sym} -400 -110 0 0 {name=p4 lab=vdd}
-C {iopin.sym} -400 -80 0 0 {name=p5 lab=vssa}
-C {iopin.sym} -400 -50 0 0 {name=p6 lab=vss}
-C {pfet.sym} 0 -100 0 0 {name=MPU1 w=0.75u l=0.2u ng=1 m=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u spiceprefix=X}
-T {l=0.2 for sleep leakage, w sets write trip} 60 -110 0 0 0.15 0.15 {}
-C {lab_pin.sym} 20 -130 0 0 {name=l1 lab=vdd}
+C {iopin.sym} -400 -110 0 0 {name=p4 lab=vdda}
+C {iopin.sym} -400 -80 0 0 {name=p5 lab=vdd}
+C {iopin.sym} -400 -50 0 0 {name=p6 lab=vssa}
+C {iopin.sym} -400 -20 0 0 {name=p7 lab=vss}
+C {pfet.sym} 0 -100 0 0 {name=MPU1 w=0.8u l=0.2u ng=1 m=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u spiceprefix=X}
+T {l=0.2 for sleep leakage, w sets write trip, well on vdd} 60 -110 0 0 0.15 0.15 {}
+C {lab_pin.sym} 20 -130 0 0 {name=l1 lab=vdda}
 C {lab_pin.sym} -20 -100 0 0 {name=l2 lab=qb}
 C {lab_pin.sym} 20 -70 0 0 {name=l3 lab=q}
 C {lab_pin.sym} 20 -100 0 0 {name=l4 lab=vdd}
@@ -29,9 +30,9 @@ C {lab_pin.sym} -180 -30 0 0 {name=l9 lab=bl}
 C {lab_pin.sym} -220 0 0 0 {name=l10 lab=wl}
 C {lab_pin.sym} -180 30 0 0 {name=l11 lab=q}
 C {lab_pin.sym} -180 0 0 0 {name=l12 lab=vss}
-C {pfet.sym} 400 -100 0 0 {name=MPU2 w=0.75u l=0.2u ng=1 m=1 as=0.255p ad=0.255p ps=2.18u pd=2.18u spiceprefix=X}
+C {pfet.sym} 400 -100 0 0 {name=MPU2 w=0.8u l=0.2u ng=1 m=1 as=0.272p ad=0.272p ps=2.28u pd=2.28u spiceprefix=X}
 T {mirror of mpu1} 460 -110 0 0 0.15 0.15 {}
-C {lab_pin.sym} 420 -130 0 0 {name=l13 lab=vdd}
+C {lab_pin.sym} 420 -130 0 0 {name=l13 lab=vdda}
 C {lab_pin.sym} 380 -100 0 0 {name=l14 lab=q}
 C {lab_pin.sym} 420 -70 0 0 {name=l15 lab=qb}
 C {lab_pin.sym} 420 -100 0 0 {name=l16 lab=vdd}

@@ -13,7 +13,8 @@ C {ipin.sym} -600 -180 0 0 {name=p5 lab=wb}
 C {iopin.sym} -600 -150 0 0 {name=p6 lab=bl}
 C {iopin.sym} -600 -120 0 0 {name=p7 lab=blb}
 C {iopin.sym} -600 -90 0 0 {name=p8 lab=vddp}
-C {iopin.sym} -600 -60 0 0 {name=p9 lab=vss}
+C {iopin.sym} -600 -60 0 0 {name=p9 lab=vssa}
+C {iopin.sym} -600 -30 0 0 {name=p10 lab=vss}
 T {xor} 0 -300 0 0 0.2 0.2 {}
 C {pfet.sym} 0 -200 0 0 {name=MPX1 w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.114p ps=1.88u pd=1.58u spiceprefix=X}
 T {series pair, 2x} 60 -210 0 0 0.15 0.15 {}
@@ -176,16 +177,16 @@ C {lab_pin.sym} 1920 70 0 0 {name=l101 lab=g_blb}
 C {lab_pin.sym} 1880 100 0 0 {name=l102 lab=data_n}
 C {lab_pin.sym} 1920 130 0 0 {name=l103 lab=vss}
 C {lab_pin.sym} 1920 100 0 0 {name=l104 lab=vss}
-T {bitline pull-downs} 2200 -300 0 0 0.2 0.2 {}
+T {bitline pull-downs on the array source, so that the raised source in sleep turns them hard off against the precharged bitlines} 2200 -300 0 0 0.2 0.2 {}
 C {nfet.sym} 2200 -100 0 0 {name=MNDBL w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u spiceprefix=X}
 T {5x the access device, flips the cell at sf_cold} 2260 -110 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2220 -130 0 0 {name=l105 lab=bl}
 C {lab_pin.sym} 2180 -100 0 0 {name=l106 lab=g_bl}
-C {lab_pin.sym} 2220 -70 0 0 {name=l107 lab=vss}
+C {lab_pin.sym} 2220 -70 0 0 {name=l107 lab=vssa}
 C {lab_pin.sym} 2220 -100 0 0 {name=l108 lab=vss}
 C {nfet.sym} 2200 100 0 0 {name=MNDBLB w=1u l=0.13u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u spiceprefix=X}
 T {as mndbl} 2260 90 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2220 70 0 0 {name=l109 lab=blb}
 C {lab_pin.sym} 2180 100 0 0 {name=l110 lab=g_blb}
-C {lab_pin.sym} 2220 130 0 0 {name=l111 lab=vss}
+C {lab_pin.sym} 2220 130 0 0 {name=l111 lab=vssa}
 C {lab_pin.sym} 2220 100 0 0 {name=l112 lab=vss}
