@@ -19,6 +19,7 @@ EDGE = "50e-12"
 class Names:
     """How the measures reach the macro's nodes, so that a stand-in can take its place."""
     source: str = "v(xmacro.vssa)"
+    array_supply: str = "v(xmacro.xcolumn0.vdda)"
     periphery: str = "v(xmacro.vddp)"
     supply_current: str = "i(vdd)"
 
@@ -51,7 +52,8 @@ def parameters():
 .param ibias_ua=10 trim_code=3 period=20n
 
 * settled sleep, readings a microsecond apart
-.param first_reading=100n reading_gap=1u
+.param first_reading=500n reading_gap=1u
+.param sleeping_array_supply={vdd - 0.3}
 .param quiet_end={first_reading + reading_gap}
 
 * Lead of ibias over the first compute edge, from the mirror's gate charge C (V_GS + 5 I/gm) / I at the worst
@@ -133,16 +135,18 @@ def macro_instance():
 
 def initial_state(rows, names=Names()):
     lines = ["* Only the high node of each cell is held, so that the operating point leaves the low node and vssa",
-             "* at their sleeping levels instead of pinning the array source to ground."]
+             "* at their sleeping levels instead of pinning the array source to ground. The high node starts near the",
+             "* sleeping array supply, which at the cold corners would take milliseconds to fall from vdd."]
     for row in range(WORDS):
         for bit in range(BITS):
             side = "q" if rows[row] >> bit & 1 else "qb"
-            lines.append(f".ic {names.cell(row, bit, side)}={{vdd}}")
+            lines.append(f".ic {names.cell(row, bit, side)}={{sleeping_array_supply}}")
     return lines
 
 
 def saved(names=Names()):
-    vectors = [names.dout(bit) for bit in range(BITS)] + [names.supply_current, names.source, names.periphery, "v(ibias)"]
+    vectors = [names.dout(bit) for bit in range(BITS)] + [names.supply_current, names.source, names.array_supply,
+                                                           names.periphery, "v(ibias)"]
     vectors += [names.cell(row, bit, side) for row in range(WORDS) for bit in range(BITS) for side in ("q", "qb")]
     return [".save " + " ".join(vectors[start:start + 8]) for start in range(0, len(vectors), 8)]
 
@@ -156,20 +160,28 @@ def measures(rows, names=Names()):
              "* settled sleep",
              f"meas tran vssa_first find {names.source} at=$&first_reading",
              f"meas tran vssa_second find {names.source} at=$&quiet_end",
+             f"meas tran vdda_first find {names.array_supply} at=$&first_reading",
+             f"meas tran vdda_second find {names.array_supply} at=$&quiet_end",
              f"meas tran sleep_charge integ {names.supply_current} from=$&first_reading to=$&quiet_end",
              f"meas tran periphery_sleep avg {names.periphery} from=$&first_reading to=$&quiet_end",
              "let array_source_first_mv = vssa_first * 1000",
              "let array_source_second_mv = vssa_second * 1000",
              "let source_drift_mv = array_source_second_mv - array_source_first_mv",
+             "let array_supply_first_mv = vdda_first * 1000",
+             "let array_supply_second_mv = vdda_second * 1000",
+             "let supply_drift_mv = array_supply_second_mv - array_supply_first_mv",
              "let leakage_ua = -sleep_charge / (quiet_end - first_reading) * 1e6",
              "let periphery_sleep_mv = periphery_sleep * 1000",
              "let bias_lead_ns = bias_lead * 1e9",
              'echo "array_source_first_mv = $&array_source_first_mv"',
              'echo "array_source_second_mv = $&array_source_second_mv"',
              'echo "source_drift_mv = $&source_drift_mv"',
+             'echo "array_supply_first_mv = $&array_supply_first_mv"',
+             'echo "array_supply_second_mv = $&array_supply_second_mv"',
+             'echo "supply_drift_mv = $&supply_drift_mv"',
              'echo "periphery_sleep_mv = $&periphery_sleep_mv"',
              'echo "bias_lead_ns = $&bias_lead_ns"',
-             "let settled = abs(source_drift_mv) le 5",
+             "let settled = (abs(source_drift_mv) le 5) and (abs(supply_drift_mv) le 5)",
              "let drawn = leakage_ua gt 0",
              "if settled",
              "  if drawn",
@@ -178,7 +190,7 @@ def measures(rows, names=Names()):
              '    echo "Error: vdd delivered no current in sleep"',
              "  end",
              "else",
-             '  echo "Error: vssa moved by more than 5 mV between its readings, so the sleep current is not settled"',
+             '  echo "Error: vssa or vdda moved by more than 5 mV between its readings, so the sleep current is not settled"',
              "end",
              "",
              f"* XOR of rows {ROW_A} and {ROW_B} into row {ROW_D}, dout at the end of its cycle and of the idle cycle after it",
@@ -209,7 +221,7 @@ def measures(rows, names=Names()):
 
 def deck_text():
     rows = stored_rows()
-    lines = ["* novrix standby: sleep current on a settled array source, then a wake with ibias at its latest turn-on and an XOR",
+    lines = ["* novrix standby: sleep current on a settled array supply and source, then a wake with ibias at its latest turn-on and an XOR",
              "* written by benches/standby_deck.py (make benches/standby.sp), not by hand",
              parameters().rstrip("\n"), ".options klu", ".include ../netlist/novrix_macro.spice", "",
              "vdd vdd 0 {vdd}", "vbench vbench 0 {vdd}", ""]

@@ -46,6 +46,10 @@ def standin(case, ibias_ua=None):
         first, second = case["source_mv"]
         lines.append(f"vsource vssa 0 pwl(0 0.4 {{first_reading-1e-9}} 0.4 {{first_reading}} {first}m"
                      f" {{quiet_end}} {second}m {{quiet_end+1e-9}} 0)")
+    if case.get("missing") != "array_supply":
+        first, second = case.get("supply_mv", [1020.0, 1021.0])
+        lines.append(f"vsupply vdda 0 pwl(0 1.32 {{first_reading-1e-9}} 1.32 {{first_reading}} {first}m"
+                     f" {{quiet_end}} {second}m {{quiet_end+1e-9}} 1.32)")
     lines.append("vperiphery vddp 0 4m")
     for bit in range(standby_deck.BITS):
         at_end, held = bit_of(case["dout_xor"], bit) * 1.32, bit_of(case["dout_hold"], bit) * 1.32
@@ -59,7 +63,7 @@ def standin(case, ibias_ua=None):
     sources = ("ibias ", "ribias ", "vsleep ", "vreset ", "vclock ", "vop0 ")
     lines += [line for line in standby_deck.stimulus() if line.startswith(sources)]
     lines.append(f".tran 1n {case.get('finish', '{finish}')} 0 20n")
-    control = standby_deck.measures(rows, FlatNames(source="v(vssa)", periphery="v(vddp)"))
+    control = standby_deck.measures(rows, FlatNames(source="v(vssa)", array_supply="v(vdda)", periphery="v(vddp)"))
     edges = [f"let bias_half_volts = {(ibias_ua or 10) * 1e-6 * 10e6 / 2}",
              "meas tran bias_half when v(ibias)=$&bias_half_volts rise=1",
              "meas tran reset_fall when v(rst_n_source)=$&half fall=1",
@@ -94,6 +98,12 @@ def simulate(deck, folder):
 
 # the committed deck
 
+def test_sleeping_array_supply_starts_below_vdd():
+    text = standby_deck.deck_text()
+    assert ".param sleeping_array_supply={vdd - 0.3}" in text.splitlines()
+    assert "v(xmacro.xcolumn0.vdda)" in " ".join(line for line in text.splitlines() if line.startswith(".save"))
+
+
 def test_committed_deck_is_what_the_script_writes():
     assert standby_deck.DECK.read_text() == standby_deck.deck_text()
 
@@ -108,7 +118,8 @@ def test_deck_uses_klu_a_maximum_step_and_rusage():
 
 def test_only_the_high_node_of_every_cell_is_held():
     rows = standby_deck.stored_rows()
-    held = re.findall(r"^\.ic v\(xmacro\.xcolumn(\d+)\.xcell(\d+)\.(qb?)\)=\{vdd\}$", standby_deck.deck_text(), re.M)
+    held = re.findall(r"^\.ic v\(xmacro\.xcolumn(\d+)\.xcell(\d+)\.(qb?)\)=\{sleeping_array_supply\}$",
+                      standby_deck.deck_text(), re.M)
     assert len(held) == standby_deck.WORDS * standby_deck.BITS
     assert {(int(row), int(bit)) for bit, row, _ in held} == {(row, bit) for row in range(16) for bit in range(16)}
     for bit, row, side in held:
@@ -140,7 +151,8 @@ def test_measures_on_stand_ins(name, tmp_path):
         assert not set(case["absent"]) & set(figures)
     else:
         assert errors == []
-    for figure, tolerance in (("leakage_ua", 0.002), ("source_drift_mv", 0.01), ("wake_xor_errors", 0), ("stored_errors", 0)):
+    for figure, tolerance in (("leakage_ua", 0.002), ("source_drift_mv", 0.01), ("supply_drift_mv", 0.01),
+                              ("wake_xor_errors", 0), ("stored_errors", 0)):
         if figure in case:
             assert figures[figure] == pytest.approx(case[figure], abs=tolerance)
 

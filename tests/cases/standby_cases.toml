@@ -1,23 +1,28 @@
 # Stand-ins for the standby deck's measures. The XOR of rows 3 and 12 is 0xcaca.
 # Levels are in mV and uA. cells lists [row, bit, q_mv, qb_mv] for cells that do not hold the expected bit.
+# supply_mv, the array supply's two readings, is 1020 and 1021 mV where it is not given.
 
 [settled]
 source_mv = [251.0, 254.0]
+supply_mv = [1021.0, 1018.0]
 sleep_ua = 0.42
 dout_xor = 0xcaca
 dout_hold = 0xcaca
 leakage_ua = 0.42
 source_drift_mv = 3.0
+supply_drift_mv = -3.0
 wake_xor_errors = 0
 stored_errors = 0
 
 [settled_falling]
 source_mv = [254.0, 251.0]
+supply_mv = [1018.0, 1021.0]
 sleep_ua = 0.42
 dout_xor = 0xcaca
 dout_hold = 0xcaca
 leakage_ua = 0.42
 source_drift_mv = -3.0
+supply_drift_mv = 3.0
 wake_xor_errors = 0
 stored_errors = 0
 
@@ -27,7 +32,7 @@ sleep_ua = 0.42
 dout_xor = 0xcaca
 dout_hold = 0xcaca
 source_drift_mv = 6.0
-error = "vssa moved"
+error = "vssa or vdda moved"
 absent = ["leakage_ua"]
 
 [falling_source]
@@ -36,7 +41,27 @@ sleep_ua = 0.42
 dout_xor = 0xcaca
 dout_hold = 0xcaca
 source_drift_mv = -6.0
-error = "vssa moved"
+error = "vssa or vdda moved"
+absent = ["leakage_ua"]
+
+[falling_array_supply]
+source_mv = [251.0, 252.0]
+supply_mv = [1026.0, 1020.0]
+sleep_ua = 0.42
+dout_xor = 0xcaca
+dout_hold = 0xcaca
+supply_drift_mv = -6.0
+error = "vdda moved"
+absent = ["leakage_ua"]
+
+[rising_array_supply]
+source_mv = [252.0, 251.0]
+supply_mv = [1020.0, 1026.0]
+sleep_ua = 0.42
+dout_xor = 0xcaca
+dout_hold = 0xcaca
+supply_drift_mv = 6.0
+error = "vdda moved"
 absent = ["leakage_ua"]
 
 [current_into_supply]
@@ -89,6 +114,15 @@ dout_xor = 0xcaca
 dout_hold = 0xcaca
 error = "no such vector"
 absent = ["leakage_ua", "source_drift_mv"]
+
+[no_array_supply]
+missing = "array_supply"
+source_mv = [251.0, 251.0]
+sleep_ua = 0.42
+dout_xor = 0xcaca
+dout_hold = 0xcaca
+error = "no such vector"
+absent = ["leakage_ua", "supply_drift_mv"]
 
 [no_cell]
 missing = "cell"
