@@ -21,8 +21,9 @@ iperiphery vddp 0 pwl(0 0 5n 0 5.2n 3m 15n 3m 15.2n 0 22n 0 22.1n 3m 22.2n 0)
 carray vssa 0 0.3p
 iarray vdd_array vssa pwl(0 0 5n 0 5.2n 1.5m 15n 1.5m 15.2n 0.5u)
 
-* word-line clamp gates and precharge clamps
+* word-line clamp gates and precharge clamps, and the gates of the 16 columns' array headers
 cclamp clamp 0 40f
+xheaders vdd clamp vdd vdd sg13_lv_pmos w=96u l=0.2u
 cclamp_n clamp_n 0 40f
 
 .tran 20p 5.3u 0 20p
