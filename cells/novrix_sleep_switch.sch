@@ -54,12 +54,12 @@ C {lab_pin.sym} 520 -30 0 0 {name=l25 lab=clamp}
 C {lab_pin.sym} 520 -60 0 0 {name=l26 lab=vdd}
 C {lab_pin.sym} 480 -60 0 0 {name=l27 lab=clamp_n}
 T {drives 16 word-line clamps} 525 -42 0 0 0.15 0.15 {}
-C {nfet.sym} 500 40 0 0 {name=M8 w=0.5u l=0.13u ng=1 m=1 as=0.17p ad=0.17p ps=1.68u pd=1.68u spiceprefix=X}
+C {nfet.sym} 500 40 0 0 {name=M8 w=2u l=0.13u ng=1 m=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u spiceprefix=X}
 C {lab_pin.sym} 520 10 0 0 {name=l28 lab=clamp}
 C {lab_pin.sym} 520 70 0 0 {name=l29 lab=vss}
 C {lab_pin.sym} 520 40 0 0 {name=l30 lab=vss}
 C {lab_pin.sym} 480 40 0 0 {name=l31 lab=clamp_n}
-T {off in sleep, leaks} 525 58 0 0 0.15 0.15 {}
+T {off in sleep, leaks; releases the array headers after reset} 525 58 0 0 0.15 0.15 {}
 T {sleep buffer, always on} 800 -160 0 0 0.3 0.3 {}
 C {pfet.sym} 800 -60 0 0 {name=M9 w=1u l=0.2u ng=1 m=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u spiceprefix=X}
 C {lab_pin.sym} 820 -90 0 0 {name=l32 lab=vdd}
