@@ -54,21 +54,21 @@ The header's on-resistance sits in series with the pull-up in a write or a pseud
 
 ## Results
 
-Standby testbench, schematic, one run per corner. vdda is read in column 0, and the readings are taken 0.5 and 1.5 us into sleep. The ff_hot row is from the final netlist. The other rows were run before the clamp's pull-down was widened, which changes nothing in sleep but its own off current.
+Standby testbench, schematic, one run per corner. vdda is read in column 0, and the readings are taken 0.5 and 1.5 us into sleep. The sf_cold and ss_cold rows, and the copies that end in sleep at those corners, were run before the clamp's pull-down was widened and were not repeated. The other rows are from the final netlist.
 
 | Corner | Standby current (uA) | vssa (mV) | vdda (mV) | Wake XOR errors | Wrong storage nodes |
 |---|---|---|---|---|---|
 | ff_hot | 0.786 | 188.5 | 1026.2 | 0 | 0 |
 | tt | 0.014 | 5.1 | 905.7 | 0 | 0 |
-| fs_hot | not settled | 88.4 | 960.2 | 0 | 0 |
+| fs_hot | not settled | 88.4 | 960.2 | stopped | stopped |
 | sf_cold | 0.005 | 1.8 | 785.9 | stopped | stopped |
 | ss_cold | none | | | none | none |
 
-With the clamp's pull-down at 0.5 um the ff_hot run gave 0.773 uA, the same levels and the same checks.
+At ff_hot vssa drifted by 0.14 mV and vdda by 1.2 mV between the readings. With the clamp's pull-down still at 0.5 um the ff_hot run gave 0.773 uA with the same levels and checks.
 
-At ff_hot vssa drifted by 0.14 mV and vdda by 1.2 mV between the readings. At fs_hot vdda was still falling by 27 mV per microsecond, so the testbench printed no current, and the wake and every cell were right. The operating points of the array alone put vdda near 0.94 V at fs_hot.
+At fs_hot vdda was still falling by 27 mV per microsecond, so the testbench printed no current. The operating points of the array alone put vdda near 0.94 V there. The run then stopped with 'timestep too small' 2.4 ns after sleep fell, at the sleep pin. With the clamp's pull-down at 0.5 um the same testbench had run through the wake at fs_hot with a right XOR and every storage node right. The pull-down does not switch until rst_n rises, 8 ns after sleep falls, so this stop is taken as another case of the numerical trouble described below.
 
-At sf_cold the run stopped with 'timestep too small' 3.7 ns after sleep fell, at the inner node of the kit buffer that drives the sleep pin. The previous netlist stops in the same way at sf_cold (1.11 us, same node), so this is not caused by the array supply. At ss_cold the operating point was still in source stepping after 12 CPU-minutes and the run was stopped. The previous netlist failed dynamic and true gmin stepping there as well. Retention at both cold corners was checked on a copy of the testbench that ends at the second reading and checks every storage node against the stored pattern, with the threshold halfway between vdda and vssa. At sf_cold every node was right after 1.5 us with vdda at 786 mV. At ss_cold the copy needed a shunt of 1 Tohm on every node (rshunt=1e12, as the column testbenches use) to reach its operating point, and every node was right with vdda at 779 mV. At the cold corners vdda barely moves within the run, so it stays where the testbench starts it (vdd - 0.3 V). The operating points of the array alone put it at 0.76 V at ss_cold and 0.82 V at sf_cold.
+At sf_cold the run stopped with 'timestep too small' 3.7 ns after sleep fell, at the inner node of the kit buffer that drives the sleep pin. The previous netlist stops in the same way at sf_cold (1.11 us, same node), so this is not caused by the array supply. At ss_cold the operating point was still in source stepping after 12 CPU-minutes and the run was stopped. The previous netlist failed dynamic and true gmin stepping there as well. Retention at both cold corners and at fs_hot was checked on a copy of the testbench that ends at the second reading and checks every storage node against the stored pattern, with the threshold halfway between vdda and vssa. At sf_cold every node was right after 1.5 us with vdda at 786 mV, and at fs_hot, on the final netlist, with vdda at 960 mV and vssa at 88 mV. At ss_cold the copy needed a shunt of 1 Tohm on every node (rshunt=1e12, as the column testbenches use) to reach its operating point, and every node was right with vdda at 779 mV. At the cold corners vdda barely moves within the run, so it stays where the testbench starts it (vdd - 0.3 V). The operating points of the array alone put it at 0.76 V at ss_cold and 0.82 V at sf_cold.
 
 Changes to the testbench against these stops were tried at sf_cold, and none is kept. With the readings moved to 3 and 4 us, so that fs_hot would settle, the run stopped in the same way with a 1 ns sleep edge instead of 50 ps, with reltol=1e-4, with the sleep pin driven straight from its source (the stop moved to the buffer on rst_n), and with a 2 ns maximum step instead of 20 ns. With the later readings and the sleep pin straight from its source, the ff_hot run stopped as well, at the XOR's clock edge, at both maximum steps.
 
