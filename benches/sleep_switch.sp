@@ -36,6 +36,12 @@ let supply = v(vdd)[0]
 meas tran vddp_loaded find v(vddp) at=14n
 meas tran vddp_spike min v(vddp) from=21.9n to=25n
 meas tran vssa_awake find v(vssa) at=14n
+let clamp_awake = 1e6
+let clamp_n_awake = 1e6
+let clamp_reset = 1e6
+let clamp_n_reset = 1e6
+let clamp_sleep = 1e6
+let clamp_n_sleep = 1e6
 meas tran clamp_awake find v(clamp) at=29n
 meas tran clamp_n_awake find v(clamp_n) at=29n
 meas tran clamp_reset find v(clamp) at=34n
@@ -61,6 +67,11 @@ let total_na = -supply_sleep*1e9
 let wake_ns = wake*1e9
 let vssa_woken_mv = vssa_woken*1e3
 
+set clamp_found = 1
+if clamp_awake > 1e5 | clamp_n_awake > 1e5 | clamp_reset > 1e5 | clamp_n_reset > 1e5 | clamp_sleep > 1e5 | clamp_n_sleep > 1e5
+  echo "Error: no clamp level"
+  set clamp_found = 0
+end
 let clamp_errors = 0
 if clamp_awake > 0.1*supply
   let clamp_errors = clamp_errors + 1
@@ -89,7 +100,9 @@ echo "vssa_sleep_drift_mv = $&vssa_drift_mv"
 echo "header_off_na = $&header_na"
 echo "switch_sleep_na = $&own_na"
 echo "sleep_supply_na = $&total_na"
-echo "clamp_errors = $&clamp_errors"
+if $clamp_found = 1
+  echo "clamp_errors = $&clamp_errors"
+end
 echo "wake_ns = $&wake_ns"
 echo "vssa_woken_mv = $&vssa_woken_mv"
 rusage

@@ -25,8 +25,6 @@ def test_each_wrong_clamp_state_counts_once(tmp_path):
     assert run["clamp_errors"] == 2
 
 
-@pytest.mark.xfail(strict=True, reason="the clamp checks compare vectors that a failed measure never made, and "
-                                       "clamp_errors = 0 is printed")
 def test_missing_clamp_prints_no_clamp_errors(tmp_path):
     run = run_measures("sleep_switch.sp", "sleep_switch_no_clamp_n.sp", tmp_path)
     assert run.errors
