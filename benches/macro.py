@@ -534,7 +534,7 @@ def main(argv=None):
 
     trim_deck = "\n".join([f"* novrix trim search at {os.environ.get('SIGNOFF_CORNER', '')}", f".include {header}", f".include {netlist}",
                            f".include {KIT_CELLS}", f".include {ROOT}/benches/trim_column.inc", f".param trim_code=3 vdd={vdd}",
-                           f".include {ROOT}/benches/trim_search.inc", ".end", ""])
+                           f".include {ROOT}/benches/trim_search.inc", ".control", "rusage", ".endc", ".end", ""])
     code, trim_error = trim_result(read_values(simulate(trim_deck, folder / "trim", "trim")))
 
     plan = preloaded_plan() if args.preload else full_plan()

@@ -66,8 +66,9 @@ findings 9 to 12. Findings that are still open are listed in ``signoff/pending``
        trip of 0.3 VDD at fs_hot leaves about 50 mV at sf_cold.
      - write margin at sf_cold
      - The window is set from need: at most 0.5 VDD - 220 mV at fs_hot and ff_hot, at
-       least 60 mV at sf_cold. Pull-ups of 0.75/0.2 um place the trip at 365 mV at
-       fs_hot and 141 mV at sf_cold (schematic, nominal devices).
+       least 60 mV at sf_cold. Pull-ups of 0.8/0.2 um, fed through the column's array
+       header, place the trip at 371 mV at fs_hot and 145 mV at sf_cold (schematic,
+       nominal devices).
      - write_trip bench at sf_cold, fs_hot and ff_hot
    * - 8
      - The macro runs about 4,400 transistors, and the plan's benches came to 35 to 45
@@ -146,8 +147,8 @@ are that review's. Those marked open are listed in ``signoff/pending``.
      - A pass-gate latch after the read select, opened by a pulse stretcher from sense
        enable, takes dout when the set latches have settled and holds it until the next
        sense (see "dout hold that closed before the latches settled").
-     - history bench checks dout across the next edge at every corner; macro bench
-       checks dout at the end of the write and idle cycles after a read
+     - history bench checks dout 1 ns after the next edge, past the latch clear, at every
+       corner; macro bench checks dout at the end of the write and idle cycles after a read
    * - R4
      - Write-back off and precharge on travel equal paths, so drivers and precharge
        overlap at each edge.
@@ -162,25 +163,31 @@ are that review's. Those marked open are listed in ``signoff/pending``.
      - breaks energy_per_cycle
      - Open. The delay line's output chains were sized for their real loads (0.44 pJ
        less in its own bench), and the macro bench reads each block from its own supply
-       meter: 4.73 pJ in the worst cycle at tt, the rows 1.98 pJ of it (see "Energy per
-       XOR cycle over 4 pJ", three attempts).
+       meter: 4.77 pJ in the worst cycle at tt, the rows 2.01 pJ of it. A metered split of
+       the rows and the column periphery and eight attempts are in "Energy per XOR cycle
+       over 4 pJ".
      - macro bench at tt, energy by block; signoff/pending
    * - R6
      - Standby current taken 20 to 36 ns into sleep, with the array source at 42 mV of
        its settled 0.3 V.
      - standby_leakage unproven
      - The standby deck holds only each cell's high node, so the array source starts at
-       its sleeping level, and takes the current between two readings of vssa 1 us apart,
-       which must agree within 5 mV. Settled, the macro draws 1.42 uA at ff_hot, over the
-       limit (see "Standby leakage at ff_hot").
-     - standby bench at ff_hot; signoff/pending, standby_leakage
+       its sleeping level, and takes the current between two readings of vssa and vdda
+       1 us apart, which must agree within 5 mV. Settled, the first netlist drew 1.42 uA at
+       ff_hot. The cells' pull-ups now draw from a per-column array supply that a diode
+       stops about 0.3 V below vdd in sleep, and the write pull-downs return to vssa:
+       0.786 uA at ff_hot (see "Standby leakage at ff_hot").
+     - standby bench at ff_hot; signoff/pending, standby_other_corners
    * - R7
      - CI needs more CPU than a 2-core machine has in 120 minutes.
      - blocks landing on a small machine
-     - ``.options klu`` in every whole-macro deck, an explicit maximum step on every
-       transient, one macro deck of eight cycles with preloaded operands (10 to 13
-       CPU-minutes a corner), and 20 ps steps in the column searches. The whole run
-       still took 232 CPU-minutes on 8 cores, so it stays open.
+     - ``.options klu`` in every whole-macro deck and in the column decks, an explicit
+       maximum step on every transient, one macro deck of eight cycles with preloaded
+       operands, 20 ps steps in the column searches, and a trim search that stops where the
+       bitline error changes sign. The macro decks now step at most 0.25 ns, because
+       0.5 ns stopped at ff_hot, and their operating points took 150 to 490 s each in the
+       first run with the per-column array supply, against about 126 s at tt before. The whole run took 265 CPU-minutes on 8 cores, so it
+       stays open (see "Operating point at ss_cold").
      - CPU table in the README; signoff/pending, ci_cpu_budget
    * - R8
      - At ss_cold with a 0.6 VDD split the firing sense device cuts off once its own

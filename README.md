@@ -25,37 +25,37 @@ Compute opens word line A for a pulse T, closes it, and opens word line B for an
 
 ## Results
 
-Every figure below comes from the schematic (junction areas given, wire loads estimated). The column is not drawn yet, so no figure comes from an extracted column, and the model does not exist yet. Unless a line says otherwise, every figure comes from the whole run of `.ci/run` on a clean clone of commit bfa6d4b on 2026-12-21 (`signoff run signoff/novrix.toml`). That run ended SIGNOFF FAIL, because the ff_hot macro deck and one disturbance sample stopped in ngspice. Both are now listed in `signoff/pending`. The whole run of the following commit, b2ba71d, which changed only documents and that list, stopped at the same two places and ended SIGNOFF OPEN.
+Every figure below comes from the schematic (junction areas given, wire loads estimated). The column is not drawn yet, so no figure comes from an extracted column, and the model does not exist yet. Unless a line says otherwise, every figure comes from the whole run of `.ci/run` on a clean clone of commit 231fc07 on 2026-12-21 (`signoff run signoff/novrix.toml`), which ended SIGNOFF OPEN. Every failure of that run is listed in `signoff/pending`. The commits after it change documents, the reasons in `signoff/pending`, the missing-tool branch of `.ci/run` and a rusage line in the macro bench's trim deck.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
 | function_typical | 0 bits | 0 | tt | met on the schematic |
-| function_every_corner | 0 bits | 0 at four corners | tt, ss_cold, sf_cold, fs_hot | open: the ff_hot deck stopped with 'timestep too small' at 47.1 ns |
+| function_every_corner | 0 bits | 0 | every corner | met on the schematic |
 | xor_100mhz_typical | 0 bits | 0 | tt | met on the schematic |
-| xor_50mhz_trimmed | 0 bits | 0 at four corners | as above | open with function_every_corner; the extracted column is still to come |
-| bitline_at_wordline_b | +-120 mV | -52.6 mV | ff_hot (code 3) | met on the schematic column |
-| storage_disturbance | 300 mV | 226.7 mV | ff_hot, 30 samples | open: ss_cold sample 28 stopped in its operating point; the other 59 samples met |
-| storage_flips | 0 cells | 0 | 59 of 60 samples | open with storage_disturbance |
-| energy_per_cycle | 4 pJ | 4.73 pJ | tt | open |
-| standby_leakage | 1 uA | 1.42 uA | ff_hot | open, on a settled array source (vssa 472 mV); the wake XOR and all 256 cells were right |
+| xor_50mhz_trimmed | 0 bits | 0 | every corner | met on the schematic; the extracted column is still to come |
+| bitline_at_wordline_b | +-120 mV | -52.9 mV | ff_hot (code 3) | met on the schematic column |
+| storage_disturbance | 300 mV | 230.5 mV | ff_hot, sample 10 of 30 | met on the schematic column |
+| storage_flips | 0 cells | 0 | 30 samples at ss_cold and ff_hot | met on the schematic column |
+| energy_per_cycle | 4 pJ | 4.77 pJ | tt | open |
+| standby_leakage | 1 uA | 0.786 uA | ff_hot | met on the schematic, on a settled array source and array supply (vssa 188.5 mV); the wake XOR and all 256 cells were right |
 | model_access_time | +-15% | none | | open: no model |
-| xor_100mhz_every_corner (stretch) | 0 bits | 0 | every corner | met on the schematic |
+| xor_100mhz_every_corner (stretch) | 0 bits | 0 at four corners | tt, ss_cold, ff_hot, fs_hot | not measured at sf_cold, where ngspice stopped with 'timestep too small' at 2.4 ns, 0.4 ns after the reset released |
 
-The macro bench reads each block's energy from its own supply meter. At tt the worst XOR cycle took 4.73 pJ: bitlines and array 0.89, column periphery 0.97, rows with the delay line 1.98, sequencer 0.64 and bias 0.24 pJ. The design note "Energy per XOR cycle over 4 pJ" gives the attempts so far.
+The macro bench reads each block's energy from its own supply meter. At tt the worst XOR cycle took 4.77 pJ: bitlines and array 0.89, column periphery 0.99, rows with the delay line 2.01, sequencer 0.64 and bias 0.24 pJ. The mean of the four XOR cycles was 4.43 pJ. The design note "Energy per XOR cycle over 4 pJ" splits the rows and the column periphery further and gives eight attempts.
 
-The macro bench printed these trim codes and bitline levels as word line B rose in the first XOR of the whole macro: tt code 2, +26.7 mV; ss_cold code 3, +50.3 mV; sf_cold code 3, +78.6 mV; fs_hot code 2, -12.3 mV. The ff_hot deck stopped before it printed.
+The macro bench printed these trim codes and bitline levels as word line B rose in the first XOR of the whole macro: tt code 2, +35.7 mV; ss_cold code 3, +51.5 mV; ff_hot code 3, -19.9 mV; sf_cold code 4, -25.1 mV; fs_hot code 2, -14.0 mV.
 
 The project's own rows, from the budgets of the plan, all from the same run:
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
 | sense pair, 0.6 VDD split switches and 0.3 VDD holds | 0 wrong bits | 0 | ss_cold, sf_cold, ff_hot and fs_hot |
-| latch history, four in-place XORs with alternating results, dout held across the next edge | 0 wrong bits | 0 | every corner |
-| bitcell write trip below half the supply | at least 220 mV | 294.7 mV nominal, 254.7 mV over 30 samples, 236.1 mV mean less 3 sigma | fs_hot |
-| bitcell write trip | at least 60 mV | 141.2 mV nominal, 83.2 mV over 30 samples, 71.1 mV mean less 3 sigma | sf_cold |
+| latch history, four in-place XORs with alternating results, dout checked 1 ns after the next edge | 0 wrong bits | 0 | every corner |
+| bitcell write trip below half the supply | at least 220 mV | 288.7 mV nominal, 248.7 mV over 30 samples, 230.7 mV mean less 3 sigma | fs_hot |
+| bitcell write trip | at least 60 mV | 145.2 mV nominal, 89.2 mV over 30 samples, 76.7 mV mean less 3 sigma | sf_cold |
 | decoder outputs | 0 wrong | 0 | every corner |
 | word-line pulses A against B | at most 5% | 0.0007% | fs_hot |
-| array source in sleep | 200 to 350 mV | 327 mV | tt |
+| array source in sleep, 0.5 uA stand-in load | 200 to 350 mV | 327 mV | tt |
 | sleep clamps | 0 wrong | 0 | every corner |
 | delay line trim span | at least 2.8 | 2.85 | fs_hot |
 | delay line pulse B against pulse A | at most 5% | 1.25% | sf_cold |
@@ -68,26 +68,28 @@ The project's own rows, from the budgets of the plan, all from the same run:
 
 The planted fault (the sense pair gated by its own bitlines, tests/faults/sense_on_own_bitlines.patch) made the sense row fail at all four of its corners, and the faults check passed.
 
-Outside CI, each block's shortest bench was run once at four crossings of process, supply, temperature and passives. Two delay-line rows missed at ff, 1.08 V and 125 C (trim span 2.58, precharge window 0.589 ns), and every other row held (design note "Corner crossings"). The sense bench over 30 mismatch samples at ss_cold and at ff_hot gave 0 wrong bits before the dout hold was added to the latch, and has not been rerun since.
+Outside CI, each block's shortest bench was run once at four crossings of process, supply, temperature and passives, on the netlist before the array supply was added. Two delay-line rows missed at ff, 1.08 V and 125 C (trim span 2.58, precharge window 0.589 ns), and every other row held (design note "Corner crossings"). The sense bench over 30 mismatch samples at ss_cold and at ff_hot gave 0 wrong bits before the dout hold was added to the latch, and has not been rerun since.
 
 ## Simulation time
 
-The whole run of `.ci/run` on a clean clone of bfa6d4b took 31.6 minutes of wall time on 8 cores and 232 CPU-minutes of user time (from `time`). The run of b2ba71d took 39.1 minutes and 291 CPU-minutes, with another simulation sharing the machine for part of it. Both are more than the 200 CPU-minutes that a 2-core machine allows in 120 minutes (signoff/pending, ci_cpu_budget). The table comes from the run of bfa6d4b. The table gives the time that ngspice reported for each bench, summed over corners and samples. ngspice's analysis time is lost when a deck resets its circuit (the trim searches), so the table uses the elapsed time that ngspice prints for every run, and up to eight runs shared the cores. For the macro decks the bench also prints ngspice's own CPU time (macro_cpu_s): 595 to 799 s a deck at 50 MHz and 450 to 616 s at 100 MHz, of which about two minutes is the operating point.
+The whole run of `.ci/run` on a clean clone of 231fc07 took 38.0 minutes of wall time on 8 cores and 265 CPU-minutes of user time (15,913 s, from `time`), with no other simulation on the machine. That is more than the 200 CPU-minutes that a 2-core machine allows in 120 minutes (signoff/pending, ci_cpu_budget). The earlier run of bfa6d4b took 232 CPU-minutes. Since then the trim search stops where the bitline error changes sign and the column decks solve with KLU, which took 27% off the CPU time of a disturbance sample in a side-by-side run, but the macro decks now step at most 0.25 ns, and their operating points took 150 to 490 s of ngspice analysis time each, about 52 CPU-minutes over the ten decks, against about 126 s at tt in the run of bfa6d4b, before the per-column array supply was added. The cause of that growth is not traced.
+
+The table gives the elapsed time that ngspice printed for each bench in that run, summed over corners and samples. ngspice's analysis time is lost when a deck resets its circuit (the trim searches), so the table uses elapsed time, and up to eight runs shared the cores. The macro benches' own trim searches are not included.
 
 | Bench | Runs | ngspice elapsed, all runs (min) | Longest run (min) |
 |---|---|---|---|
-| macro, with its trim search | 5 | 106.3 | 13.5 |
-| macro_100, with its trim search | 5 | 91.6 | 10.5 |
-| disturb | 60 | 75.6 | 1.8 |
-| delay_line | 5 | 26.7 | 5.8 |
-| sleep_switch | 5 | 7.9 | 1.8 |
-| history | 5 | 5.9 | 1.3 |
-| trim | 5 | 3.7 | 1.2 |
-| standby | 1 | 2.7 | 2.7 |
-| decoder | 5 | 1.7 | 0.4 |
-| write_trip | 93 | 0.8 | under 0.1 |
-| wordline_driver | 5 | 0.6 | 0.2 |
-| sense | 4 | 0.2 | 0.1 |
+| macro | 5 | 78.3 | 18.4 |
+| macro_100 | 5 | 55.0 | 16.7 |
+| disturb | 60 | 64.1 | 1.5 |
+| delay_line | 5 | 35.8 | 7.8 |
+| sleep_switch | 5 | 10.0 | 2.1 |
+| history | 5 | 7.0 | 1.5 |
+| standby | 1 | 3.6 | 3.6 |
+| trim | 5 | 3.4 | 0.9 |
+| decoder | 5 | 2.3 | 0.5 |
+| write_trip | 93 | 1.2 | under 0.1 |
+| wordline_driver | 5 | 0.8 | 0.2 |
+| sense | 4 | 0.3 | 0.1 |
 
 ## Use
 
@@ -111,4 +113,4 @@ The standby deck is generated: `make decks` writes benches/standby.sp from bench
 
 ## Requirements
 
-ngspice, xschem, Yosys with read_slang, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with pytest (and matplotlib for `make plots`), and `signoff`.
+ngspice, xschem, Yosys with read_slang, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with pytest (and matplotlib for `make plots`), and `signoff`. Where ngspice, xschem, Yosys, make or Python 3 is missing, `.ci/run` installs it from Debian's packages, and it installs pytest from PyPI. Debian's Yosys package does not carry read_slang, which the sequencer's synthesis script uses, so such a machine still needs a Yosys build with the slang frontend, as installed here.

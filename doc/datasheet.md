@@ -19,7 +19,7 @@ A compute cycle (read or XOR) runs its windows from the rising edge while clk is
 
 dout is taken from the latches once they have settled after sense, and holds through idle and write cycles until the next compute's sense. It is not defined from power-up or wake until the end of the first read or XOR.
 
-The windows come from a current-starved delay line biased by ibias. The table gives its schematic figures, from the delay-line bench in the CI run of commit bfa6d4b on 2026-12-21 (`signoff run signoff/novrix.toml`). The bench drives the replica drivers and the 16 columns' loads, and takes precharge at the columns. End of sense is at code 7. Each window reaches the cells one word-line driver delay later (about 245 ps at tt), through the word-line drivers for word lines and through replicas of them for sense, precharge and write-back.
+The windows come from a current-starved delay line biased by ibias. The table gives its schematic figures, from the delay-line bench in the CI run of commit 231fc07 on 2026-12-21 (`signoff run signoff/novrix.toml`). The bench drives the replica drivers and the 16 columns' loads, and takes precharge at the columns. End of sense is at code 7. Each window reaches the cells one word-line driver delay later (about 245 ps at tt), through the word-line drivers for word lines and through replicas of them for sense, precharge and write-back.
 
 | Window | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -66,40 +66,43 @@ The trim bench chose these codes in the same run, on the schematic column. The p
 
 | Corner | Code | Bitline at word line B less 0.5 VDD, trimmed (mV) | At code 3 (mV) |
 |---|---|---|---|
-| tt | 2 | -13 | -120 |
-| ss_cold | 3 | 11 | 11 |
+| tt | 2 | -15 | -121 |
+| ss_cold | 3 | 16 | 16 |
 | ff_hot | 3 | -53 | -53 |
-| sf_cold | 3 | 41 | 41 |
-| fs_hot | 2 | -26 | -143 |
+| sf_cold | 4 | -17 | 81 |
+| fs_hot | 2 | -25 | -142 |
+
+The search runs codes 3 and 4, walks away from the worse of the two and stops where the error changes sign, so each corner shows two to four codes.
 
 ## Energy
 
-Energy per cycle counts the charge drawn from vdd and the bias current times VDD over one 20 ns cycle. The macro bench reads each block from its own supply meter in its eight-cycle sequence at tt, 50 MHz, trim code 2 (schematic, CI run of bfa6d4b). The specification allows 4 pJ per XOR cycle, and the figure is still over it.
+Energy per cycle counts the charge drawn from vdd and the bias current times VDD over one 20 ns cycle. The macro bench reads each block from its own supply meter in its eight-cycle sequence at tt, 50 MHz, trim code 2 (schematic, CI run of 231fc07). The specification allows 4 pJ per XOR cycle, and the figure is still over it.
 
 | Block | Worst XOR cycle (pJ) | Mean of four XOR cycles (pJ) |
 |---|---|---|
 | Bitlines and array | 0.89 | 0.62 |
-| Column periphery: sense, latches, write drivers | 0.97 | 1.03 |
-| Rows: decoders, word-line drivers, replicas, delay line, sleep switch | 1.98 | 1.87 |
+| Column periphery: sense, latches, write drivers | 0.99 | 1.04 |
+| Rows: decoders, word-line drivers, replicas, delay line, sleep switch | 2.01 | 1.89 |
 | Sequencer | 0.64 | 0.64 |
 | Bias, 10 uA | 0.24 | 0.24 |
-| Total | 4.73 | 4.40 |
+| Total | 4.77 | 4.43 |
 
-At 100 MHz (macro_100, tt) the worst XOR cycle took 4.52 pJ, with 0.12 pJ of bias.
+At 100 MHz (macro_100, tt) the worst XOR cycle took 4.53 pJ, with 0.12 pJ of bias. The design note Energy per XOR cycle over 4 pJ splits the rows and the column periphery by sub-block.
 
 ## Standby and wake
 
-To enter standby, the host stops clk low with op idle, asserts sleep and switches ibias off. The sleep switch then turns off a PMOS header over the sequencer, decoders, word-line drivers, delay line and column periphery, and turns off the array footer, so that the array's source (vssa) rises until a long-channel clamp holds it. Clamps on the always-on supply hold every word line low, precharge on and dout low. The cells keep their data with vssa raised.
+To enter standby, the host stops clk low with op idle, asserts sleep and switches ibias off. The sleep switch then turns off a PMOS header over the sequencer, decoders, word-line drivers, delay line and column periphery, and turns off the array footer, so that the array's source (vssa) rises until a long-channel clamp holds it. Clamps on the always-on supply hold every word line low, precharge on and dout low.
 
-The standby current is the whole macro's vdd current once vssa has settled. The standby testbench (benches/standby.sp, written by benches/standby_deck.py) holds the high node of every cell by .ic, so that its operating point starts vssa at its sleeping level. It reads vssa twice, 1 us apart, and averages the vdd current between the two readings. A run whose readings differ by more than 5 mV stops with an error.
+The cells' pull-ups draw from an array supply (vdda) of their own in each column, with their n-wells on vdd. A 6/0.2 um header in the column's precharge cell connects vdda to vdd while awake and is off in sleep, and a 0.15/10 um diode stops vdda about 0.3 V below vdd. The pull-ups then leak a quarter of what they would with their sources on vdd. The write drivers' bitline pull-downs return to vssa, so in sleep they are off against the precharged bitlines. The cells keep their data with vssa raised and vdda lowered.
 
-| Corner | Standby current (uA) | vssa (mV) | vssa drift over 1 us (mV) | vddp (mV) |
+The standby current is the whole macro's vdd current once vssa and vdda have settled. The standby testbench (benches/standby.sp, written by benches/standby_deck.py) holds the high node of every cell near its sleeping level by .ic. It reads vssa and vdda twice, 1 us apart, and averages the vdd current between the two readings. A run whose readings differ by more than 5 mV stops with an error.
+
+| Corner | Standby current (uA) | vssa (mV) | vdda (mV) | Source |
 |---|---|---|---|---|
-| ff_hot | 1.42 | 472 | 0.01 | 4.3 |
-| tt | 0.017 | 6.6 | 0.00 | 5.8 |
-| ss_cold | 0.0023 | 0.42 | 0.00 | 50 |
+| ff_hot | 0.786 | 188.5 | 1026.2 | standby testbench, schematic |
+| tt | 0.014 | 5.1 | 905.7 | standby testbench, schematic, run once outside CI |
 
-At ff_hot the standby current exceeds the specification's 1 uA. Most of it is the cells' pull-ups and the bitlines' leakage into the switched-off write drivers, as the design note Standby leakage at ff_hot explains. vssa settles above the 350 mV that the clamp was sized for, and every cell still holds its bit.
+At fs_hot vdda had not settled within the testbench's 1.5 us of sleep, and at ss_cold the testbench found no operating point, so those corners have no standby figure. Copies of the testbench that end in sleep found every storage node right at fs_hot, sf_cold and ss_cold (design note Standby leakage at ff_hot).
 
 To wake, the host drives rst_n low, releases sleep, releases rst_n once the periphery supply is up, and gives two idle cycles before the first operation. The standby testbench runs this sequence with the intervals below. Shorter intervals were not simulated.
 
@@ -126,14 +129,14 @@ Between 5 and 10 uA the standby testbench takes the lead as 0.31 pC / I + 20 ns,
 
 The testbench turns ibias on exactly that lead before the rising edge of an XOR of rows 3 and 12 into row 9, whose old content is the complement of the result. With 10 uA this is 7 ns after sleep falls. It checks dout at the end of the XOR cycle and of the idle cycle after it, and both storage nodes of every cell.
 
-| Corner | ibias | Lead (ns) | Trim code | Wrong dout bits | Wrong cells | ngspice analysis time (s) |
+| Corner | ibias | Lead (ns) | Trim code | Wrong dout bits | Wrong cells | Netlist |
 |---|---|---|---|---|---|---|
-| ff_hot | 10 uA | 51 | 3 | 0 | 0 | 217 |
-| ff_hot | 5 uA | 82 | 3 | 0 | 0 | 213 |
-| tt | 10 uA | 51 | 2 | 0 | 0 | 211 |
-| ss_cold | 10 uA | 51 | 3 | 0 | 0 | 439 |
+| ff_hot | 10 uA | 51 | 3 | 0 | 0 | present, in CI |
+| tt | 10 uA | 51 | 2 | 0 | 0 | present, run once outside CI |
+| ff_hot | 5 uA | 82 | 3 | 0 | 0 | earlier, pull-ups on vdd |
+| ss_cold | 10 uA | 51 | 3 | 0 | 0 | earlier, pull-ups on vdd |
 
-CI runs the testbench at ff_hot with 10 uA. The other rows were run once with `signoff sim`, setting ibias_ua or trim_code with --at. At ss_cold the operating point fails as the testbench stands, and with a 1 TOhm shunt on every node the transient still stopped 4 ns after sleep fell, so the ss_cold rows of both tables come from a run by hand with the shunt and reltol = 1e-4. The same options at ff_hot moved the standby current by 1.5 nA and took 335 s.
+CI runs the testbench at ff_hot with 10 uA. The other rows were run once with `signoff sim`, setting ibias_ua or trim_code with --at. The two rows of the earlier netlist, whose pull-ups sat on vdd and whose write pull-downs returned to vss, were not repeated on the present one. At ss_cold that run came from a copy with a 1 TOhm shunt on every node and reltol = 1e-4, because the testbench as it stands finds no operating point there. At sf_cold and fs_hot the present netlist's wake stopped in ngspice with its timestep too small, so the wake is not yet simulated at those corners (signoff/pending, standby_other_corners).
 
 dout is not defined from the release of sleep until the end of the first read or XOR.
 

@@ -21,3 +21,5 @@ ff_hot is the low end because the footer's leakage takes part of the load curren
 ## Caveat
 
 The clamp behaves as a resistor of about 0.65 MOhm, so vssa follows the array's leakage. A real array leaks far less than 0.5 uA at the cold corners, where vssa will sit near ground, which costs nothing. At ff_hot the array's leakage falls as vssa rises, which keeps vssa from running away.
+
+With the cells' pull-ups on the per-column array supply, the array draws far less than 0.5 uA in sleep, and in the standby testbench vssa settles at 188.5 mV at ff_hot, below the 200 mV that the load of 0.5 uA gives here. The cells then keep more voltage across them, so the lower vssa costs retention nothing, and the sleep switch testbench still judges the clamp with its 0.5 uA stand-in load.
