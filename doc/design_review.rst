@@ -186,7 +186,7 @@ are that review's. Those marked open are listed in ``signoff/pending``.
        operands, 20 ps steps in the column searches, and a trim search that stops where the
        bitline error changes sign. The macro decks now step at most 0.25 ns, because
        0.5 ns stopped at ff_hot, and their operating points took 150 to 490 s each in the
-       first run with the per-column array supply, against about 126 s at tt before. The whole run took 265 CPU-minutes on 8 cores, so it
+       first run with the per-column array supply, against about 126 s at tt before. Two whole runs took 265 and 284 CPU-minutes on 8 cores, so it
        stays open (see "Operating point at ss_cold").
      - CPU table in the README; signoff/pending, ci_cpu_budget
    * - R8

@@ -25,7 +25,7 @@ Compute opens word line A for a pulse T, closes it, and opens word line B for an
 
 ## Results
 
-Every figure below comes from the schematic (junction areas given, wire loads estimated). The column is not drawn yet, so no figure comes from an extracted column, and the model does not exist yet. Unless a line says otherwise, every figure comes from the whole run of `.ci/run` on a clean clone of commit 231fc07 on 2026-12-21 (`signoff run signoff/novrix.toml`), which ended SIGNOFF OPEN. Every failure of that run is listed in `signoff/pending`. The commits after it change documents, the reasons in `signoff/pending`, the missing-tool branch of `.ci/run` and a rusage line in the macro bench's trim deck.
+Every figure below comes from the schematic (junction areas given, wire loads estimated). The column is not drawn yet, so no figure comes from an extracted column, and the model does not exist yet. Unless a line says otherwise, every figure comes from the whole run of `.ci/run` on a clean clone of commit 231fc07 on 2026-12-21 (`signoff run signoff/novrix.toml`), which ended SIGNOFF OPEN. Every failure of that run is listed in `signoff/pending`. The whole run of the next commit, dda5be7, which changed documents, the reasons in `signoff/pending`, the missing-tool branch of `.ci/run` and a rusage line in the macro bench's trim deck, gave the same table of rows and also ended SIGNOFF OPEN.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
@@ -72,7 +72,7 @@ Outside CI, each block's shortest bench was run once at four crossings of proces
 
 ## Simulation time
 
-The whole run of `.ci/run` on a clean clone of 231fc07 took 38.0 minutes of wall time on 8 cores and 265 CPU-minutes of user time (15,913 s, from `time`), with no other simulation on the machine. That is more than the 200 CPU-minutes that a 2-core machine allows in 120 minutes (signoff/pending, ci_cpu_budget). The earlier run of bfa6d4b took 232 CPU-minutes. Since then the trim search stops where the bitline error changes sign and the column decks solve with KLU, which took 27% off the CPU time of a disturbance sample in a side-by-side run, but the macro decks now step at most 0.25 ns, and their operating points took 150 to 490 s of ngspice analysis time each, about 52 CPU-minutes over the ten decks, against about 126 s at tt in the run of bfa6d4b, before the per-column array supply was added. The cause of that growth is not traced.
+The whole run of `.ci/run` on a clean clone of 231fc07 took 38.0 minutes of wall time on 8 cores and 265 CPU-minutes of user time (15,913 s, from `time`), with no other simulation on the machine. The run of dda5be7 took 40.6 minutes and 284 CPU-minutes (17,067 s). Both are more than the 200 CPU-minutes that a 2-core machine allows in 120 minutes (signoff/pending, ci_cpu_budget). The run of bfa6d4b had taken 232 CPU-minutes. Since then the trim search stops where the bitline error changes sign and the column decks solve with KLU, which took 27% off the CPU time of a disturbance sample in a side-by-side run, but the macro decks now step at most 0.25 ns, and their operating points took 150 to 490 s of ngspice analysis time each, about 52 CPU-minutes over the ten decks, against about 126 s at tt in the run of bfa6d4b, before the per-column array supply was added. The cause of that growth is not traced.
 
 The table gives the elapsed time that ngspice printed for each bench in that run, summed over corners and samples. ngspice's analysis time is lost when a deck resets its circuit (the trim searches), so the table uses elapsed time, and up to eight runs shared the cores. The macro benches' own trim searches are not included.
 
