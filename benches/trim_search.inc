@@ -37,16 +37,14 @@ while $searching > 0
   end
   if $step = 0
     set first_error = "$&error_mv"
-  end
-  let first = $first_error
-  let crossed = error_mv * first lt 0
-  if crossed
-    set searching = 0
-  end
-  if $step = 0
     set step = 1
     set code = 4
   else
+    let first = $first_error
+    let crossed = error_mv * first lt 0
+    if crossed
+      set searching = 0
+    end
     if $step = 1
       if $best_code = 4
         set step = 2
