@@ -25,7 +25,7 @@ Compute opens word line A for a pulse T, closes it, and opens word line B for an
 
 ## Results
 
-Every figure below comes from the schematic (junction areas given, wire loads estimated). The column is not drawn yet, so no figure comes from an extracted column, and the model does not exist yet. Unless a line says otherwise, every figure comes from the whole run of `.ci/run` on a clean clone of commit 231fc07 on 2026-12-21 (`signoff run signoff/novrix.toml`), which ended SIGNOFF OPEN. Every failure of that run is listed in `signoff/pending`. The whole run of the next commit, dda5be7, which changed documents, the reasons in `signoff/pending`, the missing-tool branch of `.ci/run` and a rusage line in the macro bench's trim deck, gave the same table of rows and also ended SIGNOFF OPEN.
+Every figure below comes from the schematic (junction areas given, wire loads estimated). The column is not drawn yet, so no figure comes from an extracted column, and the model does not exist yet. Unless a line says otherwise, every figure comes from the whole run of `.ci/run` on a clean clone of commit 231fc07 on 2026-12-21 (`signoff run signoff/novrix.toml`), which ended SIGNOFF OPEN. Every failure of that run is listed in `signoff/pending`. The whole run of the next commit, dda5be7, which changed documents, the reasons in `signoff/pending`, the missing-tool branch of `.ci/run` and a rusage line in the macro bench's trim deck, gave the same table of rows and also ended SIGNOFF OPEN. A later commit, b7ea0c2, moved the trim search's sign-change stop into its existing step branches with the same codes tried; it passed the tests, including the trim-search stand-ins, and was not run whole.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
