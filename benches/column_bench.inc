@@ -41,10 +41,10 @@ xreplica_write pre_n 0 0 wb 0 0 clamp wb_column vddp 0 novrix_wordline_driver
 * the precharge and write-enable replicas hold each other, so start the operating point from their idle state
 .nodeset v(pre_n)=0 v(wb_column)=0 v(wb)=0
 
-* the other 15 columns on the control lines: sense-enable and dout-hold inverters, latch clears,
+* the other 15 columns on the control lines: sense enables and clears, latch clears,
 * precharge and write-driver gates, and the word-line drivers on the write enable
-xload_se_n 0 se 0 0 sg13_lv_nmos w=17u l=0.13u
-xload_se_p vdd se vdd vdd sg13_lv_pmos w=19u l=0.13u
+xload_se_n 0 se 0 0 sg13_lv_nmos w=15u l=0.13u
+xload_se_p vdd se vdd vdd sg13_lv_pmos w=14u l=0.13u
 xload_clear 0 clr 0 0 sg13_lv_nmos w=12u l=0.13u
 xload_precharge vdd pre_n vdd vdd sg13_lv_pmos w=30u l=0.13u
 xload_write 0 wb_column 0 0 sg13_lv_nmos w=15u l=0.13u
@@ -54,3 +54,4 @@ xwire_se se 0 cparasitic c=12f
 xwire_clear clr 0 cparasitic c=12f
 xwire_precharge pre_n 0 cparasitic c=12f
 xwire_write wb_column 0 cparasitic c=24f
+.include capture_lines.inc

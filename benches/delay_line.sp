@@ -47,12 +47,12 @@ xdriver_a vddp vss vss pa pb wb_column clamp wla vddp vss novrix_wordline_driver
 * the precharge and write-enable replicas hold each other, so start the operating point from their idle state
 .nodeset v(pre_n)=0 v(wb_column)=0 v(wb)=0
 
-* 16 word-line drivers on pa, pb and the write enable, 16 columns on the control lines, 32 access gates
-* on word line A
+* 16 word-line drivers on pa, pb and the write enable, 16 columns and the dout capture generator on the
+* control lines, 32 access gates on word line A
 cpa pa 0 40f
 cpb pb 0 40f
-xload_se_n vss se vss vss sg13_lv_nmos w=18u l=0.13u
-xload_se_p vddp se vddp vddp sg13_lv_pmos w=20u l=0.13u
+xload_se_n vss se vss vss sg13_lv_nmos w=16u l=0.13u
+xload_se_p vddp se vddp vddp sg13_lv_pmos w=15.5u l=0.13u
 xload_clear vss clr vss vss sg13_lv_nmos w=12.8u l=0.13u
 xload_precharge vddp pre_n vddp vddp sg13_lv_pmos w=32u l=0.13u
 xload_write vss wb_column vss vss sg13_lv_nmos w=16u l=0.13u

@@ -4,7 +4,7 @@
 
 * The mirror column holds 1 in cell A and 0 in cell B. These two pairs carry the worst disturbance:
 * cell B's low node faces a full bitline and its high node a half-discharged one, on either side.
-xcol_10 wla wlb wld 0 0 0 0 0 0 0 0 0 0 0 0 0 pre_n se clr 0 clamp 0 0 wb_column dout_10 vdd vddp vssa 0 novrix_column
+xcol_10 wla wlb wld 0 0 0 0 0 0 0 0 0 0 0 0 0 pre_n se capture capture_n clr 0 clamp 0 0 wb_column dout_10 vdd vddp vssa 0 novrix_column
 xdout_10_load dout_10_load dout_10 vbench 0 sg13g2_inv_1
 .ic v(xcol_10.xcell0.q)={vdd} v(xcol_10.xcell0.qb)=0 v(xcol_10.xcell1.q)=0 v(xcol_10.xcell1.qb)={vdd}
 

@@ -11,8 +11,8 @@ xwire_ad wl_ad 0 cparasitic c=10f
 xwire_b wl_b 0 cparasitic c=10f
 
 * two columns: row 0 starts at 0 in the first and at 1 in the second, row 1 holds 1 in both
-xfirst wl_ad wl_b 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pre_n se clr 0 clamp 0 0 wb_column dout_first vdd vddp vssa 0 novrix_column
-xsecond wl_ad wl_b 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pre_n se clr 0 clamp 0 0 wb_column dout_second vdd vddp vssa 0 novrix_column
+xfirst wl_ad wl_b 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pre_n se capture capture_n clr 0 clamp 0 0 wb_column dout_first vdd vddp vssa 0 novrix_column
+xsecond wl_ad wl_b 0 0 0 0 0 0 0 0 0 0 0 0 0 0 pre_n se capture capture_n clr 0 clamp 0 0 wb_column dout_second vdd vddp vssa 0 novrix_column
 xfirst_load first_load dout_first vbench 0 sg13g2_inv_1
 xsecond_load second_load dout_second vbench 0 sg13g2_inv_1
 .ic v(xfirst.xcell0.q)=0 v(xfirst.xcell0.qb)={vdd} v(xfirst.xcell1.q)={vdd} v(xfirst.xcell1.qb)=0

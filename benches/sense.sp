@@ -26,7 +26,8 @@ vse se_source 0 pulse(0 {vdd} 1.6n 50p 50p 0.25n 4n)
 xse_buffer se se_source vbench 0 sg13g2_buf_2
 
 xsense bl blb se sa sb vddp vddp 0 novrix_sense
-xlatch sa sb clr 0 0 se and_q nor_q dout vddp 0 novrix_latch
+xlatch sa sb clr 0 0 capture capture_n and_q nor_q xr dout vddp 0 novrix_latch
+.include capture_lines.inc
 xdout_load dout_load dout vbench 0 sg13g2_inv_1
 
 .control

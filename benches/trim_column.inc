@@ -16,7 +16,7 @@ xwire_b wlb 0 cparasitic c=10f
 xwire_d wld 0 cparasitic c=10f
 
 * column: rows 0, 1 and 2 are A, B and D; the read select is low and din is unused
-xcol wla wlb wld 0 0 0 0 0 0 0 0 0 0 0 0 0 pre_n se clr 0 clamp 0 0 wb_column dout vdd vddp vssa 0 novrix_column
+xcol wla wlb wld 0 0 0 0 0 0 0 0 0 0 0 0 0 pre_n se capture capture_n clr 0 clamp 0 0 wb_column dout vdd vddp vssa 0 novrix_column
 xdout_load dout_load dout vbench 0 sg13g2_inv_1
 
 .ic v(xcol.xcell0.q)=0 v(xcol.xcell0.qb)={vdd} v(xcol.xcell1.q)={vdd} v(xcol.xcell1.qb)=0

@@ -5,15 +5,17 @@ V {}
 S {}
 E {}
 T {both latches are cleared in the precharge window of every compute and only sense can set them} -300 -460 0 0 0.3 0.3 {}
-T {dout is the and latch after a read, the xor otherwise, taken at the end of sense and held until the next sense, and low while clamp is high even with vddp off} -300 -430 0 0 0.3 0.3 {}
+T {dout is the and latch after a read, the xor otherwise, taken through the capture pass gate and held until the next sense, and low while clamp is high even with vddp off} -300 -430 0 0 0.3 0.3 {}
 C {ipin.sym} -600 -300 0 0 {name=p1 lab=sa}
 C {ipin.sym} -600 -270 0 0 {name=p2 lab=sb}
 C {ipin.sym} -600 -240 0 0 {name=p3 lab=clr}
 C {ipin.sym} -600 -210 0 0 {name=p4 lab=rd}
 C {ipin.sym} -600 -180 0 0 {name=p5 lab=clamp}
-C {ipin.sym} -600 -390 0 0 {name=p20 lab=se}
+C {ipin.sym} -600 -390 0 0 {name=p20 lab=capture}
+C {ipin.sym} -600 -420 0 0 {name=p21 lab=capture_n}
 C {opin.sym} -600 -150 0 0 {name=p6 lab=and_q}
 C {opin.sym} -600 -120 0 0 {name=p7 lab=nor_q}
+C {opin.sym} -600 -450 0 0 {name=p22 lab=xr}
 C {opin.sym} -600 -90 0 0 {name=p8 lab=dout}
 C {iopin.sym} -600 -60 0 0 {name=p9 lab=vddp}
 C {iopin.sym} -600 -30 0 0 {name=p10 lab=vss}
@@ -115,7 +117,7 @@ C {lab_pin.sym} 920 -130 0 0 {name=l561 lab=nor_q}
 C {lab_pin.sym} 880 -100 0 0 {name=l562 lab=nor_state_n}
 C {lab_pin.sym} 920 -70 0 0 {name=l563 lab=vss}
 C {lab_pin.sym} 920 -100 0 0 {name=l564 lab=vss}
-T {xor of the latches} 1200 -300 0 0 0.2 0.2 {}
+T {xor of the latches, shared with the write driver} 1200 -300 0 0 0.2 0.2 {}
 C {pfet.sym} 1200 -200 0 0 {name=MPX1 w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.114p ps=1.88u pd=1.58u spiceprefix=X}
 T {series pair, 2x} 1260 -210 0 0 0.15 0.15 {}
 C {lab_pin.sym} 1220 -230 0 0 {name=l89 lab=vddp}
@@ -228,40 +230,16 @@ C {lab_pin.sym} 2280 100 0 0 {name=l158 lab=clamp}
 C {lab_pin.sym} 2320 130 0 0 {name=l159 lab=vss}
 C {lab_pin.sym} 2320 100 0 0 {name=l160 lab=vss}
 T {dout hold} 2600 -300 0 0 0.2 0.2 {}
-C {pfet.sym} 2600 -200 0 0 {name=MPH1 w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u spiceprefix=X}
-T {minimum, light load on se} 2660 -210 0 0 0.15 0.15 {}
-C {lab_pin.sym} 2620 -230 0 0 {name=l901 lab=vddp}
-C {lab_pin.sym} 2580 -200 0 0 {name=l902 lab=se}
-C {lab_pin.sym} 2620 -170 0 0 {name=l903 lab=se_n}
-C {lab_pin.sym} 2620 -200 0 0 {name=l904 lab=vddp}
-C {nfet.sym} 2600 -100 0 0 {name=MNH1 w=0.15u l=0.13u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u spiceprefix=X}
-T {minimum} 2660 -110 0 0 0.15 0.15 {}
-C {lab_pin.sym} 2620 -130 0 0 {name=l905 lab=se_n}
-C {lab_pin.sym} 2580 -100 0 0 {name=l906 lab=se}
-C {lab_pin.sym} 2620 -70 0 0 {name=l907 lab=vss}
-C {lab_pin.sym} 2620 -100 0 0 {name=l908 lab=vss}
-C {pfet.sym} 2600 0 0 0 {name=MPH2 w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u spiceprefix=X}
-T {rises fast} 2660 -10 0 0 0.15 0.15 {}
-C {lab_pin.sym} 2620 -30 0 0 {name=l909 lab=vddp}
-C {lab_pin.sym} 2580 0 0 0 {name=l910 lab=se_n}
-C {lab_pin.sym} 2620 30 0 0 {name=l911 lab=se_d}
-C {lab_pin.sym} 2620 0 0 0 {name=l912 lab=vddp}
-C {nfet.sym} 2600 100 0 0 {name=MNH2 w=0.15u l=2u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u spiceprefix=X}
-T {falls slowly, so the capture stays open after sense until the set latches have settled} 2660 90 0 0 0.15 0.15 {}
-C {lab_pin.sym} 2620 70 0 0 {name=l913 lab=se_d}
-C {lab_pin.sym} 2580 100 0 0 {name=l914 lab=se_n}
-C {lab_pin.sym} 2620 130 0 0 {name=l915 lab=vss}
-C {lab_pin.sym} 2620 100 0 0 {name=l916 lab=vss}
 C {nfet.sym} 2900 -200 0 0 {name=MNT w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u spiceprefix=X}
-T {pass gate, open from sense until just after it} 2960 -210 0 0 0.15 0.15 {}
+T {pass gate, open while the rows' capture lines are} 2960 -210 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2920 -230 0 0 {name=l917 lab=hold_n}
-C {lab_pin.sym} 2880 -200 0 0 {name=l918 lab=se_dd}
+C {lab_pin.sym} 2880 -200 0 0 {name=l918 lab=capture}
 C {lab_pin.sym} 2920 -170 0 0 {name=l919 lab=dmux_n}
 C {lab_pin.sym} 2920 -200 0 0 {name=l920 lab=vss}
 C {pfet.sym} 2900 -100 0 0 {name=MPT w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u spiceprefix=X}
-T {pass gate, open from sense until just after it} 2960 -110 0 0 0.15 0.15 {}
+T {pass gate, open while the rows' capture lines are} 2960 -110 0 0 0.15 0.15 {}
 C {lab_pin.sym} 2920 -130 0 0 {name=l921 lab=dmux_n}
-C {lab_pin.sym} 2880 -100 0 0 {name=l922 lab=se_dn}
+C {lab_pin.sym} 2880 -100 0 0 {name=l922 lab=capture_n}
 C {lab_pin.sym} 2920 -70 0 0 {name=l923 lab=hold_n}
 C {lab_pin.sym} 2920 -100 0 0 {name=l924 lab=vddp}
 C {pfet.sym} 2900 0 0 0 {name=MPH3 w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u spiceprefix=X}
@@ -288,39 +266,15 @@ C {lab_pin.sym} 3220 -130 0 0 {name=l937 lab=hold_n}
 C {lab_pin.sym} 3180 -100 0 0 {name=l938 lab=hold}
 C {lab_pin.sym} 3220 -70 0 0 {name=l939 lab=keep_n}
 C {lab_pin.sym} 3220 -100 0 0 {name=l940 lab=vss}
-C {pfet.sym} 3500 -200 0 0 {name=MPH4 w=0.15u l=2u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u spiceprefix=X}
-T {rises slowly} 3560 -210 0 0 0.15 0.15 {}
-C {lab_pin.sym} 3520 -230 0 0 {name=l961 lab=vddp}
-C {lab_pin.sym} 3480 -200 0 0 {name=l962 lab=se_d}
-C {lab_pin.sym} 3520 -170 0 0 {name=l963 lab=se_dn}
-C {lab_pin.sym} 3520 -200 0 0 {name=l964 lab=vddp}
-C {nfet.sym} 3500 -100 0 0 {name=MNH4 w=0.3u l=0.13u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u spiceprefix=X}
-T {falls fast} 3560 -110 0 0 0.15 0.15 {}
-C {lab_pin.sym} 3520 -130 0 0 {name=l965 lab=se_dn}
-C {lab_pin.sym} 3480 -100 0 0 {name=l966 lab=se_d}
-C {lab_pin.sym} 3520 -70 0 0 {name=l967 lab=vss}
-C {lab_pin.sym} 3520 -100 0 0 {name=l968 lab=vss}
-C {pfet.sym} 3500 0 0 0 {name=MPH5 w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u spiceprefix=X}
-T {minimum inverter} 3560 -10 0 0 0.15 0.15 {}
-C {lab_pin.sym} 3520 -30 0 0 {name=l969 lab=vddp}
-C {lab_pin.sym} 3480 0 0 0 {name=l970 lab=se_dn}
-C {lab_pin.sym} 3520 30 0 0 {name=l971 lab=se_dd}
-C {lab_pin.sym} 3520 0 0 0 {name=l972 lab=vddp}
-C {nfet.sym} 3500 100 0 0 {name=MNH5 w=0.15u l=0.13u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u spiceprefix=X}
-T {minimum inverter} 3560 90 0 0 0.15 0.15 {}
-C {lab_pin.sym} 3520 70 0 0 {name=l973 lab=se_dd}
-C {lab_pin.sym} 3480 100 0 0 {name=l974 lab=se_dn}
-C {lab_pin.sym} 3520 130 0 0 {name=l975 lab=vss}
-C {lab_pin.sym} 3520 100 0 0 {name=l976 lab=vss}
 C {pfet.sym} 3200 0 0 0 {name=MPK2 w=0.15u l=0.13u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u spiceprefix=X}
 T {keeper on once the pass gate shuts} 3260 -10 0 0 0.15 0.15 {}
 C {lab_pin.sym} 3220 -30 0 0 {name=l991 lab=vddp}
-C {lab_pin.sym} 3180 0 0 0 {name=l992 lab=se_dd}
+C {lab_pin.sym} 3180 0 0 0 {name=l992 lab=capture}
 C {lab_pin.sym} 3220 30 0 0 {name=l993 lab=keep_p}
 C {lab_pin.sym} 3220 0 0 0 {name=l994 lab=vddp}
 C {nfet.sym} 3200 100 0 0 {name=MNK2 w=0.15u l=0.13u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u spiceprefix=X}
 T {keeper on once the pass gate shuts} 3260 90 0 0 0.15 0.15 {}
 C {lab_pin.sym} 3220 70 0 0 {name=l995 lab=keep_n}
-C {lab_pin.sym} 3180 100 0 0 {name=l996 lab=se_dn}
+C {lab_pin.sym} 3180 100 0 0 {name=l996 lab=capture_n}
 C {lab_pin.sym} 3220 130 0 0 {name=l997 lab=vss}
 C {lab_pin.sym} 3220 100 0 0 {name=l998 lab=vss}

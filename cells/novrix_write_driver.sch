@@ -5,8 +5,7 @@ V {}
 S {}
 E {}
 T {pull-down only: precharge restores both lines after sense, so the driver pulls one line low and needs no pull-up on either supply} -300 -400 0 0 0.3 0.3 {}
-C {ipin.sym} -600 -300 0 0 {name=p1 lab=and_q}
-C {ipin.sym} -600 -270 0 0 {name=p2 lab=nor_q}
+C {ipin.sym} -600 -300 0 0 {name=p1 lab=xr}
 C {ipin.sym} -600 -240 0 0 {name=p3 lab=din}
 C {ipin.sym} -600 -210 0 0 {name=p4 lab=wsel}
 C {ipin.sym} -600 -180 0 0 {name=p5 lab=wb}
@@ -15,31 +14,6 @@ C {iopin.sym} -600 -120 0 0 {name=p7 lab=blb}
 C {iopin.sym} -600 -90 0 0 {name=p8 lab=vddp}
 C {iopin.sym} -600 -60 0 0 {name=p9 lab=vssa}
 C {iopin.sym} -600 -30 0 0 {name=p10 lab=vss}
-T {xor} 0 -300 0 0 0.2 0.2 {}
-C {pfet.sym} 0 -200 0 0 {name=MPX1 w=0.6u l=0.13u ng=1 m=1 as=0.204p ad=0.114p ps=1.88u pd=1.58u spiceprefix=X}
-T {series pair, 2x} 60 -210 0 0 0.15 0.15 {}
-C {lab_pin.sym} 20 -230 0 0 {name=l1 lab=vddp}
-C {lab_pin.sym} -20 -200 0 0 {name=l2 lab=and_q}
-C {lab_pin.sym} 20 -170 0 0 {name=l3 lab=px}
-C {lab_pin.sym} 20 -200 0 0 {name=l4 lab=vddp}
-C {pfet.sym} 0 -100 0 0 {name=MPX2 w=0.6u l=0.13u ng=1 m=1 as=0.114p ad=0.204p ps=1.58u pd=1.88u spiceprefix=X}
-T {series pair, 2x} 60 -110 0 0 0.15 0.15 {}
-C {lab_pin.sym} 20 -130 0 0 {name=l5 lab=px}
-C {lab_pin.sym} -20 -100 0 0 {name=l6 lab=nor_q}
-C {lab_pin.sym} 20 -70 0 0 {name=l7 lab=xr}
-C {lab_pin.sym} 20 -100 0 0 {name=l8 lab=vddp}
-C {nfet.sym} 0 0 0 0 {name=MNX1 w=0.15u l=0.13u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u spiceprefix=X}
-T {minimum} 60 -10 0 0 0.15 0.15 {}
-C {lab_pin.sym} 20 -30 0 0 {name=l9 lab=xr}
-C {lab_pin.sym} -20 0 0 0 {name=l10 lab=and_q}
-C {lab_pin.sym} 20 30 0 0 {name=l11 lab=vss}
-C {lab_pin.sym} 20 0 0 0 {name=l12 lab=vss}
-C {nfet.sym} 0 100 0 0 {name=MNX2 w=0.15u l=0.13u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u spiceprefix=X}
-T {minimum} 60 90 0 0 0.15 0.15 {}
-C {lab_pin.sym} 20 70 0 0 {name=l13 lab=xr}
-C {lab_pin.sym} -20 100 0 0 {name=l14 lab=nor_q}
-C {lab_pin.sym} 20 130 0 0 {name=l15 lab=vss}
-C {lab_pin.sym} 20 100 0 0 {name=l16 lab=vss}
 T {wsel_n} 300 -300 0 0 0.2 0.2 {}
 C {pfet.sym} 300 -200 0 0 {name=MPW w=0.3u l=0.13u ng=1 m=1 as=0.102p ad=0.102p ps=1.28u pd=1.28u spiceprefix=X}
 T {static level} 360 -210 0 0 0.15 0.15 {}

@@ -222,6 +222,37 @@ are that review's. Those marked open are listed in ``signoff/pending``.
        idle cycles.
      - standby bench at ff_hot: wake XOR and every cell checked
 
+Review of the fourth landing
+----------------------------
+
+The fourth landing was replayed on a clean clone, driven through its pins with a sequence
+that no bench contains, and one XOR cycle of the history bench at tt was read node by node.
+The column was then frozen for drawing with the changes below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R14
+     - Every latch carried its own pulse stretcher to close the dout hold after sense:
+       128 devices in the macro, two 0.15/2 um devices in each column's pitch, and
+       0.31 pJ a cycle of gate charge for a delay that is the same in every column. The
+       latch and the write driver each formed NOR(AND, NOR) from the same two nets.
+     - energy_per_cycle; column area and simulation time
+     - One generator in the rows (novrix_dout_hold) takes se and drives the capture and
+       capture_n lines through inverter buffers. capture_n is driven from the capture
+       line, so the pass gate's PMOS never shuts before its NMOS. The lines shut 1.28 to
+       1.68 ns after se falls, never earlier than the stretcher did at any corner. The
+       latch's NOR(AND, NOR) serves the write driver. Worst XOR cycle at tt 4.55 pJ, from
+       4.77 pJ (energy note, attempt 9).
+     - history bench at every corner (dout 1 ns after the next edge); sense bench; macro
+       bench at every corner
+
 Corner crossings
 ----------------
 

@@ -1,7 +1,7 @@
 * novrix column: 16 cells and the column periphery
 
 .subckt novrix_column wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ pre_n se clr rd clamp din wsel wb dout vdd vddp vssa vss
++ pre_n se capture capture_n clr rd clamp din wsel wb dout vdd vddp vssa vss
 
 xcell0 bl blb wl0 vdda vdd vssa vss novrix_bitcell
 xcell1 bl blb wl1 vdda vdd vssa vss novrix_bitcell
@@ -22,8 +22,8 @@ xcell15 bl blb wl15 vdda vdd vssa vss novrix_bitcell
 
 xprecharge bl blb pre_n clamp vdda vdd novrix_precharge
 xsense bl blb se sa sb vdd vddp vss novrix_sense
-xlatch sa sb clr rd clamp se and_q nor_q dout vddp vss novrix_latch
-xwrite and_q nor_q din wsel wb bl blb vddp vssa vss novrix_write_driver
+xlatch sa sb clr rd clamp capture capture_n and_q nor_q xr dout vddp vss novrix_latch
+xwrite xr din wsel wb bl blb vddp vssa vss novrix_write_driver
 
 * bitline wire, about 60 um of metal2 over 16 cells and the periphery
 xwire_bl bl vss cparasitic c=8f

@@ -1,7 +1,7 @@
 * novrix rows: three decoders, 16 word-line drivers, the delay line and the sleep switch
 .subckt novrix_rows ra0 ra1 ra2 ra3 rb0 rb1 rb2 rb3 rd0 rd1 rd2 rd3 clk gclk wop ibias trim0 trim1 trim2
 + sleep rst_n wl0 wl1 wl2 wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15
-+ pre_n se clr wb_column clamp vddp vssa vdd vss
++ pre_n se capture capture_n clr wb_column clamp vddp vssa vdd vss
 
 * decoders
 xdecode_a ra0 ra1 ra2 ra3 sa0 sa1 sa2 sa3 sa4 sa5 sa6 sa7 sa8 sa9 sa10 sa11 sa12 sa13 sa14 sa15 vddp vss novrix_decoder
@@ -34,6 +34,10 @@ xdelay clk gclk wop ibias trim0 trim1 trim2 clamp pa pb se_early pre_early wb cl
 xreplica_se vddp vss vss se_early vss vss clamp se vddp vss novrix_wordline_driver
 xreplica_clear vddp vss vss clr_early vss vss clamp clr vddp vss novrix_wordline_driver
 
+* The latches' dout capture closes a fixed time after se falls, so it is made once here from se and
+* driven along the columns by buffers rather than tracking the word lines through a replica.
+xdout_hold se capture capture_n vddp vss novrix_dout_hold
+
 * Precharge stays off while the columns' write enable is high, and the write enable waits for precharge to go
 * off, so the pull-downs and the precharge never conduct together. Each wait is one replica driver long.
 * Word line D follows the columns' write enable, so a cell opens only onto a driven bitline pair.
@@ -64,6 +68,8 @@ xwire_pa pa vss cparasitic c=12f
 xwire_pb pb vss cparasitic c=12f
 xwire_se se vss cparasitic c=12f
 xwire_clr clr vss cparasitic c=12f
+xwire_capture capture vss cparasitic c=12f
+xwire_capture_n capture_n vss cparasitic c=12f
 xwire_pre_n pre_n vss cparasitic c=12f
 xwire_wb wb vss cparasitic c=2f
 xwire_wb_column wb_column vss cparasitic c=24f

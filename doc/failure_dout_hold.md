@@ -11,6 +11,8 @@ At ss_cold the set latch itself settles after sense enable has fallen. Sense ena
 
 ## Fix
 
-The pass gate is driven by a pulse stretcher of four inverters, in which every rising edge passes quickly and every falling edge is slowed by one device of 0.15/2 um. The gate opens two gate delays after sense enable rises and shuts about 1.3 ns after it falls at ss_cold, well before the next clock edge can change the read select. The keeper is clocked and is switched on only as the pass gate shuts, so it never fights the read-select gate. dout is now taken when sense has settled and holds through idle and write cycles until the next compute's sense.
+The pass gate was first driven by a pulse stretcher of four inverters in each latch, in which every rising edge passes quickly and every falling edge is slowed by one device of 0.15/2 um. It shut about 1.3 ns after sense enable fell at ss_cold, well before the next clock edge can change the read select. The keeper is clocked and is switched on only as the pass gate shuts, so it never fights the read-select gate. dout is now taken when sense has settled and holds through idle and write cycles until the next compute's sense.
+
+The same delay was made 16 times over, so the stretcher now sits once in the rows (novrix_dout_hold) and reaches the latches on the capture and capture_n lines. The lines shut 1.28 to 1.68 ns after se falls over the five corners (history bench, schematic), never earlier than the latch's own stretcher did, and the PMOS of the pass gate shuts after its NMOS, because a PMOS that shuts first leaves a rising held node to the NMOS alone, which stalled at 0.55 V at ss_cold (design note Energy per XOR cycle over 4 pJ, attempt 5).
 
 The history bench checks dout after each of its four XORs, across the next edge and latch clear.

@@ -45,9 +45,10 @@ In the history deck at tt a latch took 37 to 49 fJ a cycle. The pulse stretcher 
 6. The pa and pb buffers were cut from 0.5/1, 1.5/3 and 4/8 um to 0.4/0.8, 1/2 and 2/4 um. Into 40 fF a scratch deck at tt gave 103 fJ a pulse instead of 137 fJ with the same 50% delay, and a 10 to 90% rise of 85 ps instead of 57 ps. The slower edges stretched the code-0 pulse (0.256 to 0.264 ns at ss_cold, 0.123 to 0.128 ns at ff_hot) and moved code 7 by under 0.5%, so the delay_line bench gave a trim span of 2.822 at ss_cold and 2.793 at ff_hot against at least 2.8. With attempt 4 the macro's rows fell from 1.98 to 1.93 pJ. It was dropped. A code-0 leg about 4% wider would restore the span, and was not simulated.
 7. A word-line driver with its output stage halved (3.5/1.65 um behind a 0.8/0.5 um stage) took 111 fJ a pulse instead of 114 fJ in the scratch deck at tt, because the crowbar current of the slower edges takes back most of what the smaller gates save. It was not adopted. Any slower driver also delays the fall of se, and compute_end at ss_cold stands at 3.984 ns against 4.0 ns.
 8. Feeding the latch clear straight from the delay line, without its replica, would save about 0.08 pJ by estimate, and was not built. At the end of a write-back the clear would then reach the write drivers' data about one replica delay earlier, while the write enable is still released through its own replica, which by estimate leaves about 0.1 ns at tt before a driver could pull the wrong bitline.
+9. The dout hold's closing edge was moved out of the 16 latches into one generator in the rows (novrix_dout_hold), which takes se, delays its fall through the same two slow stages that each latch had, and drives a complementary pair of capture lines through inverter buffers sized for about 22 fF each. The capture_n driver takes the capture line as its input, so the PMOS of every pass gate shuts after its NMOS. The write driver no longer forms its own NOR(AND, NOR) and takes the latch's. In the history deck at tt a latch took 17 to 30 fJ a cycle instead of 37 to 49 fJ, and the generator took 119 fJ a cycle with the 16 columns' gates and wire on its lines. The lines close 1.28 to 1.68 ns after se falls over the five corners, against 1.25 to 1.56 ns for the latch's own stretcher, so no corner closes earlier than before. In the macro bench at tt (schematic, code 2, run by hand with `signoff sim` on the changed netlist) the worst XOR cycle took 4.55 pJ instead of 4.77 pJ and the mean of the four XOR cycles 4.19 pJ instead of 4.43 pJ. The column periphery fell from 0.99 to 0.67 pJ in the worst cycle and the rows rose from 2.01 to 2.10 pJ. This change is kept.
 
 ## Next
 
-None of the attempts since the first is kept, and the worst XOR cycle stays at 4.73 pJ. What the rows and the latches spend is mostly the work of their function in this architecture: eight driver swings a cycle, the delay line's ramps and pulse buffers, and a pulse stretcher whose delay is set by gate charge. No single change within them removes the 0.73 pJ that are missing.
+Attempts 1 and 9 are kept, and the worst XOR cycle stands at 4.55 pJ. What the rows and the latches spend is mostly the work of their function in this architecture: eight driver swings a cycle, the delay line's ramps and pulse buffers, and the capture lines. No single change within them removes the 0.55 pJ that are missing.
 
 The largest part that a design change can still remove lies in the write path. The restore of the bitlines between sense and write-back costs the second swing of pre_n (0.32 to 0.37 pJ in the precharge replica in an XOR cycle against 0.23 pJ in a read) and charges both bitlines of every column whose operands differ, although the write-back then discharges one of them. A write driver that drives both bitlines would let precharge stay off from word line A to the end of the write-back (attempt 2), which by estimate saves about 0.25 pJ. The write drivers take 0.29 pJ a cycle, part of it because the latch clear turns the inputs of their XOR gate over in every compute. The bias takes 0.24 pJ at 10 uA, and 5 uA needs re-spaced trim legs (attempt 3). A wider code-0 leg with the smaller pa and pb buffers of attempt 6 would save about 0.05 pJ.
