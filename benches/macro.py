@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 import argparse
+import itertools
 import os
 import re
 import signal
@@ -22,6 +23,8 @@ MAX_STEP = 0.25e-9
 FIRST_PATTERN = 0xA5C3
 SECOND_PATTERN = 0x6F09
 FILL_PATTERN = 0x5A96
+SLOW_PERIOD = 20e-9
+FAST_PERIOD = 10e-9
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 # supply meters of the macro copy: block, instances, supply pin, metered net
@@ -133,6 +136,17 @@ def preloaded_plan():
         Operation("read", a=4),
     ]
     return plan_of(preloaded_rows(), operations)
+
+
+def schematic_sequence():
+    """full_plan at 50 MHz, then the XORs and read of preloaded_plan at 100 MHz in the same run: the plan, one period
+    a cycle, and the first 100 MHz cycle. full_plan leaves the operand rows 0 to 3 of preloaded_plan untouched."""
+    slow, fast = full_plan(), preloaded_plan()
+    split = len(slow.operations)
+    plan = plan_of(slow.initial, slow.operations + fast.operations)
+    if [expectation.dout for expectation in plan.expected if expectation.cycle >= split] != [expectation.dout for expectation in fast.expected]:
+        raise BenchError("the 50 MHz part changes the operands of the 100 MHz part")
+    return plan, [SLOW_PERIOD] * split + [FAST_PERIOD] * len(fast.operations), split
 
 
 def plan_of(initial, operations):
@@ -247,11 +261,32 @@ def supply_lines():
 
 # stimulus
 
-def edge_time(period, cycle):
-    return FIRST_EDGE + period * cycle
+def edge_times(periods):
+    """Rising clock edges: one that starts each cycle, then the one that closes the sequence."""
+    return list(itertools.accumulate(periods, initial=FIRST_EDGE))
 
 
-def pin_levels(plan, period, vdd):
+def falling_edge(periods, cycle):
+    return edge_times(periods)[cycle] + periods[cycle] / 2
+
+
+def clock_line(periods):
+    """The clock source: a pulse when every cycle has the same period, otherwise a PWL whose closing pulse keeps the
+    last period."""
+    if len(set(periods)) == 1:
+        period = periods[0]
+        return f"vclock clock_source 0 pulse(0 {{vdd}} {FIRST_EDGE:.4e} {EDGE:.3e} {EDGE:.3e} {period / 2 - EDGE:.4e} {period:.4e})"
+    words = ["0 0"]
+    for edge, period in zip(edge_times(periods), [*periods, periods[-1]]):
+        words += [f"{edge:.4e} 0", f"{edge + EDGE:.4e} {{vdd}}", f"{edge + period / 2:.4e} {{vdd}}", f"{edge + period / 2 + EDGE:.4e} 0"]
+    return f"vclock clock_source 0 pwl({' '.join(words)})"
+
+
+def describe(periods):
+    return ", then ".join(f"{len(list(group))} cycles of {period * 1e9:.3g} ns" for period, group in itertools.groupby(periods))
+
+
+def pin_levels(plan, periods, vdd):
     """{pin: [(time, volts)]}: the first cycle's inputs stand from the start, each later cycle's change half a
     nanosecond after the falling edge before it, and op returns to idle for the edge that closes the sequence."""
     levels = {}
@@ -262,7 +297,7 @@ def pin_levels(plan, period, vdd):
             points.append((time, bit * vdd))
 
     for cycle, operation in enumerate(plan.operations + [Operation("idle")]):
-        start = 0.0 if cycle == 0 else edge_time(period, cycle) - period / 2 + 0.5e-9
+        start = 0.0 if cycle == 0 else falling_edge(periods, cycle - 1) + 0.5e-9
         for n in range(2):
             put(f"op{n}", start, operation.code >> n & 1)
         if cycle == 0 or operation.kind != "idle":
@@ -292,19 +327,20 @@ def bitline_column(plan):
     return next((bit for bit in range(BITS) if not operand >> bit & 1), None)
 
 
-def deck_text(plan, period, trim_code, vdd, header, netlist, macro, ibias=10e-6, max_step=MAX_STEP):
-    cycles = len(plan.operations)
-    stop = edge_time(period, cycles) + 1e-9
-    lines = [f"* novrix macro, {cycles} cycles of {period * 1e9:.3g} ns, trim code {trim_code}",
+def deck_text(plan, periods, trim_code, vdd, header, netlist, macro, ibias=10e-6, max_step=MAX_STEP, checkpoints=()):
+    if len(periods) != len(plan.operations):
+        raise BenchError(f"{len(periods)} periods for {len(plan.operations)} cycles")
+    stop = edge_times(periods)[-1] + 1e-9
+    lines = [f"* novrix macro, {describe(periods)}, trim code {trim_code}",
              f".include {header}", f".include {netlist}", f".include {KIT_CELLS}", f".include {macro}", ""]
     lines += [".options klu rshunt=1e12", *supply_lines(), "vbench vbench 0 {vdd}", ""]
 
     lines += ["* clock, reset and inputs through kit buffers on the bench supply"]
-    lines.append(f"vclock clock_source 0 pulse(0 {{vdd}} {FIRST_EDGE:.4e} {EDGE:.3e} {EDGE:.3e} {period / 2 - EDGE:.4e} {period:.4e})")
+    lines.append(clock_line(periods))
     lines.append("xclock_buffer clk clock_source vbench 0 sg13g2_buf_4")
     lines.append(f"vreset rst_n_source 0 pwl(0 0 {RESET_RELEASE:.4e} 0 {RESET_RELEASE + EDGE:.4e} {{vdd}})")
     lines.append("xreset_buffer rst_n rst_n_source vbench 0 sg13g2_buf_1")
-    for pin, points in pin_levels(plan, period, vdd).items():
+    for pin, points in pin_levels(plan, periods, vdd).items():
         lines.append(f"v{pin} {pin}_source 0 {pwl(points)}")
         lines.append(f"x{pin}_buffer {pin} {pin}_source vbench 0 sg13g2_buf_1")
     for n in range(3):
@@ -336,32 +372,38 @@ def deck_text(plan, period, trim_code, vdd, header, netlist, macro, ibias=10e-6,
     lines += [".save " + " ".join(saved[start:start + 8]) for start in range(0, len(saved), 8)]
     lines.append("")
 
-    lines += measures(plan, period, vdd)
+    lines += measures(plan, periods, vdd, checkpoints)
     lines += ["", ".control", f"tran 0.1n {stop:.4e} 0 {max_step:.3g}", "rusage all", ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def measures(plan, period, vdd):
-    lines = []
+def measures(plan, periods, vdd, checkpoints=()):
+    """The deck's measures. A checkpoint cycle also has every stored bit measured where its dout is, just before
+    the next edge, because the edge after it starts another compute rather than closing the sequence."""
+    edges, lines = edge_times(periods), []
     for expectation in plan.expected:
-        sample = edge_time(period, expectation.cycle + 1) - 0.3e-9
+        sample = edges[expectation.cycle + 1] - 0.3e-9
         lines += [f".meas tran dout_c{expectation.cycle}_b{bit} find v(dout{bit}) at={sample:.4e}" for bit in range(BITS)]
-    end = edge_time(period, len(plan.operations)) + 0.8e-9
+    for cycle in checkpoints:
+        sample = edges[cycle + 1] - 0.3e-9
+        lines += [f".meas tran q_c{cycle}_r{row}_b{bit} find v(xmacro.xcolumn{bit}.xcell{row}.q) at={sample:.4e}"
+                  for row in range(WORDS) for bit in range(BITS)]
+    end = edges[-1] + 0.8e-9
     lines += [f".meas tran q_r{row}_b{bit} find v(xmacro.xcolumn{bit}.xcell{row}.q) at={end:.4e}" for row in range(WORDS) for bit in range(BITS)]
     lines.append(".meas tran supply find v(vdd) at=1e-10")
     for cycle, operation in enumerate(plan.operations):
         if operation.kind == "xor":
-            lines += energy_measures(cycle, edge_time(period, cycle), edge_time(period, cycle + 1))
+            lines += energy_measures(cycle, edges[cycle], edges[cycle + 1])
     for cycle, row in idle_after_write(plan):
         # the low phase only, because the write-back before it closes its word line just after the edge
-        start = edge_time(period, cycle) + period / 2
-        lines.append(f".meas tran idle_wordline_c{cycle} max v(xmacro.wl{row}) from={start:.4e} to={start + period / 2:.4e}")
+        start = falling_edge(periods, cycle)
+        lines.append(f".meas tran idle_wordline_c{cycle} max v(xmacro.wl{row}) from={start:.4e} to={start + periods[cycle] / 2:.4e}")
     column = bitline_column(plan)
     if column is not None:
         first = first_xor(plan)
         wordline_b = plan.operations[first].b
         lines.append(f".meas tran bitline_c{first} find v(xmacro.xcolumn{column}.bl) when v(xmacro.wl{wordline_b})={vdd / 2:.4g} rise=1 "
-                     f"from={edge_time(period, first):.4e}")
+                     f"from={edges[first]:.4e}")
     return lines
 
 
@@ -453,6 +495,38 @@ def judge(plan, values, period):
     return figures
 
 
+def judge_schematic(plan, values, split):
+    """Figures of the combined run, whose cycles from split on run at 100 MHz. The 50 MHz part is judged as judge
+    judges full_plan, on the stored bits measured at its last cycle, and gives the energy figures. xor_100mhz_errors
+    counts the wrong dout bits of the 100 MHz XORs and the wrong bits, at the end, of the rows that they write."""
+    fast = [cycle for cycle in range(split, len(plan.operations)) if plan.operations[cycle].kind == "xor"]
+    if split < 1 or not fast:
+        raise BenchError(f"no 100 MHz XOR after {split} cycles at 50 MHz")
+    slow = plan_of(plan.initial, plan.operations[:split])
+    snapshot = {name: value for name, value in values.items() if not name.startswith("q_")}
+    snapshot.update({f"q_r{row}_b{bit}": need(values, f"q_c{split - 1}_r{row}_b{bit}") for row in range(WORDS) for bit in range(BITS)})
+    figures = {name if name.startswith(("energy_", "bitline_")) else f"{name}_50mhz": value
+               for name, value in judge(slow, snapshot, SLOW_PERIOD).items()}
+
+    supply = need(values, "supply")
+    half = supply / 2
+    for cycle in fast:
+        figures[f"energy_cycle{cycle}_pj"] = sum(block_energies(values, cycle, supply).values()) * 1e12
+    wrong_dout = {expectation.cycle: wrong_bits(values, f"dout_c{expectation.cycle}", expectation.dout, half)
+                  for expectation in plan.expected if expectation.cycle >= split}
+    wrong_rows = {row: wrong_bits(values, f"q_r{row}", plan.final[row], half) for row in range(WORDS)}
+    results = {plan.operations[cycle].d for cycle in fast}
+    idle_openings = sum(need(values, f"idle_wordline_c{cycle}") > half for cycle, _ in idle_after_write(plan) if cycle >= split)
+    figures["xor_100mhz_errors"] = sum(wrong_dout[cycle] for cycle in fast) + sum(wrong_rows[row] for row in results)
+    figures["errors_100mhz"] = sum(wrong_dout.values()) + sum(wrong_rows.values()) + idle_openings
+    return figures
+
+
+def wrong_bits(values, name, word, half):
+    """How many of the measures name_b0 to name_b15 lie on the wrong side of half the supply for word."""
+    return sum((need(values, f"{name}_b{bit}") > half) != bool(word >> bit & 1) for bit in range(BITS))
+
+
 def cycle_energy(charge, bias_charge, supply):
     """Energy of one cycle from the integrals of the supply and bias currents. A source that delivers
     charge reads a negative current in ngspice, so its charge is negated; the bias is counted at the supply."""
@@ -516,10 +590,14 @@ def stop_on_terminate(number, frame):
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("--period", type=float, required=True)
+    sequence = parser.add_mutually_exclusive_group(required=True)
+    sequence.add_argument("--period", type=float)
+    sequence.add_argument("--schematic-sequence", action="store_true")
     parser.add_argument("--preload", action="store_true")
     parser.add_argument("--ibias", type=float, default=10e-6)
     args = parser.parse_args(argv)
+    if args.schematic_sequence and args.preload:
+        raise BenchError("--preload has no meaning with --schematic-sequence")
     if not 0 < args.ibias <= 10e-6:
         raise BenchError(f"ibias {args.ibias} A is outside (0, 10 uA]")
     header, netlist, folder = (os.environ.get(name) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
@@ -537,12 +615,19 @@ def main(argv=None):
                            f".include {ROOT}/benches/trim_search.inc", ".control", "rusage", ".endc", ".end", ""])
     code, trim_error = trim_result(read_values(simulate(trim_deck, folder / "trim", "trim")))
 
-    plan = preloaded_plan() if args.preload else full_plan()
+    if args.schematic_sequence:
+        plan, periods, split = schematic_sequence()
+        checkpoints = (split - 1,)
+    else:
+        plan = preloaded_plan() if args.preload else full_plan()
+        periods, checkpoints = [args.period] * len(plan.operations), ()
     macro = folder / "macro" / "novrix_macro_metered.spice"
     macro.parent.mkdir(parents=True, exist_ok=True)
     macro.write_text(metered_macro(MACRO.read_text(), MACRO.parent))
-    log = simulate(deck_text(plan, args.period, code, vdd, header, netlist, macro, args.ibias), folder / "macro", "macro")
-    figures = judge(plan, read_values(log), args.period)
+    deck = deck_text(plan, periods, code, vdd, header, netlist, macro, args.ibias, checkpoints=checkpoints)
+    log = simulate(deck, folder / "macro", "macro")
+    values = read_values(log)
+    figures = judge_schematic(plan, values, split) if args.schematic_sequence else judge(plan, values, args.period)
     total, transient = cpu_seconds(log)
     print(f"trim_code = {code}")
     print(f"trim_bitline_error_mv = {trim_error:.4g}")

@@ -106,7 +106,7 @@ def test_pwl_holds_then_moves_in_one_edge():
 
 def test_first_inputs_stand_from_the_start_and_later_ones_follow_the_falling_edge():
     plan = macro.plan_of([0] * macro.WORDS, [macro.Operation("read", a=3), macro.Operation("write", d=5, data=1)])
-    levels = macro.pin_levels(plan, 20e-9, 1.2)
+    levels = macro.pin_levels(plan, [20e-9] * 2, 1.2)
     second = macro.FIRST_EDGE + 20e-9 - 10e-9 + 0.5e-9
     closing = macro.FIRST_EDGE + 40e-9 - 10e-9 + 0.5e-9
     assert levels["op1"] == [(0.0, 1.2), (second, 0.0)]
@@ -118,14 +118,14 @@ def test_first_inputs_stand_from_the_start_and_later_ones_follow_the_falling_edg
 
 def test_idle_cycle_keeps_the_addresses():
     plan = macro.plan_of([0] * macro.WORDS, [macro.Operation("xor", a=1, b=2, d=3), macro.Operation("idle")])
-    levels = macro.pin_levels(plan, 20e-9, 1.2)
+    levels = macro.pin_levels(plan, [20e-9] * 2, 1.2)
     assert levels["addr_a0"] == [(0.0, 1.2)] and levels["addr_d1"] == [(0.0, 1.2)]
     assert levels["op0"][-1] == (pytest.approx(macro.FIRST_EDGE + 10.5e-9), 0.0)
 
 
 def test_deck_meters_bias_step_and_rusage(tmp_path):
     plan = macro.full_plan()
-    deck = macro.deck_text(plan, 20e-9, 2, 1.2, "header.spice", "cells.spice", tmp_path / "metered.spice", 2e-6)
+    deck = macro.deck_text(plan, [20e-9] * 8, 2, 1.2, "header.spice", "cells.spice", tmp_path / "metered.spice", 2e-6)
     lines = deck.split("\n")
     assert lines[0].startswith("*") and ".options klu rshunt=1e12" in lines
     assert "ibias vbench ibias_meter 2e-06" in lines
