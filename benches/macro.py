@@ -271,8 +271,8 @@ def falling_edge(periods, cycle):
 
 
 def clock_line(periods):
-    """The clock source: a pulse when every cycle has the same period, otherwise a PWL whose closing pulse keeps the
-    last period."""
+    """A pulse when every cycle has the same period, which keeps the single-period decks as they were, otherwise a
+    PWL whose closing pulse keeps the last period."""
     if len(set(periods)) == 1:
         period = periods[0]
         return f"vclock clock_source 0 pulse(0 {{vdd}} {FIRST_EDGE:.4e} {EDGE:.3e} {EDGE:.3e} {period / 2 - EDGE:.4e} {period:.4e})"
@@ -496,8 +496,8 @@ def judge(plan, values, period):
 
 
 def judge_schematic(plan, values, split):
-    """Figures of the combined run, whose cycles from split on run at 100 MHz. The 50 MHz part is judged as judge
-    judges full_plan, on the stored bits measured at its last cycle, and gives the energy figures. xor_100mhz_errors
+    """Figures of the combined run, whose cycles from split on run at 100 MHz. The 50 MHz part is judged like the
+    macro bench, on the stored bits measured at its last cycle, and gives the energy figures. xor_100mhz_errors
     counts the wrong dout bits of the 100 MHz XORs and the wrong bits, at the end, of the rows that they write."""
     fast = [cycle for cycle in range(split, len(plan.operations)) if plan.operations[cycle].kind == "xor"]
     if split < 1 or not fast:

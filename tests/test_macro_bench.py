@@ -414,3 +414,173 @@ def test_search_walks_down_to_the_lowest_code(tmp_path):
 def test_search_walks_up_to_the_highest_code(tmp_path):
     values = macro.read_values(search("trim_search_high_end.sp", tmp_path))
     assert macro.trim_result(values) == (7, pytest.approx(40))
+
+
+# schematic sequence
+
+def schematic_values(plan, split, supply=1.2):
+    values = correct_values(plan, supply)
+    before = macro.rows_before(plan, split)
+    for row in range(macro.WORDS):
+        for bit in range(macro.BITS):
+            values[f"q_c{split - 1}_r{row}_b{bit}"] = supply * (before[row] >> bit & 1)
+    return values
+
+
+def flipped(values, name, supply=1.2):
+    values = dict(values)
+    values[name] = supply - values[name]
+    return values
+
+
+def fast_part_elsewhere():
+    """full_plan, then two 100 MHz XORs into rows 8 and 9, which the 50 MHz part leaves alone, so that the stored
+    rows at the end of each part differ."""
+    operations = macro.full_plan().operations + [macro.Operation("xor", a=0, b=1, d=8), macro.Operation("xor", a=2, b=1, d=9)]
+    return macro.plan_of(macro.preloaded_rows(), operations), 8
+
+
+def test_schematic_sequence_runs_full_plan_then_the_preloaded_plan():
+    plan, periods, split = macro.schematic_sequence()
+    assert split == 8
+    assert plan.operations == macro.full_plan().operations + macro.preloaded_plan().operations
+    assert periods == [20e-9] * 8 + [10e-9] * 5
+    assert [(e.cycle, e.kind, e.dout) for e in plan.expected if e.cycle >= split] == [
+        (8, "xor", P ^ Q), (9, "xor", NOT_P ^ NOT_Q), (10, "xor", P ^ NOT_Q), (11, "xor", NOT_P ^ Q), (12, "read", P ^ Q)]
+
+
+def test_schematic_sequence_refuses_a_first_part_that_writes_the_operands(monkeypatch):
+    operations = [macro.Operation("write", d=2, data=0)]
+    monkeypatch.setattr(macro, "full_plan", lambda: macro.plan_of(macro.preloaded_rows(), operations))
+    with pytest.raises(macro.BenchError, match="operands"):
+        macro.schematic_sequence()
+
+
+def test_edge_times_follow_each_cycle_period():
+    _, periods, _ = macro.schematic_sequence()
+    expected = [4, 24, 44, 64, 84, 104, 124, 144, 164, 174, 184, 194, 204, 214]
+    assert macro.edge_times(periods) == pytest.approx([edge * 1e-9 for edge in expected])
+    assert macro.edge_times([10e-9, 20e-9]) == pytest.approx([4e-9, 14e-9, 34e-9])
+    assert macro.falling_edge(periods, 7) == pytest.approx(154e-9)
+    assert macro.falling_edge(periods, 8) == pytest.approx(169e-9)
+
+
+def test_uniform_clock_stays_a_pulse():
+    assert macro.clock_line([20e-9] * 3) == "vclock clock_source 0 pulse(0 {vdd} 4.0000e-09 5.000e-11 5.000e-11 9.9500e-09 2.0000e-08)"
+
+
+def test_mixed_clock_rises_at_each_edge_and_falls_half_its_own_period_later():
+    assert macro.clock_line([20e-9, 10e-9]) == (
+        "vclock clock_source 0 pwl(0 0 "
+        "4.0000e-09 0 4.0500e-09 {vdd} 1.4000e-08 {vdd} 1.4050e-08 0 "
+        "2.4000e-08 0 2.4050e-08 {vdd} 2.9000e-08 {vdd} 2.9050e-08 0 "
+        "3.4000e-08 0 3.4050e-08 {vdd} 3.9000e-08 {vdd} 3.9050e-08 0)")
+
+
+def test_inputs_of_a_100mhz_cycle_follow_the_falling_edge_of_the_cycle_before():
+    operations = [macro.Operation("read", a=1), macro.Operation("read", a=2), macro.Operation("read", a=3)]
+    plan = macro.plan_of([0] * macro.WORDS, operations)
+    levels = macro.pin_levels(plan, [20e-9, 10e-9, 10e-9], 1.2)
+    assert levels["addr_a0"] == [(0.0, 1.2), (pytest.approx(14.5e-9), 0.0), (pytest.approx(29.5e-9), 1.2)]
+    assert levels["addr_a1"] == [(0.0, 0.0), (pytest.approx(14.5e-9), 1.2)]
+    assert levels["op1"] == [(0.0, 1.2), (pytest.approx(39.5e-9), 0.0)]
+
+
+def test_schematic_deck_times_its_measures_on_both_periods(tmp_path):
+    plan, periods, split = macro.schematic_sequence()
+    deck = macro.deck_text(plan, periods, 2, 1.2, "header.spice", "cells.spice", tmp_path / "metered.spice", checkpoints=(split - 1,))
+    lines = deck.split("\n")
+    assert lines[0] == "* novrix macro, 8 cycles of 20 ns, then 5 cycles of 10 ns, trim code 2"
+    assert lines.count(".options klu rshunt=1e12") == 1 and sum(line.startswith("vclock ") for line in lines) == 1
+    assert ".meas tran charge_c7 integ i(vdd) from=1.4400e-07 to=1.6400e-07" in lines
+    assert ".meas tran charge_c8 integ i(vdd) from=1.6400e-07 to=1.7400e-07" in lines
+    assert ".meas tran array_c11 integ i(vmeter_array) from=1.9400e-07 to=2.0400e-07" in lines
+    assert ".meas tran dout_c7_b0 find v(dout0) at=1.6370e-07" in lines
+    assert ".meas tran dout_c8_b0 find v(dout0) at=1.7370e-07" in lines
+    assert ".meas tran dout_c12_b15 find v(dout15) at=2.1370e-07" in lines
+    assert ".meas tran q_c7_r4_b0 find v(xmacro.xcolumn0.xcell4.q) at=1.6370e-07" in lines
+    assert ".meas tran q_r4_b0 find v(xmacro.xcolumn0.xcell4.q) at=2.1480e-07" in lines
+    assert sum(line.startswith(".meas tran q_c") for line in lines) == macro.WORDS * macro.BITS
+    assert ".meas tran idle_wordline_c4 max v(xmacro.wl4) from=9.4000e-08 to=1.0400e-07" in lines
+    assert lines[lines.index(".control") + 1] == "tran 0.1n 2.1500e-07 0 2.5e-10"
+    with pytest.raises(macro.BenchError, match="periods"):
+        macro.deck_text(plan, periods[:-1], 2, 1.2, "header.spice", "cells.spice", tmp_path / "metered.spice")
+
+
+def test_uniform_decks_have_no_checkpoint(tmp_path):
+    plan = macro.preloaded_plan()
+    deck = macro.deck_text(plan, [10e-9] * 5, 2, 1.2, "header.spice", "cells.spice", tmp_path / "metered.spice")
+    assert "q_c" not in deck and " pulse(" in deck
+
+
+def test_correct_schematic_run_has_no_errors_and_its_energy_by_block():
+    plan, _, split = macro.schematic_sequence()
+    figures = macro.judge_schematic(plan, schematic_values(plan, split), split)
+    assert figures["xor_100mhz_errors"] == 0 and figures["errors_100mhz"] == 0
+    assert figures["errors_50mhz"] == 0 and figures["xor_errors_50mhz"] == 0
+    assert "errors" not in figures and "xor_errors" not in figures
+    assert figures["energy_pj"] == pytest.approx(3.24)
+    for block, energy in BLOCK_PJ.items():
+        assert figures[f"energy_{block}_pj"] == pytest.approx(energy)
+    assert figures["energy_cycle8_pj"] == pytest.approx(3.24) and figures["energy_cycle11_pj"] == pytest.approx(3.24)
+    assert figures["bitline_at_wordline_b_mv"] == pytest.approx(50)
+
+
+@pytest.mark.parametrize("high, low", [(1, 5), (5, 1)])
+def test_schematic_energy_is_the_worst_50mhz_cycle_in_both_orders(high, low):
+    plan, _, split = macro.schematic_sequence()
+    values = scaled(scaled(schematic_values(plan, split), high, 1.5), low, 0.5)
+    values = scaled(values, 9, 3)
+    figures = macro.judge_schematic(plan, values, split)
+    assert figures["energy_worst_cycle"] == high
+    assert figures["energy_pj"] == pytest.approx(3.24 * 1.5)
+    assert figures["energy_mean_pj"] == pytest.approx(3.24 * (1.5 + 0.5 + 2) / 4)
+    assert figures["energy_cycle9_pj"] == pytest.approx(3.24 * 3)
+    for block, energy in BLOCK_PJ.items():
+        assert figures[f"energy_{block}_pj"] == pytest.approx(energy * 1.5)
+
+
+def test_100mhz_cycles_count_only_their_xors_and_result_rows():
+    plan, _, split = macro.schematic_sequence()
+    values = schematic_values(plan, split)
+    for name, fast_xor, fast, slow in [
+            ("dout_c8_b3", 1, 1, 0), ("dout_c11_b15", 1, 1, 0), ("dout_c12_b0", 0, 1, 0), ("dout_c7_b0", 0, 0, 1),
+            ("q_r7_b2", 1, 1, 0), ("q_r4_b0", 1, 1, 0), ("q_r1_b9", 0, 1, 0), ("q_r8_b0", 0, 1, 0),
+            ("q_c7_r5_b1", 0, 0, 1), ("idle_wordline_c4", 0, 0, 1)]:
+        figures = macro.judge_schematic(plan, flipped(values, name), split)
+        assert (figures["xor_100mhz_errors"], figures["errors_100mhz"], figures["errors_50mhz"]) == (fast_xor, fast, slow), name
+
+
+def test_stored_rows_are_judged_at_the_end_of_each_part():
+    plan, split = fast_part_elsewhere()
+    values = schematic_values(plan, split)
+    assert macro.rows_before(plan, split)[8] != plan.final[8]
+    figures = macro.judge_schematic(plan, values, split)
+    assert figures["xor_100mhz_errors"] == 0 and figures["errors_50mhz"] == 0
+    figures = macro.judge_schematic(plan, flipped(values, "q_r8_b0"), split)
+    assert figures["xor_100mhz_errors"] == 1 and figures["errors_50mhz"] == 0
+    figures = macro.judge_schematic(plan, flipped(values, "q_r4_b0"), split)
+    assert figures["xor_100mhz_errors"] == 0 and figures["errors_100mhz"] == 1
+    figures = macro.judge_schematic(plan, flipped(values, "q_c7_r4_b0"), split)
+    assert figures["xor_errors_50mhz"] == 1 and figures["xor_100mhz_errors"] == 0
+
+
+def test_schematic_run_with_a_missing_value_or_no_fast_xor_fails():
+    plan, _, split = macro.schematic_sequence()
+    for name in ("q_c7_r15_b15", "q_r6_b3", "dout_c11_b0", "dout_c12_b15", "charge_c10", "supply"):
+        values = schematic_values(plan, split)
+        del values[name]
+        with pytest.raises(macro.BenchError):
+            macro.judge_schematic(plan, values, split)
+    with pytest.raises(macro.BenchError, match="100 MHz"):
+        macro.judge_schematic(plan, schematic_values(plan, split), 12)
+    with pytest.raises(macro.BenchError, match="100 MHz"):
+        macro.judge_schematic(plan, schematic_values(plan, split), 0)
+
+
+def test_schematic_sequence_takes_no_period_and_no_preload():
+    with pytest.raises(macro.BenchError, match="preload"):
+        macro.main(["--schematic-sequence", "--preload"])
+    for argv in (["--schematic-sequence", "--period", "20e-9"], ["--preload"]):
+        with pytest.raises(SystemExit):
+            macro.main(argv)
