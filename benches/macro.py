@@ -6,7 +6,7 @@ import re
 import signal
 import subprocess
 import sys
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -25,6 +25,7 @@ SECOND_PATTERN = 0x6F09
 FILL_PATTERN = 0x5A96
 SLOW_PERIOD = 20e-9
 FAST_PERIOD = 10e-9
+FAST_ROW_SHIFT = 4
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 # supply meters of the macro copy: block, instances, supply pin, metered net
@@ -140,10 +141,15 @@ def preloaded_plan():
 
 def schematic_sequence():
     """full_plan at 50 MHz, then the XORs and read of preloaded_plan at 100 MHz in the same run: the plan, one period
-    a cycle, and the first 100 MHz cycle. full_plan leaves the operand rows 0 to 3 of preloaded_plan untouched."""
+    a cycle, and the first 100 MHz cycle. full_plan leaves the operand rows 0 to 3 of preloaded_plan untouched.
+    The 100 MHz XORs write rows 8 to 11 and the read follows them, because full_plan leaves rows 4 to 7 holding
+    exactly the words that preloaded_plan writes there, and a write-back that failed to flip a cell would go unseen."""
     slow, fast = full_plan(), preloaded_plan()
     split = len(slow.operations)
-    plan = plan_of(slow.initial, slow.operations + fast.operations)
+    moved = [replace(operation, d=operation.d + FAST_ROW_SHIFT) if operation.kind == "xor"
+             else replace(operation, a=operation.a + FAST_ROW_SHIFT) if operation.kind == "read" else operation
+             for operation in fast.operations]
+    plan = plan_of(slow.initial, slow.operations + moved)
     if [expectation.dout for expectation in plan.expected if expectation.cycle >= split] != [expectation.dout for expectation in fast.expected]:
         raise BenchError("the 50 MHz part changes the operands of the 100 MHz part")
     return plan, [SLOW_PERIOD] * split + [FAST_PERIOD] * len(fast.operations), split

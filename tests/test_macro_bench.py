@@ -443,7 +443,12 @@ def fast_part_elsewhere():
 def test_schematic_sequence_runs_full_plan_then_the_preloaded_plan():
     plan, periods, split = macro.schematic_sequence()
     assert split == 8
-    assert plan.operations == macro.full_plan().operations + macro.preloaded_plan().operations
+    assert plan.operations[:split] == macro.full_plan().operations
+    assert [(o.kind, o.a, o.b, o.d) for o in plan.operations[split:]] == [
+        ("xor", 0, 1, 8), ("xor", 2, 3, 9), ("xor", 0, 3, 10), ("xor", 2, 1, 11), ("read", 8, 0, 0)]
+    before = macro.rows_before(plan, split)
+    assert all(before[row] != plan.final[row] for row in range(8, 12))
+    assert before[4:8] == plan.final[4:8]
     assert periods == [20e-9] * 8 + [10e-9] * 5
     assert [(e.cycle, e.kind, e.dout) for e in plan.expected if e.cycle >= split] == [
         (8, "xor", P ^ Q), (9, "xor", NOT_P ^ NOT_Q), (10, "xor", P ^ NOT_Q), (11, "xor", NOT_P ^ Q), (12, "read", P ^ Q)]
@@ -545,7 +550,7 @@ def test_100mhz_cycles_count_only_their_xors_and_result_rows():
     values = schematic_values(plan, split)
     for name, fast_xor, fast, slow in [
             ("dout_c8_b3", 1, 1, 0), ("dout_c11_b15", 1, 1, 0), ("dout_c12_b0", 0, 1, 0), ("dout_c7_b0", 0, 0, 1),
-            ("q_r7_b2", 1, 1, 0), ("q_r4_b0", 1, 1, 0), ("q_r1_b9", 0, 1, 0), ("q_r8_b0", 0, 1, 0),
+            ("q_r11_b2", 1, 1, 0), ("q_r8_b0", 1, 1, 0), ("q_r1_b9", 0, 1, 0), ("q_r4_b0", 0, 1, 0), ("q_r12_b0", 0, 1, 0),
             ("q_c7_r5_b1", 0, 0, 1), ("idle_wordline_c4", 0, 0, 1)]:
         figures = macro.judge_schematic(plan, flipped(values, name), split)
         assert (figures["xor_100mhz_errors"], figures["errors_100mhz"], figures["errors_50mhz"]) == (fast_xor, fast, slow), name
