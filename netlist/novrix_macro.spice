@@ -9,8 +9,12 @@
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
 + trim0 trim1 trim2 sleep ibias vdd vss
 
+* The 34 flops' reset pins load rst_n by about 0.1 pF, and a host's slow edge left them resolving together for
+* most of a nanosecond at sf_cold, where the whole-macro transient stopped. One buffer gives them a sharp edge.
+xreset_buffer rst_n_core rst_n vddp vss sg13g2_buf_4
+
 * sequencer, on the switched supply
-xsequencer clk rst_n op0 op1 addr_a0 addr_a1 addr_a2 addr_a3 addr_b0 addr_b1 addr_b2 addr_b3 addr_d0 addr_d1 addr_d2 addr_d3
+xsequencer clk rst_n_core op0 op1 addr_a0 addr_a1 addr_a2 addr_a3 addr_b0 addr_b1 addr_b2 addr_b3 addr_d0 addr_d1 addr_d2 addr_d3
 + din0 din1 din2 din3 din4 din5 din6 din7 din8 din9 din10 din11 din12 din13 din14 din15
 + gclk ra0 ra1 ra2 ra3 rb0 rb1 rb2 rb3 rd0 rd1 rd2 rd3 wop wsel rsel
 + data0 data1 data2 data3 data4 data5 data6 data7 data8 data9 data10 data11 data12 data13 data14 data15
