@@ -47,8 +47,8 @@ C {lab_pin.sym} 20 -230 0 0 {name=l17 lab=bl}
 C {lab_pin.sym} -20 -200 0 0 {name=l18 lab=enable_n}
 C {lab_pin.sym} 20 -170 0 0 {name=l19 lab=xa}
 C {lab_pin.sym} 20 -200 0 0 {name=l20 lab=vdd}
-C {pfet.sym} 0 -100 0 0 {name=MPA w=1u l=0.25u ng=1 m=1 as=0.19p ad=0.34p ps=2.38u pd=2.68u spiceprefix=X}
-T {0.25 um long for a higher threshold and less offset, so a 0.3 vdd hold at ff_hot stays far below the latch trip (1.2 uA against 2.7 uA at 0.13 um), while it still fires with 30 uA at ss_cold with blb at 0.2 vdd (kit models)} 60 -110 0 0 0.15 0.15 {}
+C {pfet.sym} 0 -100 0 0 {name=MPA w=1u l=0.2u ng=1 m=1 as=0.19p ad=0.34p ps=2.38u pd=2.68u spiceprefix=X}
+T {0.2 um long for a higher threshold and less offset, so a 0.3 vdd hold at ff_hot stays well below the latch trip (1.4 uA against 2.7 uA at 0.13 um), while it still fires with 34 uA at ss_cold with blb at 0.2 vdd (kit models). 0.25 and 0.3 um held more margin but stopped the macro deck at tt with its timestep too small} 60 -110 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 -130 0 0 {name=l21 lab=xa}
 C {lab_pin.sym} -20 -100 0 0 {name=l22 lab=blb}
 C {lab_pin.sym} 20 -70 0 0 {name=l23 lab=sa}
@@ -66,7 +66,7 @@ C {lab_pin.sym} 320 -230 0 0 {name=l29 lab=blb}
 C {lab_pin.sym} 280 -200 0 0 {name=l30 lab=enable_n}
 C {lab_pin.sym} 320 -170 0 0 {name=l31 lab=xb}
 C {lab_pin.sym} 320 -200 0 0 {name=l32 lab=vdd}
-C {pfet.sym} 300 -100 0 0 {name=MPB w=1u l=0.25u ng=1 m=1 as=0.19p ad=0.34p ps=2.38u pd=2.68u spiceprefix=X}
+C {pfet.sym} 300 -100 0 0 {name=MPB w=1u l=0.2u ng=1 m=1 as=0.19p ad=0.34p ps=2.38u pd=2.68u spiceprefix=X}
 T {as mpa} 360 -110 0 0 0.15 0.15 {}
 C {lab_pin.sym} 320 -130 0 0 {name=l33 lab=xb}
 C {lab_pin.sym} 280 -100 0 0 {name=l34 lab=bl}
