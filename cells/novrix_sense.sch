@@ -48,7 +48,7 @@ C {lab_pin.sym} -20 -200 0 0 {name=l18 lab=enable_n}
 C {lab_pin.sym} 20 -170 0 0 {name=l19 lab=xa}
 C {lab_pin.sym} 20 -200 0 0 {name=l20 lab=vdd}
 C {pfet.sym} 0 -100 0 0 {name=MPA w=1u l=0.2u ng=1 m=1 as=0.19p ad=0.34p ps=2.38u pd=2.68u spiceprefix=X}
-T {0.2 um long for a higher threshold and less offset, so a 0.3 vdd hold at ff_hot stays well below the latch trip (1.4 uA against 2.7 uA at 0.13 um), while it still fires with 34 uA at ss_cold with blb at 0.2 vdd (kit models). 0.25 and 0.3 um held more margin but stopped the macro deck at tt with its timestep too small} 60 -110 0 0 0.15 0.15 {}
+T {0.2 um long: higher threshold and less offset, so a 0.3 vdd hold at ff_hot passes 1.4 uA (2.7 uA at 0.13 um), and it still fires with 34 uA at ss_cold with blb at 0.2 vdd (kit models)} 60 -110 0 0 0.15 0.15 {}
 C {lab_pin.sym} 20 -130 0 0 {name=l21 lab=xa}
 C {lab_pin.sym} -20 -100 0 0 {name=l22 lab=blb}
 C {lab_pin.sym} 20 -70 0 0 {name=l23 lab=sa}
