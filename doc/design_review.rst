@@ -238,6 +238,17 @@ The column was then frozen for drawing with the changes below.
      - Severity
      - Fix
      - Covered by
+   * - R12
+     - The whole macro, driven as the macro bench drives it, stopped with 'timestep too
+       small' on sequences that no bench contained (tt, 3.8 ns after an XOR edge; ss_cold,
+       0.9 ns after a read's falling edge), and macro_100 and the standby wake stopped at
+       sf_cold and fs_hot in the project's own runs.
+     - a user's sequence can hide the circuit at a corner
+     - Open in part. The stop at reset release at sf_cold came from the host's slow edge on
+       the 30 flops' reset pins, so the macro now buffers rst_n ("Whole-macro transient
+       stopped at reset release"). macro and macro_100 run through at every corner. The
+       standby wake and the seeded random sequences are not done.
+     - macro and macro_100 benches at every corner; signoff/pending, standby_other_corners
    * - R14
      - Every latch carried its own pulse stretcher to close the dout hold after sense:
        128 devices in the macro, two 0.15/2 um devices in each column's pitch, and
@@ -252,6 +263,29 @@ The column was then frozen for drawing with the changes below.
        4.77 pJ (energy note, attempt 9).
      - history bench at every corner (dout 1 ns after the next edge); sense bench; macro
        bench at every corner
+   * - R15
+     - The sense pair's 30-sample runs were made once, outside CI, before the dout hold
+       loaded the latch. Rerun, the 0.3 VDD hold at ff_hot drove the sense output to
+       0.60 to 0.674 V against half the supply of 0.66 V (hold margin -13.7 to
+       +38.5 mV), and the worst sample held only because the window closed first.
+     - thin hold at ff_hot over mismatch
+     - The firing devices are 1/0.2 um instead of 1/0.13 um: a higher threshold and less
+       offset. Over 30 samples at ff_hot the hold margin is 167 to 213 mV, and the switch
+       margin at ss_cold 326 to 398 mV ("Sense hold at ff_hot over mismatch"). The hold
+       split stays at 0.3 VDD.
+     - sense bench rows sense_switch_and_hold_samples and sense_hold_margin_samples, 30
+       samples at ss_cold, sf_cold and ff_hot, in CI
+   * - R16
+     - The specification names the schematic with wire loads for energy and for XOR at
+       100 MHz at typical, and the extracted column for the other rows, but both figures
+       came from the benches that move to the extracted column once it is drawn.
+     - two binding rows from a netlist the specification does not name
+     - A command bench of its own, macro_schematic, runs at tt in one transient the
+       macro bench's 50 MHz sequence and then four XORs and a read at 100 MHz, on the
+       column's schematic. It lists only the leaf cells, so the column keeps its
+       schematic there once it is drawn. The 100 MHz XORs write rows that the 50 MHz
+       part left holding other words.
+     - macro_schematic at tt: energy_per_cycle, energy_stretch, xor_100mhz_typical
 
 Corner crossings
 ----------------

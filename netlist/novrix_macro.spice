@@ -9,7 +9,7 @@
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9 dout10 dout11 dout12 dout13 dout14 dout15
 + trim0 trim1 trim2 sleep ibias vdd vss
 
-* The 34 flops' reset pins load rst_n by about 0.1 pF, and a host's slow edge left them resolving together for
+* The 30 flops' reset pins load rst_n by about 0.1 pF, and a host's slow edge left them resolving together for
 * most of a nanosecond at sf_cold, where the whole-macro transient stopped. One buffer gives them a sharp edge.
 xreset_buffer rst_n_core rst_n vddp vss sg13g2_buf_4
 
