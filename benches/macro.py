@@ -20,6 +20,9 @@ FIRST_EDGE = 4e-9
 # With 0.5 ns, ngspice stopped at ff_hot with its timestep too small as the latches' dout hold closed.
 # 0.25 ns ran through and cost 4% more CPU at tt.
 MAX_STEP = 0.25e-9
+# At reltol=1e-3 the whole macro accepted steps across the snaps of the delay line's stages and of flops on a slow
+# reset edge, and then stopped with its timestep too small; 1e-4 keeps the steps short across them.
+OPTIONS = ".options klu rshunt=1e12 reltol=1e-4"
 FIRST_PATTERN = 0xA5C3
 SECOND_PATTERN = 0x6F09
 FILL_PATTERN = 0x5A96
@@ -339,7 +342,7 @@ def deck_text(plan, periods, trim_code, vdd, header, netlist, macro, ibias=10e-6
     stop = edge_times(periods)[-1] + 1e-9
     lines = [f"* novrix macro, {describe(periods)}, trim code {trim_code}",
              f".include {header}", f".include {netlist}", f".include {KIT_CELLS}", f".include {macro}", ""]
-    lines += [".options klu rshunt=1e12", *supply_lines(), "vbench vbench 0 {vdd}", ""]
+    lines += [OPTIONS, *supply_lines(), "vbench vbench 0 {vdd}", ""]
 
     lines += ["* clock, reset and inputs through kit buffers on the bench supply"]
     lines.append(clock_line(periods))

@@ -223,7 +223,7 @@ def deck_text():
     rows = stored_rows()
     lines = ["* novrix standby: sleep current on a settled array supply and source, then a wake with ibias at its latest turn-on and an XOR",
              "* written by benches/standby_deck.py (make benches/standby.sp), not by hand",
-             parameters().rstrip("\n"), ".options klu", ".include ../netlist/novrix_macro.spice", "",
+             parameters().rstrip("\n"), ".options klu reltol=1e-4", ".include ../netlist/novrix_macro.spice", "",
              "vdd vdd 0 {vdd}", "vbench vbench 0 {vdd}", ""]
     lines += stimulus() + [""] + macro_instance() + [""] + initial_state(rows) + [""] + saved() + [""]
     lines += ["* The maximum step is large because sleep is quiet. In the wake cycles the clock and input edges and the",

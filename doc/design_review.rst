@@ -245,9 +245,11 @@ The column was then frozen for drawing with the changes below.
        sf_cold and fs_hot in the project's own runs.
      - a user's sequence can hide the circuit at a corner
      - Open in part. The stop at reset release at sf_cold came from the host's slow edge on
-       the 30 flops' reset pins, so the macro now buffers rst_n ("Whole-macro transient
-       stopped at reset release"). macro and macro_100 run through at every corner. The
-       standby wake and the seeded random sequences are not done.
+       the 30 flops' reset pins, so the macro now buffers rst_n. Stops in an XOR after an
+       idle cycle and in the wake came from steps accepted across the delay line's and the
+       periphery's snaps, with no single node to mend, so the whole-macro decks run at
+       reltol=1e-4, which doubles their analysis time ("Whole-macro transient stops").
+       The seeded random sequences are not built.
      - macro and macro_100 benches at every corner; signoff/pending, standby_other_corners
    * - R14
      - Every latch carried its own pulse stretcher to close the dout hold after sense:

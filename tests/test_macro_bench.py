@@ -127,7 +127,7 @@ def test_deck_meters_bias_step_and_rusage(tmp_path):
     plan = macro.full_plan()
     deck = macro.deck_text(plan, [20e-9] * 8, 2, 1.2, "header.spice", "cells.spice", tmp_path / "metered.spice", 2e-6)
     lines = deck.split("\n")
-    assert lines[0].startswith("*") and ".options klu rshunt=1e12" in lines
+    assert lines[0].startswith("*") and ".options klu rshunt=1e12 reltol=1e-4" in lines
     assert "ibias vbench ibias_meter 2e-06" in lines
     assert "vdd vdd 0 {vdd}" in lines and "vmeter_array vdd_columns 0 {vdd}" in lines
     assert f".include {tmp_path / 'metered.spice'}" in lines and "novrix_macro.spice" not in deck
@@ -496,7 +496,7 @@ def test_schematic_deck_times_its_measures_on_both_periods(tmp_path):
     deck = macro.deck_text(plan, periods, 2, 1.2, "header.spice", "cells.spice", tmp_path / "metered.spice", checkpoints=(split - 1,))
     lines = deck.split("\n")
     assert lines[0] == "* novrix macro, 8 cycles of 20 ns, then 5 cycles of 10 ns, trim code 2"
-    assert lines.count(".options klu rshunt=1e12") == 1 and sum(line.startswith("vclock ") for line in lines) == 1
+    assert lines.count(".options klu rshunt=1e12 reltol=1e-4") == 1 and sum(line.startswith("vclock ") for line in lines) == 1
     assert ".meas tran charge_c7 integ i(vdd) from=1.4400e-07 to=1.6400e-07" in lines
     assert ".meas tran charge_c8 integ i(vdd) from=1.6400e-07 to=1.7400e-07" in lines
     assert ".meas tran array_c11 integ i(vmeter_array) from=1.9400e-07 to=2.0400e-07" in lines

@@ -17,7 +17,7 @@ addr_d may equal addr_a or addr_b, so the XOR steps of a quarter round can run i
 
 A compute cycle (read or XOR) runs its windows from the rising edge while clk is high. Precharge restores both bitlines, word line A opens for a pulse T, and after a gap word line B opens for an equal pulse. A bitline stays high only when both cells hold 1 (BL) or both hold 0 (BLB). Both latches are cleared in the precharge window, the sense pair then sets the AND or the NOR latch, and precharge comes back. On the low phase of clk precharge turns off, the columns' write enable follows one driver delay later, and word line D opens one driver delay after that, while the write driver pulls one bitline of each column low. At the next rising edge the write enable falls first, and precharge and word line D follow it. A read is a compute with row B equal to row A, and it has no write-back.
 
-dout is taken from the latches once they have settled after sense, and holds through idle and write cycles until the next compute's sense. It is not defined from power-up or wake until the end of the first read or XOR.
+dout is taken from the latches once they have settled after sense, and holds through idle and write cycles until the next compute's sense. One generator in the rows closes the latches' dout capture 1.3 to 1.7 ns after sense enable falls (history testbench, schematic, all five corners), and the pass gate's PMOS always shuts after its NMOS. It is not defined from power-up or wake until the end of the first read or XOR.
 
 The windows come from a current-starved delay line biased by ibias. The table gives its schematic figures, from the delay-line bench in the CI run of commit 231fc07 on 2026-12-21 (`signoff run signoff/novrix.toml`). The bench drives the replica drivers and the 16 columns' loads, and takes precharge at the columns. End of sense is at code 7. Each window reaches the cells one word-line driver delay later (about 245 ps at tt), through the word-line drivers for word lines and through replicas of them for sense, precharge and write-back.
 
@@ -132,11 +132,11 @@ The testbench turns ibias on exactly that lead before the rising edge of an XOR 
 | Corner | ibias | Lead (ns) | Trim code | Wrong dout bits | Wrong cells | Netlist |
 |---|---|---|---|---|---|---|
 | ff_hot | 10 uA | 51 | 3 | 0 | 0 | present, in CI |
-| tt | 10 uA | 51 | 2 | 0 | 0 | present, run once outside CI |
+| tt | 10 uA | 51 | 2 | 0 | 0 | earlier, dout hold in every latch, run once outside CI |
 | ff_hot | 5 uA | 82 | 3 | 0 | 0 | earlier, pull-ups on vdd |
 | ss_cold | 10 uA | 51 | 3 | 0 | 0 | earlier, pull-ups on vdd |
 
-CI runs the testbench at ff_hot with 10 uA. The other rows were run once with `signoff sim`, setting ibias_ua or trim_code with --at. The two rows of the earlier netlist, whose pull-ups sat on vdd and whose write pull-downs returned to vss, were not repeated on the present one. At ss_cold that run came from a copy with a 1 TOhm shunt on every node and reltol = 1e-4, because the testbench as it stands finds no operating point there. At sf_cold and fs_hot the present netlist's wake stopped in ngspice with its timestep too small, so the wake is not yet simulated at those corners (signoff/pending, standby_other_corners).
+CI runs the testbench at ff_hot with 10 uA. The other rows were run once with `signoff sim`, setting ibias_ua or trim_code with --at. The two rows of the earlier netlist, whose pull-ups sat on vdd and whose write pull-downs returned to vss, were not repeated on the present one. At ss_cold that run came from a copy with a 1 TOhm shunt on every node and reltol = 1e-4, because the testbench as it stands finds no operating point there. On the present netlist the wake stopped in ngspice with its timestep too small at tt, sf_cold and fs_hot, 2 to 4 ns after sleep fell while the periphery supply powered up, so the wake is simulated at ff_hot only (signoff/pending, standby_other_corners).
 
 dout is not defined from the release of sleep until the end of the first read or XOR.
 
