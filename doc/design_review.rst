@@ -162,11 +162,11 @@ are that review's. Those marked open are listed in ``signoff/pending``.
      - Energy over the limit, 4.86 pJ at tt in the first landing.
      - breaks energy_per_cycle
      - Open. The delay line's output chains were sized for their real loads (0.44 pJ
-       less in its own bench), and the macro bench reads each block from its own supply
-       meter: 4.77 pJ in the worst cycle at tt, the rows 2.01 pJ of it. A metered split of
-       the rows and the column periphery and eight attempts are in "Energy per XOR cycle
-       over 4 pJ".
-     - macro bench at tt, energy by block; signoff/pending
+       less in its own bench), the dout capture is made once in the rows (R14), and the
+       macro_schematic bench reads each block from its own supply meter: 4.55 pJ in the
+       worst cycle at tt, the rows 2.11 pJ of it. A metered split of the rows and the
+       column periphery and nine attempts are in "Energy per XOR cycle over 4 pJ".
+     - macro_schematic bench at tt, energy by block; signoff/pending
    * - R6
      - Standby current taken 20 to 36 ns into sleep, with the array source at 42 mV of
        its settled 0.3 V.

@@ -2,7 +2,7 @@
 
 Novrix is a 16-word by 16-bit compute SRAM macro on IHP SG13G2, built from sg13_lv devices for 1.08 to 1.32 V and -40 to 125 C. In one 50 MHz cycle it XORs two stored rows into a third, for the XOR steps of a ChaCha20 quarter round. It also writes a row from din and reads a row to dout.
 
-Compute opens word line A for a pulse T, closes it, and opens word line B for an equal pulse. T is set by a current-starved delay line and a 3-bit trim so that a bitline falls to about half the supply under one pulse. BL then stays high only when both cells hold 1, and BLB only when both hold 0. Each side of the sense pair is a PMOS gated by the opposite bitline and fed from its own bitline, so it fires only when its own line stands a threshold above the other. It sets an AND or a NOR latch, both of which are cleared at the start of every compute, and the write driver stores their NOR, which is the XOR, into row D on the clock's low phase.
+Compute opens word line A for a pulse T, closes it, and opens word line B for an equal pulse. T is set by a current-starved delay line and a 3-bit trim so that a bitline falls to about half the supply under one pulse. BL then stays high only when both cells hold 1, and BLB only when both hold 0. Each side of the sense pair is a PMOS gated by the opposite bitline and fed from its own bitline, so it fires only when its own line stands a threshold above the other. It sets an AND or a NOR latch, both of which are cleared at the start of every compute, and the write driver stores their NOR, which is the XOR, into row D on the clock's low phase. One gate forms that NOR for both the write driver and dout, and a generator in the rows closes every latch's dout capture at the same time, on one pair of lines, once the latches have settled.
 
 ```
             clk rst_n op addr_a addr_b addr_d din          trim ibias   sleep
@@ -25,31 +25,33 @@ Compute opens word line A for a pulse T, closes it, and opens word line B for an
 
 ## Results
 
-Every figure below comes from the schematic (junction areas given, wire loads estimated). The column is not drawn yet, so no figure comes from an extracted column, and the model does not exist yet. Unless a line says otherwise, every figure comes from the whole run of `.ci/run` on a clean clone of commit 231fc07 on 2026-12-21 (`signoff run signoff/novrix.toml`), which ended SIGNOFF OPEN. Every failure of that run is listed in `signoff/pending`. The whole run of the next commit, dda5be7, which changed documents, the reasons in `signoff/pending`, the missing-tool branch of `.ci/run` and a rusage line in the macro bench's trim deck, gave the same table of rows and also ended SIGNOFF OPEN. A later commit, b7ea0c2, moved the trim search's sign-change stop into its existing step branches with the same codes tried; it passed the tests, including the trim-search stand-ins, and was not run whole.
+Every figure below comes from the schematic (junction areas given, wire loads estimated). The column is not drawn yet, so no figure comes from an extracted column, and the model does not exist yet. Unless a line says otherwise, every figure comes from the whole run of `.ci/run` on a clean clone of commit e0cc024 on 2026-12-21 (`signoff run signoff/novrix.toml`), which ended SIGNOFF OPEN. Every failure of that run is listed in `signoff/pending`.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
 | function_typical | 0 bits | 0 | tt | met on the schematic |
 | function_every_corner | 0 bits | 0 | every corner | met on the schematic |
-| xor_100mhz_typical | 0 bits | 0 | tt | met on the schematic |
+| xor_100mhz_typical | 0 bits | 0 | tt, macro_schematic | met on the schematic with wire loads |
 | xor_50mhz_trimmed | 0 bits | 0 | every corner | met on the schematic; the extracted column is still to come |
-| bitline_at_wordline_b | +-120 mV | -52.9 mV | ff_hot (code 3) | met on the schematic column |
-| storage_disturbance | 300 mV | 230.5 mV | ff_hot, sample 10 of 30 | met on the schematic column |
+| bitline_at_wordline_b | +-120 mV | -60.9 mV | sf_cold (code 4) | met on the schematic column |
+| storage_disturbance | 300 mV | 227.7 mV | ff_hot, sample 30 of 30 | met on the schematic column |
 | storage_flips | 0 cells | 0 | 30 samples at ss_cold and ff_hot | met on the schematic column |
-| energy_per_cycle | 4 pJ | 4.77 pJ | tt | open |
-| standby_leakage | 1 uA | 0.786 uA | ff_hot | met on the schematic, on a settled array source and array supply (vssa 188.5 mV); the wake XOR and all 256 cells were right |
+| energy_per_cycle | 4 pJ | 4.55 pJ | tt, macro_schematic | open |
+| standby_leakage | 1 uA | 0.778 uA | ff_hot | met on the schematic, on a settled array source and array supply (vssa 188.5 mV); the wake XOR and all 256 cells were right |
 | model_access_time | +-15% | none | | open: no model |
-| xor_100mhz_every_corner (stretch) | 0 bits | 0 at four corners | tt, ss_cold, ff_hot, fs_hot | not measured at sf_cold, where ngspice stopped with 'timestep too small' at 2.4 ns, 0.4 ns after the reset released |
+| xor_100mhz_every_corner (stretch) | 0 bits | 0 | every corner | met on the schematic |
+| energy_stretch (stretch) | 2.5 pJ | 4.55 pJ | tt | missed |
 
-The macro bench reads each block's energy from its own supply meter. At tt the worst XOR cycle took 4.77 pJ: bitlines and array 0.89, column periphery 0.99, rows with the delay line 2.01, sequencer 0.64 and bias 0.24 pJ. The mean of the four XOR cycles was 4.43 pJ. The design note "Energy per XOR cycle over 4 pJ" splits the rows and the column periphery further and gives eight attempts.
+The macro_schematic bench runs at tt, in one transient, the macro bench's 50 MHz sequence and then four XORs and a read at 100 MHz, and reads each block's energy from its own supply meter. The worst XOR cycle took 4.55 pJ: bitlines and array 0.92, column periphery 0.66, rows with the delay line 2.11, sequencer 0.62 and bias 0.24 pJ. The mean of the four 50 MHz XOR cycles was 4.17 pJ, and the 100 MHz XOR cycles took 4.15 to 4.40 pJ. The design note "Energy per XOR cycle over 4 pJ" splits the rows and the column periphery further and gives nine attempts.
 
-The macro bench printed these trim codes and bitline levels as word line B rose in the first XOR of the whole macro: tt code 2, +35.7 mV; ss_cold code 3, +51.5 mV; ff_hot code 3, -19.9 mV; sf_cold code 4, -25.1 mV; fs_hot code 2, -14.0 mV.
+The macro bench printed these trim codes and bitline levels as word line B rose in the first XOR of the whole macro: tt code 2, +17.3 mV; ss_cold code 3, +45.1 mV; ff_hot code 3, -34.8 mV; sf_cold code 4, -37.7 mV; fs_hot code 2, +0.6 mV.
 
 The project's own rows, from the budgets of the plan, all from the same run:
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
-| sense pair, 0.6 VDD split switches and 0.3 VDD holds | 0 wrong bits | 0 | ss_cold, sf_cold, ff_hot and fs_hot |
+| sense pair, 0.6 VDD split switches and 0.3 VDD holds | 0 wrong bits | 0 | ss_cold, sf_cold, ff_hot and fs_hot, and 30 samples at ss_cold, sf_cold and ff_hot |
+| sense hold margin, 0.3 VDD split, over 30 samples | at least 0 mV | 167.0 mV | ff_hot, sample 7 |
 | latch history, four in-place XORs with alternating results, dout checked 1 ns after the next edge | 0 wrong bits | 0 | every corner |
 | bitcell write trip below half the supply | at least 220 mV | 288.7 mV nominal, 248.7 mV over 30 samples, 230.7 mV mean less 3 sigma | fs_hot |
 | bitcell write trip | at least 60 mV | 145.2 mV nominal, 89.2 mV over 30 samples, 76.7 mV mean less 3 sigma | sf_cold |
@@ -68,34 +70,35 @@ The project's own rows, from the budgets of the plan, all from the same run:
 
 The planted fault (the sense pair gated by its own bitlines, tests/faults/sense_on_own_bitlines.patch) made the sense row fail at all four of its corners, and the faults check passed.
 
-Outside CI, each block's shortest bench was run once at four crossings of process, supply, temperature and passives, on the netlist before the array supply was added. Two delay-line rows missed at ff, 1.08 V and 125 C (trim span 2.58, precharge window 0.589 ns), and every other row held (design note "Corner crossings"). The sense bench over 30 mismatch samples at ss_cold and at ff_hot gave 0 wrong bits before the dout hold was added to the latch, and has not been rerun since.
+The dout capture lines close 1.28 to 1.68 ns after se falls over the five corners, and a latch takes 17 to 30 fJ a cycle at tt instead of 37 to 49 fJ, from copies of the history bench run by hand on this netlist before the sense devices were lengthened. Outside CI, the standby deck ran once at every corner on commit e0cc024's netlist: it woke and ran its XOR right at tt, sf_cold and fs_hot as well as ff_hot, gave no settled figure at fs_hot and found no operating point at ss_cold (signoff/pending, standby_other_corners). Outside CI, each block's shortest bench was also run once at four crossings of process, supply, temperature and passives, on the netlist before the array supply was added. Two delay-line rows missed at ff, 1.08 V and 125 C (trim span 2.58, precharge window 0.589 ns), and every other row held (design note "Corner crossings").
 
 ## Simulation time
 
-The whole run of `.ci/run` on a clean clone of 231fc07 took 38.0 minutes of wall time on 8 cores and 265 CPU-minutes of user time (15,913 s, from `time`), with no other simulation on the machine. The run of dda5be7 took 40.6 minutes and 284 CPU-minutes (17,067 s). Both are more than the 200 CPU-minutes that a 2-core machine allows in 120 minutes (signoff/pending, ci_cpu_budget). The run of bfa6d4b had taken 232 CPU-minutes. Since then the trim search stops where the bitline error changes sign and the column decks solve with KLU, which took 27% off the CPU time of a disturbance sample in a side-by-side run, but the macro decks now step at most 0.25 ns, and their operating points took 150 to 490 s of ngspice analysis time each, about 52 CPU-minutes over the ten decks, against about 126 s at tt in the run of bfa6d4b, before the per-column array supply was added. The cause of that growth is not traced.
+The whole run of `.ci/run` on a clean clone of e0cc024 took 33.8 minutes of wall time on 8 cores (`nproc` 8) and 259 CPU-minutes of user time (15,525 s user and 46 s system, from `time`), with no other simulation on the machine. That is more than the 200 CPU-minutes that a 2-core machine allows in 120 minutes (signoff/pending, ci_cpu_budget). Moving the dout capture out of the latches had cut a macro deck at tt from about 850 s to 494 s of ngspice analysis time, but the whole-macro decks now run at reltol=1e-4, because at 1e-3 they stopped with 'timestep too small' in the CI run before it (design note "Whole-macro transient stops"), and that doubled them again. The CI run of 0055fa6, whose whole-macro decks still ran at 1e-3, took 183 CPU-minutes, with macro_schematic and standby stopped early.
 
-The table gives the elapsed time that ngspice printed for each bench in that run, summed over corners and samples. ngspice's analysis time is lost when a deck resets its circuit (the trim searches), so the table uses elapsed time, and up to eight runs shared the cores. The macro benches' own trim searches are not included.
+The table gives the elapsed time that ngspice printed for each bench in the run of e0cc024, summed over corners and samples, with the command benches' trim searches included. ngspice's analysis time is lost when a deck resets its circuit (the trim searches), so the table uses elapsed time, and up to eight runs shared the cores. CPU time from the operating system for each bench has not been taken.
 
-| Bench | Runs | ngspice elapsed, all runs (min) | Longest run (min) |
+| Bench | ngspice runs | ngspice elapsed, all runs (min) | Longest run (min) |
 |---|---|---|---|
-| macro | 5 | 78.3 | 18.4 |
-| macro_100 | 5 | 55.0 | 16.7 |
-| disturb | 60 | 64.1 | 1.5 |
-| delay_line | 5 | 35.8 | 7.8 |
-| sleep_switch | 5 | 10.0 | 2.1 |
-| history | 5 | 7.0 | 1.5 |
-| standby | 1 | 3.6 | 3.6 |
-| trim | 5 | 3.4 | 0.9 |
-| decoder | 5 | 2.3 | 0.5 |
-| write_trip | 93 | 1.2 | under 0.1 |
-| wordline_driver | 5 | 0.8 | 0.2 |
-| sense | 4 | 0.3 | 0.1 |
+| macro | 10 | 83.9 | 17.4 |
+| macro_100 | 10 | 62.9 | 13.0 |
+| disturb | 60 | 43.3 | 0.9 |
+| macro_schematic | 2 | 27.1 | 26.4 |
+| delay_line | 5 | 16.3 | 3.7 |
+| sleep_switch | 5 | 6.1 | 1.3 |
+| sense | 94 | 5.4 | 0.1 |
+| standby | 1 | 4.9 | 4.9 |
+| history | 5 | 4.5 | 1.0 |
+| trim | 5 | 2.5 | 0.6 |
+| decoder | 5 | 1.2 | 0.3 |
+| write_trip | 93 | 0.8 | under 0.1 |
+| wordline_driver | 5 | 0.4 | 0.1 |
 
 ## Use
 
 `signoff` is a tool the project needs; read `signoff help`. Only a run whose last line is SIGNOFF PASS is signed off, and SIGNOFF OPEN means that every failure is on the list in `signoff/pending`.
 
-Run the macro bench at the typical corner:
+Run the macro bench at the typical corner (macro_schematic gives the energy and the 100 MHz typical row):
 
 ```
 make all && signoff sim signoff/novrix.toml macro --corner tt

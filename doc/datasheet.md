@@ -19,7 +19,7 @@ A compute cycle (read or XOR) runs its windows from the rising edge while clk is
 
 dout is taken from the latches once they have settled after sense, and holds through idle and write cycles until the next compute's sense. One generator in the rows closes the latches' dout capture 1.3 to 1.7 ns after sense enable falls (history testbench, schematic, all five corners), and the pass gate's PMOS always shuts after its NMOS. It is not defined from power-up or wake until the end of the first read or XOR.
 
-The windows come from a current-starved delay line biased by ibias. The table gives its schematic figures, from the delay-line bench in the CI run of commit 231fc07 on 2026-12-21 (`signoff run signoff/novrix.toml`). The bench drives the replica drivers and the 16 columns' loads, and takes precharge at the columns. End of sense is at code 7. Each window reaches the cells one word-line driver delay later (about 245 ps at tt), through the word-line drivers for word lines and through replicas of them for sense, precharge and write-back.
+The windows come from a current-starved delay line biased by ibias. The table gives its schematic figures, from the delay-line bench in the CI run of commit e0cc024 on 2026-12-21 (`signoff run signoff/novrix.toml`). The bench drives the replica drivers and the 16 columns' loads, and takes precharge at the columns. End of sense is at code 7. Each window reaches the cells one word-line driver delay later (about 245 ps at tt), through the word-line drivers for word lines and through replicas of them for sense, precharge and write-back.
 
 | Window | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -66,28 +66,28 @@ The trim bench chose these codes in the same run, on the schematic column. The p
 
 | Corner | Code | Bitline at word line B less 0.5 VDD, trimmed (mV) | At code 3 (mV) |
 |---|---|---|---|
-| tt | 2 | -15 | -121 |
+| tt | 2 | -9 | -114 |
 | ss_cold | 3 | 16 | 16 |
-| ff_hot | 3 | -53 | -53 |
-| sf_cold | 4 | -17 | 81 |
-| fs_hot | 2 | -25 | -142 |
+| ff_hot | 3 | -43 | -43 |
+| sf_cold | 4 | -61 | 88 |
+| fs_hot | 2 | -17 | -134 |
 
 The search runs codes 3 and 4, walks away from the worse of the two and stops where the error changes sign, so each corner shows two to four codes.
 
 ## Energy
 
-Energy per cycle counts the charge drawn from vdd and the bias current times VDD over one 20 ns cycle. The macro bench reads each block from its own supply meter in its eight-cycle sequence at tt, 50 MHz, trim code 2 (schematic, CI run of 231fc07). The specification allows 4 pJ per XOR cycle, and the figure is still over it.
+Energy per cycle counts the charge drawn from vdd and the bias current times VDD over one 20 ns cycle. The macro_schematic bench reads each block from its own supply meter in the macro bench's eight-cycle sequence at tt, 50 MHz, trim code 2 (schematic with estimated wire loads, CI run of e0cc024). The specification allows 4 pJ per XOR cycle, and the figure is still over it.
 
 | Block | Worst XOR cycle (pJ) | Mean of four XOR cycles (pJ) |
 |---|---|---|
-| Bitlines and array | 0.89 | 0.62 |
-| Column periphery: sense, latches, write drivers | 0.99 | 1.04 |
-| Rows: decoders, word-line drivers, replicas, delay line, sleep switch | 2.01 | 1.89 |
-| Sequencer | 0.64 | 0.64 |
+| Bitlines and array | 0.92 | 0.64 |
+| Column periphery: sense, latches, write drivers | 0.66 | 0.68 |
+| Rows: decoders, word-line drivers, replicas, dout capture, delay line, sleep switch | 2.11 | 1.99 |
+| Sequencer | 0.62 | 0.61 |
 | Bias, 10 uA | 0.24 | 0.24 |
-| Total | 4.77 | 4.43 |
+| Total | 4.55 | 4.17 |
 
-At 100 MHz (macro_100, tt) the worst XOR cycle took 4.53 pJ, with 0.12 pJ of bias. The design note Energy per XOR cycle over 4 pJ splits the rows and the column periphery by sub-block.
+At 100 MHz the worst XOR cycle took 4.30 pJ in macro_100 at tt, with 0.12 pJ of bias, and the four 100 MHz XOR cycles of macro_schematic took 4.15 to 4.40 pJ. The design note Energy per XOR cycle over 4 pJ splits the rows and the column periphery by sub-block.
 
 ## Standby and wake
 
@@ -99,10 +99,11 @@ The standby current is the whole macro's vdd current once vssa and vdda have set
 
 | Corner | Standby current (uA) | vssa (mV) | vdda (mV) | Source |
 |---|---|---|---|---|
-| ff_hot | 0.786 | 188.5 | 1026.2 | standby testbench, schematic |
+| ff_hot | 0.778 | 188.5 | 1026.2 | standby testbench, schematic |
 | tt | 0.014 | 5.1 | 905.7 | standby testbench, schematic, run once outside CI |
+| sf_cold | 0.005 | 1.8 | 785.9 | standby testbench, schematic, run once outside CI |
 
-At fs_hot vdda had not settled within the testbench's 1.5 us of sleep, and at ss_cold the testbench found no operating point, so those corners have no standby figure. Copies of the testbench that end in sleep found every storage node right at fs_hot, sf_cold and ss_cold (design note Standby leakage at ff_hot).
+At fs_hot vdda had not settled within the testbench's 1.5 us of sleep, and at ss_cold the testbench found no operating point, so those corners have no standby figure. The runs outside CI were made with `signoff sim` on the netlist of e0cc024. Copies of the testbench that end in sleep found every storage node right at fs_hot, sf_cold and ss_cold (design note Standby leakage at ff_hot).
 
 To wake, the host drives rst_n low, releases sleep, releases rst_n once the periphery supply is up, and gives two idle cycles before the first operation. The standby testbench runs this sequence with the intervals below. Shorter intervals were not simulated.
 
@@ -132,11 +133,13 @@ The testbench turns ibias on exactly that lead before the rising edge of an XOR 
 | Corner | ibias | Lead (ns) | Trim code | Wrong dout bits | Wrong cells | Netlist |
 |---|---|---|---|---|---|---|
 | ff_hot | 10 uA | 51 | 3 | 0 | 0 | present, in CI |
-| tt | 10 uA | 51 | 2 | 0 | 0 | earlier, dout hold in every latch, run once outside CI |
+| tt | 10 uA | 51 | 3 | 0 | 0 | present, run once outside CI |
+| sf_cold | 10 uA | 51 | 3 | 0 | 0 | present, run once outside CI |
+| fs_hot | 10 uA | 51 | 3 | 0 | 0 | present, run once outside CI |
 | ff_hot | 5 uA | 82 | 3 | 0 | 0 | earlier, pull-ups on vdd |
 | ss_cold | 10 uA | 51 | 3 | 0 | 0 | earlier, pull-ups on vdd |
 
-CI runs the testbench at ff_hot with 10 uA. The other rows were run once with `signoff sim`, setting ibias_ua or trim_code with --at. The two rows of the earlier netlist, whose pull-ups sat on vdd and whose write pull-downs returned to vss, were not repeated on the present one. At ss_cold that run came from a copy with a 1 TOhm shunt on every node and reltol = 1e-4, because the testbench as it stands finds no operating point there. On the present netlist the wake stopped in ngspice with its timestep too small at tt, sf_cold and fs_hot, 2 to 4 ns after sleep fell while the periphery supply powered up, so the wake is simulated at ff_hot only (signoff/pending, standby_other_corners).
+CI runs the testbench at ff_hot with 10 uA. The other rows were run once with `signoff sim`, setting ibias_ua or trim_code with --at. The two rows of the earlier netlist, whose pull-ups sat on vdd and whose write pull-downs returned to vss, were not repeated on the present one. At ss_cold that run came from a copy with a 1 TOhm shunt on every node and reltol = 1e-4, because the testbench as it stands finds no operating point there. The testbench runs at reltol=1e-4, because at 1e-3 its wake stopped in ngspice with its timestep too small while the periphery supply powered up. At ss_cold the wake is not yet simulated on the present netlist (signoff/pending, standby_other_corners).
 
 dout is not defined from the release of sleep until the end of the first read or XOR.
 
