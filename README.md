@@ -25,7 +25,7 @@ Compute opens word line A for a pulse T, closes it, and opens word line B for an
 
 ## Results
 
-Every figure below comes from the schematic (junction areas given, wire loads estimated). The column is not drawn yet, so no figure comes from an extracted column, and the model does not exist yet. Unless a line says otherwise, every figure comes from the whole run of `.ci/run` on a clean clone of commit e0cc024 on 2026-12-21 (`signoff run signoff/novrix.toml`), which ended SIGNOFF OPEN. Every failure of that run is listed in `signoff/pending`. The commits after e0cc024 change only documents, the trim plot, two rows of `signoff/pending` that no check reads, and the time allowance of macro_schematic (from 40 to 80 minutes), and were not run whole.
+Every figure below comes from the schematic (junction areas given, wire loads estimated). The column is not drawn yet, so no figure comes from an extracted column, and the model does not exist yet. Unless a line says otherwise, every figure comes from the whole run of `.ci/run` on a clean clone of commit e0cc024 on 2026-12-21 (`signoff run signoff/novrix.toml`), which ended SIGNOFF OPEN. Every failure of that run is listed in `signoff/pending`. The commits after e0cc024 change only documents, the trim plot, one row of `signoff/pending` that no check reads (ci_cpu_budget), and the time allowance of macro_schematic (from 40 to 80 minutes), and were not run whole.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
