@@ -25,7 +25,7 @@ Compute opens word line A for a pulse T, closes it, and opens word line B for an
 
 ## Results
 
-Every figure below comes from the schematic (junction areas given, wire loads estimated). The column is not drawn yet, so no figure comes from an extracted column, and the model does not exist yet. Unless a line says otherwise, every figure comes from the whole run of `.ci/run` on a clean clone of commit e0cc024 on 2026-12-21 (`signoff run signoff/novrix.toml`), which ended SIGNOFF OPEN. Every failure of that run is listed in `signoff/pending`. The commits after e0cc024 change only documents, the trim plot, one row of `signoff/pending` that no check reads (ci_cpu_budget), and the time allowance of macro_schematic (from 40 to 80 minutes), and were not run whole.
+Every figure below comes from the schematic (junction areas given, wire loads estimated). The column is not drawn yet, so no figure comes from an extracted column, and the model does not exist yet. Unless a line says otherwise, every figure comes from the whole run of `.ci/run` on a clean clone of commit e0cc024 on 2026-12-21 (`signoff run signoff/novrix.toml`), which ended SIGNOFF OPEN. Every failure of that run is listed in `signoff/pending`. The commits after e0cc024 change only documents (with the CPU of each bench, taken after that run), the trim plot, one row of `signoff/pending` that no check reads (ci_cpu_budget), and the time allowance of macro_schematic (from 40 to 80 minutes), and were not run whole.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
@@ -76,7 +76,7 @@ The dout capture lines close 1.28 to 1.68 ns after se falls over the five corner
 
 The whole run of `.ci/run` on a clean clone of e0cc024 took 33.8 minutes of wall time on 8 cores (`nproc` 8) and 259 CPU-minutes of user time (15,525 s user and 46 s system, from `time`), with no other simulation on the machine. That is more than the 200 CPU-minutes that a 2-core machine allows in 120 minutes (signoff/pending, ci_cpu_budget). Moving the dout capture out of the latches had cut a macro deck at tt from about 850 s to 494 s of ngspice analysis time, but the whole-macro decks now run at reltol=1e-4, because at 1e-3 they stopped with 'timestep too small' in the CI run before it (design note "Whole-macro transient stops"), and that doubled them again. The CI run of 0055fa6, whose whole-macro decks still ran at 1e-3, took 183 CPU-minutes, with macro_schematic and standby stopped early.
 
-The table gives the elapsed time that ngspice printed for each bench in the run of e0cc024, summed over corners and samples, with the command benches' trim searches included. ngspice's analysis time is lost when a deck resets its circuit (the trim searches), so the table uses elapsed time, and up to eight runs shared the cores. CPU time from the operating system for each bench has not been taken.
+The table gives the elapsed time that ngspice printed for each bench in the run of e0cc024, summed over corners and samples, with the command benches' trim searches included. ngspice's analysis time is lost when a deck resets its circuit (the trim searches), so the table uses elapsed time, and up to eight runs shared the cores. CPU time from the operating system follows under CPU by bench.
 
 | Bench | ngspice runs | ngspice elapsed, all runs (min) | Longest run (min) |
 |---|---|---|---|
@@ -93,6 +93,26 @@ The table gives the elapsed time that ngspice printed for each bench in the run 
 | decoder | 5 | 1.2 | 0.3 |
 | write_trip | 93 | 0.8 | under 0.1 |
 | wordline_driver | 5 | 0.4 | 0.1 |
+
+### CPU by bench
+
+After that run each bench was run once more alone with `signoff sim` on the same commit's netlist, timed by the operating system (`/usr/bin/time`, user and system time of the bench and every ngspice run under it). Three benches ran at a time on the 8 cores, so the figures carry some contention. Together they took 242 CPU-minutes, against 259 for the whole CI run, which also builds, runs the tests and the planted fault. No cut is built yet, and the cuts named below are those of the design review's finding R13.
+
+| Bench | Runs | CPU (min) | Share | Cut named for it |
+|---|---|---|---|---|
+| macro | 5 | 78.3 | 32% | find the cause of the whole-macro stops, so that reltol=1e-3 serves again; start from the reset state without an operating point |
+| macro_100 | 5 | 57.0 | 24% | as macro |
+| disturb | 60 | 41.9 | 17% | start the search at the corner's likely code; end the transient once word line B has closed |
+| macro_schematic | 1 | 25.3 | 10% | as macro |
+| delay_line | 5 | 16.0 | 7% | a short code sweep in CI |
+| sleep_switch | 5 | 6.8 | 3% | |
+| sense | 94 | 4.9 | 2% | |
+| standby | 1 | 4.2 | 2% | |
+| history | 5 | 3.4 | 1% | |
+| trim | 5 | 2.0 | 1% | |
+| decoder | 5 | 1.1 | | |
+| write_trip | 93 | 0.9 | | |
+| wordline_driver | 5 | 0.4 | | |
 
 ## Use
 
