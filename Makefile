@@ -7,7 +7,7 @@ NETLISTS := $(addprefix $(BUILD)/netlist/,$(addsuffix .spice,$(CELLS)))
 
 export XSCHEM_USER_LIBRARY_PATH := $(CURDIR)/cells
 
-.PHONY: all netlists test plots crossings decks
+.PHONY: all netlists test plots crossings decks sequences
 all: netlists sequencer
 
 include rtl/sequencer.mk
@@ -36,3 +36,26 @@ CROSSING_JOBS ?= 3
 
 crossings: netlists
 	signoff sim benches/crossings/crossings.toml $(CROSSING_BENCHES) -j $(CROSSING_JOBS) --out $(BUILD)/signoff/crossings
+
+SEQUENCE_SEEDS ?= 7 11
+SEQUENCE_CORNERS ?= tt ss_cold ff_hot sf_cold fs_hot
+SEQUENCES := $(BUILD)/sequences
+SEQUENCE_RESULTS := $(foreach seed,$(SEQUENCE_SEEDS),$(foreach corner,$(SEQUENCE_CORNERS),$(SEQUENCES)/$(seed)/$(corner).txt))
+SEQUENCE_INPUTS := $(NETLISTS) $(BUILD)/netlist/novrix_sequencer.spice $(wildcard netlist/*.spice) benches/macro.py \
+	benches/trim_column.inc benches/trim_search.inc benches/sequences.toml signoff/novrix.toml signoff/novrix.limits.toml
+
+sequences: $(SEQUENCE_RESULTS)
+	cat $^ >$(SEQUENCES)/summary.txt
+	@cat $(SEQUENCES)/summary.txt
+	@if grep -qv '; errors 0, stored errors 0, no stop, cpu ' $(SEQUENCES)/summary.txt; then \
+	  echo "sequences: wrong bits or a stop, see $(SEQUENCES)/summary.txt"; exit 1; fi
+
+# The bench exits non-zero on a stop after recording it, so signoff's status is ignored here and a missing
+# record fails instead. CPU is the operating system's, for the whole signoff run of one seed at one corner.
+$(SEQUENCES)/%.txt: $(SEQUENCE_INPUTS)
+	@mkdir -p $(@D)
+	@rm -f $@ $(SEQUENCES)/$*.time
+	-/usr/bin/time -f '%U %S' -o $(SEQUENCES)/$*.time signoff sim benches/sequences.toml sequences \
+	  -D seed=$(patsubst %/,%,$(dir $*)) --corner $(notdir $*) -j 1 --out $(SEQUENCES)/$*
+	@test -s $(SEQUENCES)/$*/spec/sequences/$(notdir $*)/sequence.txt || { echo "$@: the bench recorded no result"; exit 1; }
+	@echo "$$(cat $(SEQUENCES)/$*/spec/sequences/$(notdir $*)/sequence.txt), cpu $$(tail -n 1 $(SEQUENCES)/$*.time | awk '{ printf "%.0f", $$1 + $$2 }') s" >$@

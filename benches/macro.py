@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
 import argparse
+import bisect
 import itertools
 import os
+import random
 import re
 import signal
 import subprocess
@@ -29,6 +31,10 @@ FILL_PATTERN = 0x5A96
 SLOW_PERIOD = 20e-9
 FAST_PERIOD = 10e-9
 FAST_ROW_SHIFT = 4
+DOUT_SAMPLE = 0.3e-9
+ROWS_SAMPLE = 0.8e-9
+KINDS = ("idle", "write", "read", "xor")
+LEAST_CYCLES = 5
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
 # supply meters of the macro copy: block, instances, supply pin, metered net
@@ -42,6 +48,9 @@ METERS = (
 # The bench's vdd is ideal, so both sources hold the same level.
 OWN_SOURCE = {"array"}
 BLOCKS = ("array", "column_periphery", "rows", "sequencer", "bias")
+NOT_JUDGED = ("energy, the bitline at word line B and the operand pairs of each column, which are the fixed plans' figures; "
+              "word lines in idle cycles after a read or an idle cycle; stored bits before the closing edge, so a wrong "
+              "write that a later write covers shows only where a read or XOR of that row shows it")
 
 SEQUENCE_CASES = ("every_pair", "back_to_back_xors_differ", "xor_of_written_row", "read_write_idle",
                   "xor_after_read_of_other_rows", "xor_in_place")
@@ -49,6 +58,7 @@ SEQUENCE_CASES = ("every_pair", "back_to_back_xors_differ", "xor_of_written_row"
 VALUE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)(?:\s+(?:at|from|to|targ|trig)=.*)?\s*$")
 FAILURE = re.compile(r"^\s*(Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:|failed!|Timestep too small|simulation\(s\) aborted|"
                      r"Unable to open|no such vector|Warning from checkvalid|source stepping failed|Transient op failed")
+STOP = re.compile(r"Timestep too small; time = ([-+0-9.eE]+)")
 ANALYSIS_TIME = re.compile(r"^Total analysis time \(seconds\) = (\S+)\s*$", re.M)
 TRANSIENT_TIME = re.compile(r"^Transient analysis time = (\S+)\s*$", re.M)
 
@@ -224,6 +234,55 @@ def sequence_cases(plan):
     return cases
 
 
+# drawn sequences
+
+def draw_operation(draw):
+    kind = draw.choice(KINDS)
+    if kind == "write":
+        return Operation(kind, d=draw.randrange(WORDS), data=draw.getrandbits(BITS))
+    if kind == "read":
+        return Operation(kind, a=draw.randrange(WORDS))
+    if kind == "xor":
+        return Operation(kind, a=draw.randrange(WORDS), b=draw.randrange(WORDS), d=draw.randrange(WORDS))
+    return Operation(kind)
+
+
+def sequence_needs(operations):
+    """What a drawn sequence still lacks, in words: a read followed by a write, an idle cycle, two XORs in a row."""
+    kinds = [operation.kind for operation in operations]
+    pairs = set(zip(kinds, kinds[1:]))
+    missing = []
+    if ("read", "write") not in pairs:
+        missing.append("a read followed by a write")
+    if "idle" not in kinds:
+        missing.append("an idle cycle")
+    if kinds.count("xor") < 2 or ("xor", "xor") not in pairs:
+        missing.append("an XOR that follows an XOR")
+    return missing
+
+
+def drawn_plan(seed, cycles):
+    """The stored rows and then whole sequences of operations, drawn from the seed until a sequence lacks nothing."""
+    if cycles < LEAST_CYCLES:
+        raise BenchError(f"{cycles} cycles cannot hold a read followed by a write, an idle cycle and two XORs in a row")
+    draw = random.Random(seed)
+    initial = [draw.getrandbits(BITS) for _ in range(WORDS)]
+    while True:
+        operations = [draw_operation(draw) for _ in range(cycles)]
+        if not sequence_needs(operations):
+            return plan_of(initial, operations)
+
+
+def operation_text(operation):
+    if operation.kind == "write":
+        return f"write {operation.data:#06x} to {operation.d}"
+    if operation.kind == "read":
+        return f"read {operation.a}"
+    if operation.kind == "xor":
+        return f"xor {operation.a} {operation.b} to {operation.d}"
+    return "idle"
+
+
 # metered macro
 
 def metered_macro(text, folder):
@@ -391,13 +450,13 @@ def measures(plan, periods, vdd, checkpoints=()):
     the next edge, because the edge after it starts another compute rather than closing the sequence."""
     edges, lines = edge_times(periods), []
     for expectation in plan.expected:
-        sample = edges[expectation.cycle + 1] - 0.3e-9
+        sample = edges[expectation.cycle + 1] - DOUT_SAMPLE
         lines += [f".meas tran dout_c{expectation.cycle}_b{bit} find v(dout{bit}) at={sample:.4e}" for bit in range(BITS)]
     for cycle in checkpoints:
-        sample = edges[cycle + 1] - 0.3e-9
+        sample = edges[cycle + 1] - DOUT_SAMPLE
         lines += [f".meas tran q_c{cycle}_r{row}_b{bit} find v(xmacro.xcolumn{bit}.xcell{row}.q) at={sample:.4e}"
                   for row in range(WORDS) for bit in range(BITS)]
-    end = edges[-1] + 0.8e-9
+    end = edges[-1] + ROWS_SAMPLE
     lines += [f".meas tran q_r{row}_b{bit} find v(xmacro.xcolumn{bit}.xcell{row}.q) at={end:.4e}" for row in range(WORDS) for bit in range(BITS)]
     lines.append(".meas tran supply find v(vdd) at=1e-10")
     for cycle, operation in enumerate(plan.operations):
@@ -426,9 +485,13 @@ def energy_measures(cycle, start, stop):
 
 def read_values(text):
     """{name: value} of the 'name = number' lines of an ngspice log. Any error or failed measure raises."""
-    problems = [line.strip() for line in text.split("\n") if FAILURE.search(line)]
-    if problems:
-        raise BenchError(f"ngspice: {problems[0]}")
+    problem = first_failure(text)
+    if problem:
+        raise BenchError(f"ngspice: {problem}")
+    return measured_values(text)
+
+
+def measured_values(text):
     values = {}
     for line in text.split("\n"):
         match = VALUE.match(line)
@@ -438,6 +501,37 @@ def read_values(text):
             except ValueError:
                 raise BenchError(f"unreadable value: {line.strip()}") from None
     return values
+
+
+def first_failure(text):
+    """The first line of an ngspice log that voids the run, or None."""
+    return next((line.strip() for line in text.split("\n") if FAILURE.search(line)), None)
+
+
+def stop_time(text):
+    """Time in seconds at which a transient stopped with its timestep too small, or None."""
+    match = STOP.search(text)
+    if not match:
+        return None
+    try:
+        return float(match[1])
+    except ValueError:
+        raise BenchError(f"unreadable stop time: {match[0]}") from None
+
+
+def cycle_at(periods, time):
+    """The cycle that a time falls in: -1 before the first edge, len(periods) from the edge that closes the sequence."""
+    return bisect.bisect_right(edge_times(periods), time) - 1
+
+
+def stop_text(plan, periods, time):
+    cycle = cycle_at(periods, time)
+    if cycle < 0:
+        return f"{time * 1e9:.2f} ns, before the first edge"
+    after = (time - edge_times(periods)[cycle]) * 1e9
+    if cycle == len(plan.operations):
+        return f"{time * 1e9:.2f} ns, {after:.2f} ns after the closing edge"
+    return f"{time * 1e9:.2f} ns in cycle {cycle} ({plan.operations[cycle].kind}), {after:.2f} ns after its edge"
 
 
 def cpu_seconds(text):
@@ -531,6 +625,54 @@ def judge_schematic(plan, values, split):
     return figures
 
 
+def judge_drawn(plan, periods, values, stop=None):
+    """Figures and wrong words of a drawn sequence: dout at the end of every cycle that has a result to show, every
+    stored bit after the closing edge, and the word line of each idle cycle after a write-back. After a stop only
+    what was sampled before it is judged, and stored_errors is left out."""
+    supply = need(values, "supply")
+    if not 0.5 < supply < 2.0:
+        raise BenchError(f"supply reads {supply} V")
+    half = supply / 2
+    edges = edge_times(periods)
+
+    def sampled(time):
+        return stop is None or time < stop
+
+    wrong, dout_errors = [], 0
+    for expectation in plan.expected:
+        if sampled(edges[expectation.cycle + 1] - DOUT_SAMPLE):
+            seen = seen_word(values, f"dout_c{expectation.cycle}", half)
+            if seen != expectation.dout:
+                dout_errors += bin(seen ^ expectation.dout).count("1")
+                wrong.append(f"cycle {expectation.cycle} ({expectation.kind}) dout {seen:#06x}, {expectation.dout:#06x} expected, "
+                             f"bits {bit_list(seen ^ expectation.dout)}")
+    idle_openings = 0
+    for cycle, row in idle_after_write(plan):
+        if sampled(edges[cycle + 1]) and need(values, f"idle_wordline_c{cycle}") > half:
+            idle_openings += 1
+            wrong.append(f"cycle {cycle} (idle) word line {row} opened")
+    figures = {"errors": dout_errors + idle_openings, "dout_errors": dout_errors, "idle_wordline_openings": idle_openings}
+    if sampled(edges[-1] + ROWS_SAMPLE):
+        stored_errors = 0
+        for row in range(WORDS):
+            seen = seen_word(values, f"q_r{row}", half)
+            if seen != plan.final[row]:
+                stored_errors += bin(seen ^ plan.final[row]).count("1")
+                wrong.append(f"row {row} holds {seen:#06x}, {plan.final[row]:#06x} expected, bits {bit_list(seen ^ plan.final[row])}")
+        figures["stored_errors"] = stored_errors
+        figures["errors"] += stored_errors
+    return figures, wrong
+
+
+def seen_word(values, name, half):
+    """The word that the measures name_b0 to name_b15 show."""
+    return sum((need(values, f"{name}_b{bit}") > half) << bit for bit in range(BITS))
+
+
+def bit_list(word):
+    return " ".join(str(bit) for bit in range(BITS) if word >> bit & 1)
+
+
 def wrong_bits(values, name, word, half):
     """How many of the measures name_b0 to name_b15 lie on the wrong side of half the supply for word."""
     return sum((need(values, f"{name}_b{bit}") > half) != bool(word >> bit & 1) for bit in range(BITS))
@@ -593,6 +735,70 @@ def simulate(deck, folder, name):
     return (folder / f"{name}.log").read_text()
 
 
+def metered_copy(folder):
+    macro = folder / "macro" / "novrix_macro_metered.spice"
+    macro.parent.mkdir(parents=True, exist_ok=True)
+    macro.write_text(metered_macro(MACRO.read_text(), MACRO.parent))
+    return macro
+
+
+def run_drawn(plan, periods, seed, trim_deck, header, netlist, folder, vdd, ibias):
+    """Run a drawn sequence and record its line in sequence.txt, a stop or a failure included. 1 when ngspice failed."""
+    heading = f"seed {seed} {os.environ.get('SIGNOFF_CORNER', '')}: " + ", ".join(operation_text(operation) for operation in plan.operations)
+    print(heading)
+    print("stored at the start: " + " ".join(f"{word:#06x}" for word in plan.initial))
+    print(f"not judged: {NOT_JUDGED}")
+    try:
+        code, trim_error = trim_result(read_values(simulate(trim_deck, folder / "trim", "trim")))
+        print(f"trim_code = {code}")
+        print(f"trim_bitline_error_mv = {trim_error:.4g}")
+        deck = deck_text(plan, periods, code, vdd, header, netlist, metered_copy(folder), ibias)
+
+        # a stop or a non-zero exit is recorded, so the log is read in both cases
+        try:
+            log, exit_error = simulate(deck, folder / "macro", "macro"), None
+        except BenchError as error:
+            log, exit_error = (folder / "macro" / "macro.log").read_text(errors="replace"), str(error)
+        failure = first_failure(log) or exit_error
+        stop = stop_time(log) if failure else None
+
+        figures, wrong = {}, []
+        if stop or not failure:
+            try:
+                figures, wrong = judge_drawn(plan, periods, measured_values(log), stop)
+            except BenchError as error:
+                if not stop:
+                    raise
+                print(f"not judged before the stop: {error}")
+        outcome = drawn_outcome(figures, stop_text(plan, periods, stop) if stop else None, failure)
+    except BenchError as error:
+        (folder / "sequence.txt").write_text(f"{heading}; not run to the end: {error}\n")
+        raise
+
+    for line in wrong:
+        print(f"wrong: {line}")
+    for name, value in figures.items():
+        print(f"{name} = {value}")
+    if stop:
+        print(f"stop_ns = {stop * 1e9:.4g}")
+        print(f"stop_cycle = {cycle_at(periods, stop)}")
+    (folder / "sequence.txt").write_text(f"{heading}; {outcome}\n")
+    print(outcome)
+    return 1 if failure else 0
+
+
+def drawn_outcome(figures, stop_place, failure):
+    """The result part of a drawn sequence's line. stop_place says where a stop fell, failure is the log's first failure."""
+    errors, stored = figures.get("errors"), figures.get("stored_errors")
+    words = ["errors not judged" if errors is None else f"errors {errors}{' before the stop' if stop_place else ''}",
+             "stored errors not judged" if stored is None else f"stored errors {stored}"]
+    if stop_place:
+        words.append(f"stop at {stop_place}: {failure}")
+    else:
+        words.append(f"ngspice failed: {failure}" if failure else "no stop")
+    return ", ".join(words)
+
+
 def stop_on_terminate(number, frame):
     raise SystemExit(128 + number)
 
@@ -604,7 +810,14 @@ def main(argv=None):
     sequence.add_argument("--schematic-sequence", action="store_true")
     parser.add_argument("--preload", action="store_true")
     parser.add_argument("--ibias", type=float, default=10e-6)
+    parser.add_argument("--seed", type=int)
+    parser.add_argument("--cycles", type=int)
     args = parser.parse_args(argv)
+    if (args.seed is None) != (args.cycles is None):
+        raise BenchError("--seed and --cycles go together")
+    if args.seed is not None and (args.period is None or args.preload):
+        raise BenchError("--seed draws its own sequence and takes --period, without --preload or --schematic-sequence")
+    drawn = drawn_plan(args.seed, args.cycles) if args.seed is not None else None
     if args.schematic_sequence and args.preload:
         raise BenchError("--preload has no meaning with --schematic-sequence")
     if not 0 < args.ibias <= 10e-6:
@@ -622,6 +835,8 @@ def main(argv=None):
     trim_deck = "\n".join([f"* novrix trim search at {os.environ.get('SIGNOFF_CORNER', '')}", f".include {header}", f".include {netlist}",
                            f".include {KIT_CELLS}", f".include {ROOT}/benches/trim_column.inc", f".param trim_code=3 vdd={vdd}",
                            f".include {ROOT}/benches/trim_search.inc", ".control", "rusage", ".endc", ".end", ""])
+    if drawn:
+        return run_drawn(drawn, [args.period] * args.cycles, args.seed, trim_deck, header, netlist, folder, vdd, args.ibias)
     code, trim_error = trim_result(read_values(simulate(trim_deck, folder / "trim", "trim")))
 
     if args.schematic_sequence:
@@ -630,10 +845,7 @@ def main(argv=None):
     else:
         plan = preloaded_plan() if args.preload else full_plan()
         periods, checkpoints = [args.period] * len(plan.operations), ()
-    macro = folder / "macro" / "novrix_macro_metered.spice"
-    macro.parent.mkdir(parents=True, exist_ok=True)
-    macro.write_text(metered_macro(MACRO.read_text(), MACRO.parent))
-    deck = deck_text(plan, periods, code, vdd, header, netlist, macro, args.ibias, checkpoints=checkpoints)
+    deck = deck_text(plan, periods, code, vdd, header, netlist, metered_copy(folder), args.ibias, checkpoints=checkpoints)
     log = simulate(deck, folder / "macro", "macro")
     values = read_values(log)
     figures = judge_schematic(plan, values, split) if args.schematic_sequence else judge(plan, values, args.period)

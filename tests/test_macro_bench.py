@@ -589,3 +589,155 @@ def test_schematic_sequence_takes_no_period_and_no_preload():
     for argv in (["--schematic-sequence", "--period", "20e-9"], ["--preload"]):
         with pytest.raises(SystemExit):
             macro.main(argv)
+
+
+# drawn sequences
+
+def drawn_values(plan, supply=1.2):
+    values = {"supply": supply}
+    for expectation in plan.expected:
+        for bit in range(macro.BITS):
+            values[f"dout_c{expectation.cycle}_b{bit}"] = supply * (expectation.dout >> bit & 1)
+    for row in range(macro.WORDS):
+        for bit in range(macro.BITS):
+            values[f"q_r{row}_b{bit}"] = supply * (plan.final[row] >> bit & 1)
+    for cycle, _ in macro.idle_after_write(plan):
+        values[f"idle_wordline_c{cycle}"] = 0.01
+    return values
+
+
+def makefile_seeds():
+    text = (ROOT / "Makefile").read_text()
+    return [int(seed) for seed in re.search(r"^SEQUENCE_SEEDS \?= (.+)$", text, re.M)[1].split()]
+
+
+def test_same_seed_draws_the_same_plan_and_two_seeds_differ():
+    first, second = makefile_seeds()
+    assert macro.drawn_plan(first, 8) == macro.drawn_plan(first, 8)
+    assert macro.drawn_plan(first, 8).operations != macro.drawn_plan(second, 8).operations
+    assert macro.drawn_plan(first, 8).initial != macro.drawn_plan(second, 8).initial
+
+
+@pytest.mark.parametrize("seed", [*makefile_seeds(), 0, 1, 2, 3, 4, 5])
+@pytest.mark.parametrize("cycles", [5, 8, 12])
+def test_drawn_plan_holds_a_read_then_a_write_an_idle_and_an_xor_after_an_xor(seed, cycles):
+    plan = macro.drawn_plan(seed, cycles)
+    kinds = [operation.kind for operation in plan.operations]
+    pairs = list(zip(kinds, kinds[1:]))
+    assert len(kinds) == cycles and macro.sequence_needs(plan.operations) == []
+    assert ("read", "write") in pairs and ("xor", "xor") in pairs and "idle" in kinds and kinds.count("xor") >= 2
+    for operation in plan.operations:
+        assert all(0 <= row < macro.WORDS for row in (operation.a, operation.b, operation.d))
+        assert 0 <= operation.data <= macro.MASK
+    assert all(0 <= word <= macro.MASK for word in plan.initial) and len(plan.initial) == macro.WORDS
+
+
+def test_sequence_needs_names_what_is_missing():
+    operations = macro.full_plan().operations
+    assert macro.sequence_needs(operations) == []
+    without_idle = [macro.Operation("read", a=1) if operation.kind == "idle" else operation for operation in operations]
+    assert macro.sequence_needs(without_idle) == ["an idle cycle"]
+    apart = [macro.Operation("xor", a=0, b=1, d=5), macro.Operation("read", a=5), macro.Operation("write", d=4, data=1),
+             macro.Operation("idle"), macro.Operation("xor", a=4, b=3, d=4)]
+    assert macro.sequence_needs(apart) == ["an XOR that follows an XOR"]
+    assert macro.sequence_needs(apart[::-1]) == ["a read followed by a write", "an XOR that follows an XOR"]
+
+
+@pytest.mark.parametrize("cycles", [4, 0, -8])
+def test_too_few_cycles_fail(cycles):
+    with pytest.raises(macro.BenchError, match="cycles"):
+        macro.drawn_plan(7, cycles)
+    with pytest.raises(macro.BenchError, match="cycles"):
+        macro.main(["--seed", "7", "--cycles", str(cycles), "--period", "20e-9"])
+
+
+@pytest.mark.parametrize("argv", [["--seed", "7", "--period", "20e-9"], ["--cycles", "8", "--period", "20e-9"],
+                                  ["--seed", "7", "--cycles", "8", "--period", "20e-9", "--preload"],
+                                  ["--seed", "7", "--cycles", "8", "--schematic-sequence"]])
+def test_seed_takes_cycles_and_a_period_without_the_fixed_plans(argv):
+    with pytest.raises(macro.BenchError, match="--"):
+        macro.main(argv)
+
+
+def test_drawn_deck_is_the_macro_deck(tmp_path):
+    plan = macro.drawn_plan(7, 8)
+    lines = macro.deck_text(plan, [20e-9] * 8, 3, 1.2, "header.spice", "cells.spice", tmp_path / "metered.spice").split("\n")
+    assert macro.OPTIONS in lines and f"tran 0.1n 1.6500e-07 0 {macro.MAX_STEP:.3g}" in lines
+    level = plan.initial[5] & 1
+    assert f".ic v(xmacro.xcolumn0.xcell5.q)={level * 1.2:.4g} v(xmacro.xcolumn0.xcell5.qb)={(1 - level) * 1.2:.4g}" in lines
+    for cycle, row in macro.idle_after_write(plan):
+        assert any(line.startswith(f".meas tran idle_wordline_c{cycle} max v(xmacro.wl{row}) ") for line in lines)
+
+
+def test_correct_drawn_run_has_no_errors():
+    plan = macro.drawn_plan(7, 8)
+    figures, wrong = macro.judge_drawn(plan, [20e-9] * 8, drawn_values(plan))
+    assert figures == {"errors": 0, "dout_errors": 0, "idle_wordline_openings": 0, "stored_errors": 0} and wrong == []
+    assert macro.drawn_outcome(figures, None, None) == "errors 0, stored errors 0, no stop"
+
+
+def test_drawn_run_names_its_wrong_bits():
+    plan = macro.drawn_plan(7, 8)
+    expectation = plan.expected[1]
+    values = drawn_values(plan)
+    for name in (f"dout_c{expectation.cycle}_b3", f"dout_c{expectation.cycle}_b12", "q_r9_b0"):
+        values[name] = 1.2 - values[name]
+    cycle, row = macro.idle_after_write(plan)[0]
+    values[f"idle_wordline_c{cycle}"] = 1.1
+    figures, wrong = macro.judge_drawn(plan, [20e-9] * 8, values)
+    assert figures == {"errors": 4, "dout_errors": 2, "idle_wordline_openings": 1, "stored_errors": 1}
+    assert wrong == [f"cycle {expectation.cycle} ({expectation.kind}) dout {expectation.dout ^ 0x1008:#06x}, "
+                     f"{expectation.dout:#06x} expected, bits 3 12",
+                     f"cycle {cycle} (idle) word line {row} opened",
+                     f"row 9 holds {plan.final[9] ^ 1:#06x}, {plan.final[9]:#06x} expected, bits 0"]
+
+
+def test_drawn_run_with_a_missing_value_fails():
+    plan = macro.drawn_plan(7, 8)
+    for name in ("supply", "q_r15_b15", f"dout_c{plan.expected[-1].cycle}_b0"):
+        values = drawn_values(plan)
+        del values[name]
+        with pytest.raises(macro.BenchError):
+            macro.judge_drawn(plan, [20e-9] * 8, values)
+
+
+def test_stop_time_and_its_cycle_from_the_log():
+    log = (CASES / "macro_sequence_stop.log").read_text()
+    assert macro.stop_time(log) == pytest.approx(108.617e-9)
+    assert macro.first_failure(log).startswith("doAnalyses: TRAN:  Timestep too small; time = 1.08617e-07")
+    with pytest.raises(macro.BenchError, match="Timestep too small"):
+        macro.read_values(log)
+    periods = [20e-9] * 8
+    assert macro.cycle_at(periods, macro.stop_time(log)) == 5
+    plan = macro.full_plan()
+    assert macro.stop_text(plan, periods, macro.stop_time(log)) == "108.62 ns in cycle 5 (xor), 4.62 ns after its edge"
+    assert macro.stop_time(log.replace("Timestep too small", "Timestep fine")) is None
+    with pytest.raises(macro.BenchError, match="stop time"):
+        macro.stop_time(log.replace("1.08617e-07", "1.0e-0e7"))
+
+
+def test_stop_before_the_first_edge_and_after_the_closing_edge():
+    periods, plan = [20e-9] * 8, macro.full_plan()
+    assert macro.cycle_at(periods, 3.9e-9) == -1 and macro.cycle_at(periods, 4e-9) == 0
+    assert macro.cycle_at(periods, 163.9e-9) == 7 and macro.cycle_at(periods, 164.5e-9) == 8
+    assert macro.stop_text(plan, periods, 2.4e-9) == "2.40 ns, before the first edge"
+    assert macro.stop_text(plan, periods, 164.5e-9) == "164.50 ns, 0.50 ns after the closing edge"
+
+
+def test_stopped_run_is_judged_before_the_stop_only():
+    plan = macro.full_plan()
+    log = (CASES / "macro_sequence_stop.log").read_text()
+    stop, values = macro.stop_time(log), drawn_values(plan)
+    later = [name for name in values if name.startswith("q_r") or
+             name.startswith("dout_c") and int(name[6:].split("_")[0]) >= 5]
+    for name in later:
+        del values[name]
+    values["dout_c1_b0"] = 1.2 - values["dout_c1_b0"]
+    figures, wrong = macro.judge_drawn(plan, [20e-9] * 8, values, stop)
+    assert figures == {"errors": 1, "dout_errors": 1, "idle_wordline_openings": 0} and len(wrong) == 1
+    place = macro.stop_text(plan, [20e-9] * 8, stop)
+    assert macro.drawn_outcome(figures, place, macro.first_failure(log)) == (
+        "errors 1 before the stop, stored errors not judged, stop at 108.62 ns in cycle 5 (xor), 4.62 ns after its edge: "
+        + macro.first_failure(log))
+    assert macro.drawn_outcome({}, None, "Warning: Transient op failed") == (
+        "errors not judged, stored errors not judged, ngspice failed: Warning: Transient op failed")
