@@ -26,7 +26,7 @@ cclamp clamp 0 40f
 xheaders vdd clamp vdd vdd sg13_lv_pmos w=96u l=0.2u
 cclamp_n clamp_n 0 40f
 
-.tran 20p 5.3u 0 20p
+.tran 20p 5.3u 0 0.5n
 .save v(vddp) v(vssa) v(clamp) v(clamp_n) v(vdd) i(vdd)
 
 .control
