@@ -2,6 +2,7 @@ novrix delay line, XOR, write and read cycles at 100 MHz, trim sweep
 
 .param vdd=1.2
 .param code=0
+.param write_back=1
 .param bit0={code-2*floor(code/2)}
 .param bit1={floor(code/2)-2*floor(code/4)}
 .param bit2={floor(code/4)}
@@ -22,7 +23,7 @@ vgclk gclk_source 0 pwl(0 0 1n 0 1.05n {vdd} 6n {vdd} 6.05n 0 21n 0 21.05n {vdd}
 rgclk gclk_source gclk 200
 
 * write-back in the XOR and write cycles
-vwop wop_source 0 pwl(0 0 1.3n 0 1.35n {vdd} 21.3n {vdd} 21.35n 0)
+vwop wop_source 0 pwl(0 0 1.3n 0 1.35n {vdd*write_back} 21.3n {vdd*write_back} 21.35n 0)
 rwop wop_source wop 500
 
 * static pins
@@ -65,6 +66,8 @@ xwire_precharge pre_n vss cparasitic c=12f
 xwire_write wb_column vss cparasitic c=24f
 xwire_wla wla vss cparasitic c=10f
 
+* reltol stays at 1e-4: at 1e-3 the sense width moved by 2.7 ps and the trim span by 0.02 at ff_hot, several
+* times what a smaller maximum step changes
 .options method=gear reltol=1e-4
 .save v(vddp) v(clk) v(gclk) v(pa) v(pb) v(se) v(pre_n) v(wb) v(wb_column) v(wla) i(vsupply)
 
@@ -76,55 +79,41 @@ let mismatch = 0
 let gap_min = 1
 let gap_max = 0
 let sense_max = 0
-let end_last = 0
 let failed = 0
 let code_index = 0
 
 while code_index < codes
   alterparam code = $&code_index
-  reset
-  tran 10p 30n 0 10p
+
+* codes 0 to 6 run one read cycle alone, to 0.5 ns after gclk falls: with the write-back held off the
+* first gated clock pulse is a read, and its pulses match those of the sequence's read cycle
+  if code_index < codes - 1
+    alterparam write_back = 0
+    set read_pulse = 1
+    reset
+    tran 10p 6.5n 0 10p
+  else
+    alterparam write_back = 1
+    set read_pulse = 2
+    reset
+    tran 10p 30n 0 10p
+  end
   let half = 0.5*v(vddp)[0]
-  let low = 0.1*v(vddp)[0]
-  let high = 0.9*v(vddp)[0]
 
 * a failed measure leaves its -1 in place
-  let gclk_rise = -1
   let pa_rise = -1
   let pa_fall = -1
   let pb_rise = -1
   let pb_fall = -1
   let se_rise = -1
   let se_fall = -1
-  let pre_fall = -1
-  let wla_rise = -1
-* the gaps may be negative, so a failed measure leaves -1 ms there instead
-  let release_xor = -1e-3
-  let release_write = -1e-3
-  let wait_xor = -1e-3
-  let wait_write = -1e-3
-  let pre_read = -1
-  meas tran gclk_rise when v(gclk)=$&half rise=2
-  meas tran pa_rise when v(pa)=$&half rise=2
-  meas tran pa_fall when v(pa)=$&half fall=2
-  meas tran pb_rise when v(pb)=$&half rise=2
-  meas tran pb_fall when v(pb)=$&half fall=2
-  meas tran se_rise when v(se)=$&half rise=2
-  meas tran se_fall when v(se)=$&half fall=2
-
-* at the columns pre_n rises for each compute and each write-back, and falls after each sense and
-* at the edges that end the two write-backs
-  meas tran pre_fall when v(pre_n)=$&half fall=3
-  meas tran wla_rise when v(wla)=$&half rise=2
-  meas tran release_xor trig v(wb_column) val=$&half fall=1 targ v(pre_n) val=$&half fall=2
-  meas tran release_write trig v(wb_column) val=$&half fall=2 targ v(pre_n) val=$&half fall=3
-  meas tran wait_xor trig v(pre_n) val=$&half rise=2 targ v(wb_column) val=$&half rise=1
-  meas tran wait_write trig v(pre_n) val=$&half rise=3 targ v(wb_column) val=$&half rise=2
-  meas tran pre_read find v(pre_n) at=30n
-  if gclk_rise < 0 or pa_rise < 0 or pa_fall < 0 or pb_rise < 0 or pb_fall < 0 or se_rise < 0 or se_fall < 0 or pre_fall < 0 or wla_rise < 0
-    let failed = failed + 1
-  end
-  if release_xor < -1e-6 or release_write < -1e-6 or wait_xor < -1e-6 or wait_write < -1e-6 or pre_read < 0
+  meas tran pa_rise when v(pa)=$&half rise=$read_pulse
+  meas tran pa_fall when v(pa)=$&half fall=$read_pulse
+  meas tran pb_rise when v(pb)=$&half rise=$read_pulse
+  meas tran pb_fall when v(pb)=$&half fall=$read_pulse
+  meas tran se_rise when v(se)=$&half rise=$read_pulse
+  meas tran se_fall when v(se)=$&half fall=$read_pulse
+  if pa_rise < 0 or pa_fall < 0 or pb_rise < 0 or pb_fall < 0 or se_rise < 0 or se_fall < 0
     let failed = failed + 1
   end
 
@@ -145,11 +134,38 @@ while code_index < codes
   if sense > sense_max
     let sense_max = sense
   end
-  let end_last = 1e9*(se_fall - gclk_rise)
   let code_index = code_index + 1
 end
 
 * fixed windows, edges and stray pulses from the code 7 run
+let gclk_rise = -1
+let pre_fall = -1
+let wla_rise = -1
+* the gaps may be negative, so a failed measure leaves -1 ms there instead
+let release_xor = -1e-3
+let release_write = -1e-3
+let wait_xor = -1e-3
+let wait_write = -1e-3
+let pre_read = -1
+meas tran gclk_rise when v(gclk)=$&half rise=2
+
+* at the columns pre_n rises for each compute and each write-back, and falls after each sense and
+* at the edges that end the two write-backs
+meas tran pre_fall when v(pre_n)=$&half fall=3
+meas tran wla_rise when v(wla)=$&half rise=2
+meas tran release_xor trig v(wb_column) val=$&half fall=1 targ v(pre_n) val=$&half fall=2
+meas tran release_write trig v(wb_column) val=$&half fall=2 targ v(pre_n) val=$&half fall=3
+meas tran wait_xor trig v(pre_n) val=$&half rise=2 targ v(wb_column) val=$&half rise=1
+meas tran wait_write trig v(pre_n) val=$&half rise=3 targ v(wb_column) val=$&half rise=2
+meas tran pre_read find v(pre_n) at=30n
+if gclk_rise < 0 or pre_fall < 0 or wla_rise < 0
+  let failed = failed + 1
+end
+if release_xor < -1e-6 or release_write < -1e-6 or wait_xor < -1e-6 or wait_write < -1e-6 or pre_read < 0
+  let failed = failed + 1
+end
+
+let end_last = 1e9*(se_fall - gclk_rise)
 let t1 = 1e9*(pa_rise - gclk_rise)
 let precharge = 1e9*(wla_rise - pre_fall)
 let release = 1e9*release_write
@@ -161,6 +177,8 @@ if 1e9*wait_xor < wait
   let wait = 1e9*wait_xor
 end
 
+let low = 0.1*v(vddp)[0]
+let high = 0.9*v(vddp)[0]
 let pa_edge = -1
 let se_edge = -1
 let pre_edge = -1

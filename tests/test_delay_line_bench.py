@@ -24,7 +24,8 @@ def test_windows_widths_and_worst_of_each_in_both_orders(case, tmp_path):
         assert run[name] == pytest.approx(value, abs=TOLERANCE.get(name, 0.005)), name
 
 
-@pytest.mark.parametrize("case", ["delay_line_no_wla.sp", "delay_line_no_read_clock.sp"])
+@pytest.mark.parametrize("case", ["delay_line_no_wla.sp", "delay_line_no_read_clock.sp",
+                                  "delay_line_read_sense_past_end.sp"])
 def test_failed_edge_prints_only_the_failure_count(case, tmp_path):
     run = run_measures("delay_line.sp", case, tmp_path)
     assert run.errors

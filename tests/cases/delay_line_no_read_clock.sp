@@ -10,18 +10,26 @@
 .param b_fall={b_rise + width*stretch}
 .param s_rise={b_fall + 50p}
 .param s_fall={s_rise + sense}
+.param write_back=1
+.param first={1 - 0.5*write_back}
+.param a1_rise={a_rise - 20n}
+.param a1_fall={a1_rise + width*first}
+.param b1_rise={a1_fall + gap}
+.param b1_fall={b1_rise + width*stretch*first}
+.param s1_rise={b1_fall + 50p}
+.param s1_fall={s1_rise + sense*first}
 
 vsupply vddp 0 1.2
 iload vddp 0 pwl(0 0 2n 0 2.05n 1m 3n 1m 3.05n 0 12n 0 12.05n 2m 13n 2m 13.05n 0)
 
 vgclk gclk 0 pwl(0 0 0.98n 0 1.02n 1.2 6n 1.2 6.04n 0)
-vpa pa 0 pwl(0 0 {a_rise-20.02n} 0 {a_rise-19.98n} 1.2 {a_fall-20.02n} 1.2 {a_fall-19.98n} 0
+vpa pa 0 pwl(0 0 {a1_rise-20p} 0 {a1_rise+20p} 1.2 {a1_fall-20p} 1.2 {a1_fall+20p} 0
 + 10n 0 10.1n 0.02 10.2n 0
 + {a_rise-40p/2} 0 {a_rise+40p/2} 1.2 {a_fall-20p} 1.2 {a_fall+20p} 0)
-vpb pb 0 pwl(0 0 {b_rise-20.02n} 0 {b_rise-19.98n} 1.2 {b_fall-20.02n} 1.2 {b_fall-19.98n} 0
+vpb pb 0 pwl(0 0 {b1_rise-20p} 0 {b1_rise+20p} 1.2 {b1_fall-20p} 1.2 {b1_fall+20p} 0
 + 15n 0 15.1n 0.03 15.2n 0
 + {b_rise-20p} 0 {b_rise+20p} 1.2 {b_fall-20p} 1.2 {b_fall+20p} 0)
-vse se 0 pwl(0 0 {s_rise-20.02n} 0 {s_rise-19.98n} 1.2 {s_fall-20.02n} 1.2 {s_fall-19.98n} 0
+vse se 0 pwl(0 0 {s1_rise-20p} 0 {s1_rise+20p} 1.2 {s1_fall-20p} 1.2 {s1_fall+20p} 0
 + 18n 0 18.1n 0.05 18.2n 0
 + {s_rise-50p/2} 0 {s_rise+50p/2} 1.2 {s_fall-20p} 1.2 {s_fall+20p} 0)
 vwla wla 0 pwl(0 0 {a_rise-19.97n} 0 {a_rise-19.93n} 1.2 {a_fall-19.97n} 1.2 {a_fall-19.93n} 0

@@ -1,4 +1,4 @@
-* pulse 0.3 ns + 0.1 ns a code, pulse B 4% long at code 2 and 3% short at code 5, gap and sense shrinking 10 ps a code from 0.17 and 0.37 ns, release 0.30 and 0.25 ns, wait 0.15 and 0.20 ns, slowest edge pa, highest stray pa, 1 pC in the XOR cycle: span 3.33, mismatch 4%, end 3.57 ns, precharge 0.82 ns
+* pulse 0.3 ns + 0.1 ns a code, pulse B 4% long at code 2 and 3% short at code 5, gap and sense shrinking 10 ps a code from 0.17 and 0.37 ns, release 0.30 and 0.25 ns, wait 0.15 and 0.20 ns, slowest edge pa, highest stray pa, 1 pC in the XOR cycle: span 3.33, mismatch 4%, end 3.57 ns, precharge 0.82 ns; the first cycle's pulses half as long with the write-back on (XOR) and full length with it off (read)
 .param code=0
 .param width={0.3n + 0.1n*code}
 .param stretch={1 + 0.04*(code==2) - 0.03*(code==5)}
@@ -10,18 +10,26 @@
 .param b_fall={b_rise + width*stretch}
 .param s_rise={b_fall + 50p}
 .param s_fall={s_rise + sense}
+.param write_back=1
+.param first={1 - 0.5*write_back}
+.param a1_rise={a_rise - 20n}
+.param a1_fall={a1_rise + width*first}
+.param b1_rise={a1_fall + gap}
+.param b1_fall={b1_rise + width*stretch*first}
+.param s1_rise={b1_fall + 50p}
+.param s1_fall={s1_rise + sense*first}
 
 vsupply vddp 0 1.2
 iload vddp 0 pwl(0 0 2n 0 2.05n 1m 3n 1m 3.05n 0 12n 0 12.05n 2m 13n 2m 13.05n 0)
 
 vgclk gclk 0 pwl(0 0 0.98n 0 1.02n 1.2 6n 1.2 6.04n 0 20.98n 0 21.02n 1.2 26n 1.2 26.04n 0)
-vpa pa 0 pwl(0 0 {a_rise-20.02n} 0 {a_rise-19.98n} 1.2 {a_fall-20.02n} 1.2 {a_fall-19.98n} 0
+vpa pa 0 pwl(0 0 {a1_rise-20p} 0 {a1_rise+20p} 1.2 {a1_fall-20p} 1.2 {a1_fall+20p} 0
 + 10n 0 10.1n 0.05 10.2n 0
 + {a_rise-75p/2} 0 {a_rise+75p/2} 1.2 {a_fall-20p} 1.2 {a_fall+20p} 0)
-vpb pb 0 pwl(0 0 {b_rise-20.02n} 0 {b_rise-19.98n} 1.2 {b_fall-20.02n} 1.2 {b_fall-19.98n} 0
+vpb pb 0 pwl(0 0 {b1_rise-20p} 0 {b1_rise+20p} 1.2 {b1_fall-20p} 1.2 {b1_fall+20p} 0
 + 15n 0 15.1n 0.03 15.2n 0
 + {b_rise-20p} 0 {b_rise+20p} 1.2 {b_fall-20p} 1.2 {b_fall+20p} 0)
-vse se 0 pwl(0 0 {s_rise-20.02n} 0 {s_rise-19.98n} 1.2 {s_fall-20.02n} 1.2 {s_fall-19.98n} 0
+vse se 0 pwl(0 0 {s1_rise-20p} 0 {s1_rise+20p} 1.2 {s1_fall-20p} 1.2 {s1_fall+20p} 0
 + 18n 0 18.1n 0.02 18.2n 0
 + {s_rise-50p/2} 0 {s_rise+50p/2} 1.2 {s_fall-20p} 1.2 {s_fall+20p} 0)
 vwla wla 0 pwl(0 0 {a_rise-19.97n} 0 {a_rise-19.93n} 1.2 {a_fall-19.97n} 1.2 {a_fall-19.93n} 0
