@@ -11,14 +11,20 @@ xdout_10_load dout_10_load dout_10 vbench 0 sg13g2_inv_1
 .include trim_search.inc
 
 .control
-* one compute with the chosen code; its windows end by 4.5 ns and the clock falls at 5.5 ns
-tran 20p 5.4n 0 20p
+* one compute with the chosen code. Word line B closes by 4.45 ns at ss_cold with code 7, so the
+* flip check at 4.75 ns sees settled cells and the tran stops short of the clock's fall at 5.5 ns.
+tran 20p 4.8n 0 20p
 let supply = 1e6
 meas tran supply find v(vdd) at=0.2n
 set failed = 0
 if supply > 1e5
   echo "Error: no supply level"
   set failed = 1
+end
+if $?best_code
+  if $best_code < 0
+    set failed = 1
+  end
 end
 set disturbance = 0
 set flips = 0
@@ -31,7 +37,7 @@ foreach column xcol xcol_10
     let qb_top = 1e6
     let qb_bottom = 1e6
     meas tran q_start find v({$column}.{$cell}.q) at=0.4n
-    meas tran q_end find v({$column}.{$cell}.q) at=5.3n
+    meas tran q_end find v({$column}.{$cell}.q) at=4.75n
     meas tran q_top max v({$column}.{$cell}.q) from=0.5n to=4.5n
     meas tran q_bottom min v({$column}.{$cell}.q) from=0.5n to=4.5n
     meas tran qb_top max v({$column}.{$cell}.qb) from=0.5n to=4.5n

@@ -31,6 +31,9 @@ FAST_PERIOD = 10e-9
 FAST_ROW_SHIFT = 4
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
+# the trim search starts at the code that the macro bench chose at each corner in CI (README, Results)
+LIKELY_TRIM_CODES = {"tt": 2, "ss_cold": 3, "ff_hot": 3, "sf_cold": 4, "fs_hot": 2}
+
 # supply meters of the macro copy: block, instances, supply pin, metered net
 METERS = (
     ("array", r"xcolumn\d+", "vdd", "vdd_columns"),
@@ -567,6 +570,14 @@ def worst_cycle(energies):
     return max(energies, key=energies.get)
 
 
+def trim_deck(corner, vdd, header, netlist):
+    start = LIKELY_TRIM_CODES.get(corner, 3)
+    return "\n".join([f"* novrix trim search at {corner}", f".include {header}", f".include {netlist}", f".include {KIT_CELLS}",
+                      f".include {ROOT}/benches/trim_column.inc", f".param trim_code=3 vdd={vdd}",
+                      ".control", f"set trim_start_code = {start}", ".endc",
+                      f".include {ROOT}/benches/trim_search.inc", ".control", "rusage", ".endc", ".end", ""])
+
+
 def trim_result(values):
     code = need(values, "trim_code")
     if code not in range(8):
@@ -619,10 +630,8 @@ def main(argv=None):
     # a terminated bench takes its ngspice run down with it
     signal.signal(signal.SIGTERM, stop_on_terminate)
 
-    trim_deck = "\n".join([f"* novrix trim search at {os.environ.get('SIGNOFF_CORNER', '')}", f".include {header}", f".include {netlist}",
-                           f".include {KIT_CELLS}", f".include {ROOT}/benches/trim_column.inc", f".param trim_code=3 vdd={vdd}",
-                           f".include {ROOT}/benches/trim_search.inc", ".control", "rusage", ".endc", ".end", ""])
-    code, trim_error = trim_result(read_values(simulate(trim_deck, folder / "trim", "trim")))
+    corner = os.environ.get("SIGNOFF_CORNER", "")
+    code, trim_error = trim_result(read_values(simulate(trim_deck(corner, vdd, header, netlist), folder / "trim", "trim")))
 
     if args.schematic_sequence:
         plan, periods, split = schematic_sequence()

@@ -4,7 +4,9 @@
 .include trim_search.inc
 .control
 * the untrimmed part sits at the reset code 3
-echo "bitline_error_untrimmed_mv = $bitline_error_code3"
+if $?bitline_error_code3
+  echo "bitline_error_untrimmed_mv = $bitline_error_code3"
+end
 rusage
 .endc
 .end

@@ -1,20 +1,28 @@
 * trim search, shared by the trim, disturb and macro benches
 * The including deck has the column instance xcol, word line B on node wlb, the supply on node vdd
-* and the parameter trim_code. Codes 3 and 4 run first. The search then walks away from the worse
-* of the two while the bitline error as word line B rises keeps shrinking, stops where the error
-* changes sign, since the error moves one way with the code, and leaves the best code in place.
+* and the parameter trim_code; a control block ahead of this one may set trim_start_code.
+* A longer pulse discharges more, so the bitline error as word line B rises falls as the code grows.
+* The search walks from the start code the way the sign of the error points, stops where the sign
+* changes or the codes run out, and leaves the nearest code in place. An error that does not shrink
+* on the way means the bench no longer behaves so, and fails the search.
 * Results live in shell variables, because every tran starts a new plot.
 .control
+set code = 3
+if $?trim_start_code
+  set code = $trim_start_code
+end
 set best_code = -1
 set best_abs = 1e6
 set best_error = 1e6
-set step = 0
-set code = 3
+set direction = 0
+set last_abs = 1e6
 set searching = 1
 while $searching > 0
   alterparam trim_code = $code
   reset
-  tran 20p 4n 0 20p
+
+  * word line B rises through half the supply at 3.66 ns at ss_cold with code 7, the latest case
+  tran 20p 3.9n 0 20p
   let supply = 1e6
   meas tran supply find v(vdd) at=0.2n
   let half = supply / 2
@@ -22,59 +30,57 @@ while $searching > 0
   meas tran bitline_at_b find v(xcol.bl) when v(wlb)=$&half rise=1
   if bitline_at_b > 1e5
     echo "Error: no bitline value as word line B rose, trim code $code"
-    set searching = 0
+    set best_code = -1
+    break
   end
+
+  * keep the nearest code
   let error_mv = (bitline_at_b - half) * 1000
   let error_abs = abs(error_mv)
   set bitline_error_code$code = "$&error_mv"
   echo "bitline_error_code$code = $&error_mv"
   let known_abs = $best_abs
-  let better = error_abs lt known_abs
-  if better
+  if error_abs lt known_abs
     set best_code = $code
     set best_abs = "$&error_abs"
     set best_error = "$&error_mv"
   end
-  if $step = 0
-    set first_error = "$&error_mv"
-    set step = 1
-    set code = 4
+
+  * next code
+  set sign = 0
+  if error_mv gt 0
+    set sign = 1
+  end
+  if error_mv lt 0
+    set sign = -1
+  end
+  if $direction = 0
+    set direction = $sign
   else
-    let first = $first_error
-    let crossed = error_mv * first lt 0
-    if crossed
-      set searching = 0
+    if $sign ne $direction
+      break
     end
-    if $step = 1
-      if $best_code = 4
-        set step = 2
-        set code = 5
-      else
-        set step = 3
-        set code = 2
-      end
-    else
-      if better
-        if $step = 2
-          let next = $code + 1
-        else
-          let next = $code - 1
-        end
-        set code = "$&next"
-      else
-        set searching = 0
-      end
+    let known_abs = $last_abs
+    if error_abs ge known_abs
+      echo "Error: bitline error grew on the walk to trim code $code"
+      set best_code = -1
+      break
     end
   end
-  if $code > 7 | $code < 0
+  set last_abs = "$&error_abs"
+  let next = $code + $direction
+  set code = "$&next"
+  if $sign = 0 | $code > 7 | $code < 0
     set searching = 0
   end
 end
+
 if $best_code < 0
   echo "Error: trim search chose no code"
+else
+  alterparam trim_code = $best_code
+  reset
+  echo "trim_code = $best_code"
+  echo "bitline_error_mv = $best_error"
 end
-alterparam trim_code = $best_code
-reset
-echo "trim_code = $best_code"
-echo "bitline_error_mv = $best_error"
 .endc

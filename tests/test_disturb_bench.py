@@ -27,3 +27,8 @@ def test_missing_node_prints_no_figure(case, tmp_path):
     run = run_measures("disturb.sp", case, tmp_path)
     assert run.errors
     assert run.figures() == set()
+
+
+def test_search_without_a_code_prints_no_figure(tmp_path):
+    run = run_measures("disturb.sp", "disturb_no_trim_code.sp", tmp_path)
+    assert run.figures() == set()

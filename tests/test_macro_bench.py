@@ -385,35 +385,34 @@ def search(case, tmp_path):
     return done.stdout + done.stderr
 
 
-def test_search_picks_nearest_code_on_a_rising_bitline(tmp_path):
-    values = macro.read_values(search("trim_search_rising.sp", tmp_path))
-    assert macro.trim_result(values) == (4, pytest.approx(20))
+@pytest.mark.parametrize("case, code, error, walk", [
+    ("trim_search_falling.sp", 4, -20, "34"),
+    ("trim_search_up_start_nearest.sp", 3, 10, "34"),
+    ("trim_search_stops_at_crossing.sp", 2, 10, "32"),
+    ("trim_search_down_start_nearest.sp", 3, -10, "32"),
+    ("trim_search_low_end.sp", 0, -50, "3210"),
+    ("trim_search_high_end.sp", 7, 40, "34567"),
+    ("trim_search_start_code.sp", 2, -30, "654321"),
+])
+def test_search_walks_by_the_sign_of_the_error_to_the_nearest_code(case, code, error, walk, tmp_path):
+    output = search(case, tmp_path)
+    assert macro.trim_result(macro.read_values(output)) == (code, pytest.approx(error))
+    assert "".join(re.findall(r"^bitline_error_code(\d) = ", output, re.M)) == walk
 
 
-def test_search_picks_nearest_code_on_a_falling_bitline(tmp_path):
-    values = macro.read_values(search("trim_search_falling.sp", tmp_path))
-    assert macro.trim_result(values) == (4, pytest.approx(-20))
-
-
-def test_search_stops_where_the_error_changes_sign(tmp_path):
-    output = search("trim_search_stops_at_crossing.sp", tmp_path)
-    assert macro.trim_result(macro.read_values(output)) == (2, pytest.approx(10))
-    assert re.findall(r"^bitline_error_code(\d) = ", output, re.M) == ["3", "4", "2"]
-
-
-def test_search_without_word_line_fails(tmp_path):
+@pytest.mark.parametrize("case", ["trim_search_no_wordline.sp", "trim_search_lost_wordline.sp", "trim_search_rising.sp"])
+def test_search_that_loses_its_measure_or_its_direction_fails(case, tmp_path):
+    output = search(case, tmp_path)
     with pytest.raises(macro.BenchError):
-        macro.read_values(search("trim_search_no_wordline.sp", tmp_path))
+        macro.read_values(output)
+    assert not re.search(r"^(trim_code|bitline_error_mv) = ", output, re.M)
 
 
-def test_search_walks_down_to_the_lowest_code(tmp_path):
-    values = macro.read_values(search("trim_search_low_end.sp", tmp_path))
-    assert macro.trim_result(values) == (0, pytest.approx(50))
-
-
-def test_search_walks_up_to_the_highest_code(tmp_path):
-    values = macro.read_values(search("trim_search_high_end.sp", tmp_path))
-    assert macro.trim_result(values) == (7, pytest.approx(40))
+def test_search_starts_at_the_likely_code_of_the_corner():
+    deck = macro.trim_deck("sf_cold", 1.08, "header.lib", "netlist.spice")
+    assert "set trim_start_code = 4" in deck
+    assert deck.index("set trim_start_code") < deck.index("trim_search.inc")
+    assert "set trim_start_code = 3" in macro.trim_deck("", 1.2, "header.lib", "netlist.spice")
 
 
 # schematic sequence

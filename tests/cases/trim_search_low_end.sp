@@ -1,9 +1,9 @@
-* trim search on a stand-in bitline that sits 80 mV a code above the rising stand-in, so the lowest code wins
+* trim search on a stand-in bitline that falls 80 mV a code and stays below half the supply, so the lowest code wins
 .param vdd=1.2 trim_code=0
 vdd vdd 0 {vdd}
 vwlb wlb 0 pwl(0 0 1n 0 1.05n {vdd})
 .subckt column port
-vbl bl 0 {0.65 + 0.08 * trim_code}
+vbl bl 0 {0.55 - 0.08 * trim_code}
 rbl bl port 1k
 .ends
 xcol port column

@@ -1,4 +1,4 @@
-* trim search on a stand-in bitline that rises 80 mV a code
+* trim search on a stand-in bitline that rises 80 mV a code, against the way a longer pulse moves it
 .param vdd=1.2 trim_code=0
 vdd vdd 0 {vdd}
 vwlb wlb 0 pwl(0 0 1n 0 1.05n {vdd})
