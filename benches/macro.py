@@ -37,6 +37,9 @@ KINDS = ("idle", "write", "read", "xor")
 LEAST_CYCLES = 5
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
+# the trim search starts at the code that the macro bench chose at each corner in CI (README, Results)
+LIKELY_TRIM_CODES = {"tt": 2, "ss_cold": 3, "ff_hot": 3, "sf_cold": 4, "fs_hot": 2}
+
 # supply meters of the macro copy: block, instances, supply pin, metered net
 METERS = (
     ("array", r"xcolumn\d+", "vdd", "vdd_columns"),
@@ -709,6 +712,14 @@ def worst_cycle(energies):
     return max(energies, key=energies.get)
 
 
+def trim_deck(corner, vdd, header, netlist):
+    start = LIKELY_TRIM_CODES.get(corner, 3)
+    return "\n".join([f"* novrix trim search at {corner}", f".include {header}", f".include {netlist}", f".include {KIT_CELLS}",
+                      f".include {ROOT}/benches/trim_column.inc", f".param trim_code=3 vdd={vdd}",
+                      ".control", f"set trim_start_code = {start}", ".endc",
+                      f".include {ROOT}/benches/trim_search.inc", ".control", "rusage", ".endc", ".end", ""])
+
+
 def trim_result(values):
     code = need(values, "trim_code")
     if code not in range(8):
@@ -742,14 +753,14 @@ def metered_copy(folder):
     return macro
 
 
-def run_drawn(plan, periods, seed, trim_deck, header, netlist, folder, vdd, ibias):
+def run_drawn(plan, periods, seed, trim, header, netlist, folder, vdd, ibias):
     """Run a drawn sequence and record its line in sequence.txt, a stop or a failure included. 1 when ngspice failed."""
     heading = f"seed {seed} {os.environ.get('SIGNOFF_CORNER', '')}: " + ", ".join(operation_text(operation) for operation in plan.operations)
     print(heading)
     print("stored at the start: " + " ".join(f"{word:#06x}" for word in plan.initial))
     print(f"not judged: {NOT_JUDGED}")
     try:
-        code, trim_error = trim_result(read_values(simulate(trim_deck, folder / "trim", "trim")))
+        code, trim_error = trim_result(read_values(simulate(trim, folder / "trim", "trim")))
         print(f"trim_code = {code}")
         print(f"trim_bitline_error_mv = {trim_error:.4g}")
         deck = deck_text(plan, periods, code, vdd, header, netlist, metered_copy(folder), ibias)
@@ -832,12 +843,10 @@ def main(argv=None):
     # a terminated bench takes its ngspice run down with it
     signal.signal(signal.SIGTERM, stop_on_terminate)
 
-    trim_deck = "\n".join([f"* novrix trim search at {os.environ.get('SIGNOFF_CORNER', '')}", f".include {header}", f".include {netlist}",
-                           f".include {KIT_CELLS}", f".include {ROOT}/benches/trim_column.inc", f".param trim_code=3 vdd={vdd}",
-                           f".include {ROOT}/benches/trim_search.inc", ".control", "rusage", ".endc", ".end", ""])
+    trim = trim_deck(os.environ.get("SIGNOFF_CORNER", ""), vdd, header, netlist)
     if drawn:
-        return run_drawn(drawn, [args.period] * args.cycles, args.seed, trim_deck, header, netlist, folder, vdd, args.ibias)
-    code, trim_error = trim_result(read_values(simulate(trim_deck, folder / "trim", "trim")))
+        return run_drawn(drawn, [args.period] * args.cycles, args.seed, trim, header, netlist, folder, vdd, args.ibias)
+    code, trim_error = trim_result(read_values(simulate(trim, folder / "trim", "trim")))
 
     if args.schematic_sequence:
         plan, periods, split = schematic_sequence()
