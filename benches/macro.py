@@ -22,9 +22,10 @@ FIRST_EDGE = 4e-9
 # With 0.5 ns, ngspice stopped at ff_hot with its timestep too small as the latches' dout hold closed.
 # 0.25 ns ran through and cost 4% more CPU at tt.
 MAX_STEP = 0.25e-9
-# At reltol=1e-3 the whole macro accepted steps across the snaps of the delay line's stages and of flops on a slow
-# reset edge, and then stopped with its timestep too small; 1e-4 keeps the steps short across them.
-OPTIONS = ".options klu rshunt=1e12 reltol=1e-4"
+# The default chgtol of 1e-14 C is above the charge of most devices here, so at reltol=1e-3 the truncation test let
+# steps run across the snaps of the delay line's stages, after which the run stopped with its timestep too small.
+# 1e-15 C puts the test back on the devices' own charge, at 60% of the CPU that reltol=1e-4 took.
+OPTIONS = ".options klu rshunt=1e12 reltol=1e-3 chgtol=1e-15"
 FIRST_PATTERN = 0xA5C3
 SECOND_PATTERN = 0x6F09
 FILL_PATTERN = 0x5A96
@@ -426,11 +427,12 @@ def deck_text(plan, periods, trim_code, vdd, header, netlist, macro, ibias=10e-6
     lines += [f"xload{n} dout_load{n} dout{n} vbench 0 sg13g2_inv_1" for n in range(BITS)]
     lines.append("")
 
+    # Only the high node of each cell is held. With both nodes held the operating point took 2.4 times as long.
     lines.append("* stored state at the start")
     for row in range(WORDS):
         for bit in range(BITS):
-            level = plan.initial[row] >> bit & 1
-            lines.append(f".ic v(xmacro.xcolumn{bit}.xcell{row}.q)={level * vdd:.4g} v(xmacro.xcolumn{bit}.xcell{row}.qb)={(1 - level) * vdd:.4g}")
+            side = "q" if plan.initial[row] >> bit & 1 else "qb"
+            lines.append(f".ic v(xmacro.xcolumn{bit}.xcell{row}.{side})={vdd:.4g}")
     lines.append("")
 
     column = bitline_column(plan)

@@ -223,13 +223,15 @@ def deck_text():
     rows = stored_rows()
     lines = ["* novrix standby: sleep current on a settled array supply and source, then a wake with ibias at its latest turn-on and an XOR",
              "* written by benches/standby_deck.py (make benches/standby.sp), not by hand",
-             parameters().rstrip("\n"), ".options klu reltol=1e-4", ".include ../netlist/novrix_macro.spice", "",
+             parameters().rstrip("\n"),
+             "* chgtol as in the macro bench. At ss_cold the default gmin of 1e-12 S on every junction outweighs the",
+             "* sleeping devices' own leakage and the operating point was not found, so gmin is 1e-15 S.",
+             ".options klu reltol=1e-3 chgtol=1e-15 gmin=1e-15", ".include ../netlist/novrix_macro.spice", "",
              "vdd vdd 0 {vdd}", "vbench vbench 0 {vdd}", ""]
     lines += stimulus() + [""] + macro_instance() + [""] + initial_state(rows) + [""] + saved() + [""]
-    lines += ["* The maximum step is large because sleep is quiet. In the wake cycles the clock and input edges and the",
-              "* truncation error set the step. At ff_hot 5 ns and 20 ns gave the same word-line timing to 1 ps, and",
-              "* 0.1 ns moved word line B by 9 ps with the same bits.",
-              ".tran 1n {finish} 0 20n", ""] + measures(rows) + [".end"]
+    lines += ["* With a 20 ns maximum step the idle wake cycles took steps of 2 to 3 ns up to the XOR's clock edge, and",
+              "* after a 4 us sleep at fs_hot the run stopped at that edge with its timestep too small. 1 ns ran through.",
+              ".tran 1n {finish} 0 1n", ""] + measures(rows) + [".end"]
     return "\n".join(lines) + "\n"
 
 

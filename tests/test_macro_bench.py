@@ -127,7 +127,7 @@ def test_deck_meters_bias_step_and_rusage(tmp_path):
     plan = macro.full_plan()
     deck = macro.deck_text(plan, [20e-9] * 8, 2, 1.2, "header.spice", "cells.spice", tmp_path / "metered.spice", 2e-6)
     lines = deck.split("\n")
-    assert lines[0].startswith("*") and ".options klu rshunt=1e12 reltol=1e-4" in lines
+    assert lines[0].startswith("*") and ".options klu rshunt=1e12 reltol=1e-3 chgtol=1e-15" in lines
     assert "ibias vbench ibias_meter 2e-06" in lines
     assert "vdd vdd 0 {vdd}" in lines and "vmeter_array vdd_columns 0 {vdd}" in lines
     assert f".include {tmp_path / 'metered.spice'}" in lines and "novrix_macro.spice" not in deck
@@ -495,7 +495,7 @@ def test_schematic_deck_times_its_measures_on_both_periods(tmp_path):
     deck = macro.deck_text(plan, periods, 2, 1.2, "header.spice", "cells.spice", tmp_path / "metered.spice", checkpoints=(split - 1,))
     lines = deck.split("\n")
     assert lines[0] == "* novrix macro, 8 cycles of 20 ns, then 5 cycles of 10 ns, trim code 2"
-    assert lines.count(".options klu rshunt=1e12 reltol=1e-4") == 1 and sum(line.startswith("vclock ") for line in lines) == 1
+    assert lines.count(".options klu rshunt=1e12 reltol=1e-3 chgtol=1e-15") == 1 and sum(line.startswith("vclock ") for line in lines) == 1
     assert ".meas tran charge_c7 integ i(vdd) from=1.4400e-07 to=1.6400e-07" in lines
     assert ".meas tran charge_c8 integ i(vdd) from=1.6400e-07 to=1.7400e-07" in lines
     assert ".meas tran array_c11 integ i(vmeter_array) from=1.9400e-07 to=2.0400e-07" in lines
@@ -663,7 +663,8 @@ def test_drawn_deck_is_the_macro_deck(tmp_path):
     lines = macro.deck_text(plan, [20e-9] * 8, 3, 1.2, "header.spice", "cells.spice", tmp_path / "metered.spice").split("\n")
     assert macro.OPTIONS in lines and f"tran 0.1n 1.6500e-07 0 {macro.MAX_STEP:.3g}" in lines
     level = plan.initial[5] & 1
-    assert f".ic v(xmacro.xcolumn0.xcell5.q)={level * 1.2:.4g} v(xmacro.xcolumn0.xcell5.qb)={(1 - level) * 1.2:.4g}" in lines
+    assert f".ic v(xmacro.xcolumn0.xcell5.{'q' if level else 'qb'})=1.2" in lines
+    assert not any(line.startswith(f".ic v(xmacro.xcolumn0.xcell5.{'qb' if level else 'q'})") for line in lines)
     for cycle, row in macro.idle_after_write(plan):
         assert any(line.startswith(f".meas tran idle_wordline_c{cycle} max v(xmacro.wl{row}) ") for line in lines)
 

@@ -110,7 +110,7 @@ def test_committed_deck_is_what_the_script_writes():
 
 def test_deck_uses_klu_a_maximum_step_and_rusage():
     text = standby_deck.deck_text()
-    assert ".options klu reltol=1e-4" in text.splitlines()
+    assert ".options klu reltol=1e-3 chgtol=1e-15 gmin=1e-15" in text.splitlines()
     tran = [line for line in text.splitlines() if line.startswith(".tran")]
     assert len(tran) == 1 and len(tran[0].split()) == 5
     assert text.splitlines()[-3:] == ["rusage", ".endc", ".end"]

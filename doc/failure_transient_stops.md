@@ -32,6 +32,32 @@ A copy of the first deck that saved every node showed the last accepted step (97
 
 The trapezoidal rule was then tried in all four whole-macro benches. The macro bench stopped at sf_cold at 145.24 ns, 1.24 ns after the edge of the XOR that follows a read, and the standby deck stopped in the wake at all five corners, so it was dropped. The whole-macro decks (macro, macro_100, macro_schematic and standby) now run at reltol=1e-4, and the column and block decks keep 1e-3. This doubles the analysis time of a macro deck (891 to 998 s against 419 to 500 s at tt, ff_hot and fs_hot). No single node was found that a circuit change could mend for these stops, so the finding stays open.
 
+## Charge tolerance
+
+The truncation test of ngspice compares each device charge's local error against reltol times the larger of that charge and chgtol, and chgtol defaults to 1e-14 C. Most devices here hold 1e-16 to 1e-15 C, so at reltol=1e-3 the test allowed an error of the order of a small device's whole charge in one step. The steps across the delay line's snaps and the latch clears were accepted under that bound, and the stops followed them. reltol=1e-4 cured the stops only because it tightened the same bound tenfold, and it tightened the Newton tolerance tenfold with it.
+
+With chgtol=1e-15 C and reltol=1e-3 the bound is set by the devices' own charge again. Copies of the failing decks, each changed in that line only, gave:
+
+| Deck | reltol=1e-3 | reltol=1e-4 | reltol=1e-3, chgtol=1e-15 | reltol=1e-3, chgtol=1e-16 |
+|---|---|---|---|---|
+| macro_schematic at tt | stopped at 105.127 ns | 0 errors, 4.551 pJ, 1465 s | 0 errors, 4.548 pJ, 899 s | 0 errors, 1451 s |
+| standby at ff_hot | stopped in the wake | 0.778 uA, 237 s | 0.778 uA, wake right, 154 s | 0.778 uA, wake right, 217 s |
+| macro at sf_cold | | 0 errors, 963 s | 0 errors, 609 s | |
+| macro at ss_cold | | 0 errors, 997 s | 0 errors, 587 s | |
+| macro_100 at sf_cold | | 0 errors, 700 s | 0 errors, 462 s | |
+
+The seconds are CPU time of the ngspice run from the operating system for the changed copies, and ngspice's analysis time for the reltol=1e-4 runs of the CI run of e0cc024. bitline_at_wordline_b moved by 2 to 3 mV between the two settings, and every energy by under 0.01 pJ. The whole-macro decks (macro, macro_100, macro_schematic, the random sequences and standby) now run at reltol=1e-3 with chgtol=1e-15 C. The column and block decks keep the default, because none of them has stopped.
+
+So the stops came from the simulator's charge tolerance, which is scaled for larger devices than these, and not from a node of the circuit.
+
+## Operating point
+
+The macro bench preloaded the rows with .ic, which holds 512 nodes through ngspice's operating point. A copy of the macro_100 deck at tt that stopped after 0.3 ns took 94 s of CPU with .ic and 36 s with the same values as .nodeset, which are released once the operating point has converged. The macro bench now preloads by .nodeset, and the stored bits of every row are still checked at the end of each deck.
+
+## Standby at ss_cold
+
+At ss_cold the standby deck found no operating point, at reltol=1e-4 and again at 1e-3 with chgtol=1e-15. ngspice reported a singular matrix at an internal node of a sequencer flop's PMOS on the sleeping periphery supply, then gmin stepping and source stepping failed. The default gmin puts 1e-12 S across every junction, far more than the leakage of a device at -40 C. With gmin=1e-15 S the operating point converged at once and the deck ran through its sleep and wake with 0.62 nA of standby current, the wake XOR right and every cell kept (copy of the deck, 182 s of CPU). The standby deck now runs with gmin=1e-15 S.
+
 ## Open
 
 At reltol=1e-4 the standby deck, run once outside CI at every corner, woke and ran its XOR with every dout bit and stored cell right at tt, ff_hot, sf_cold and fs_hot. At fs_hot vdda had not settled within the deck's readings, so that run gives no standby figure, and at ss_cold the deck found no operating point. A copy with both latches of every column held cleared by the sleep clamp had stopped at the same time as before at tt, so that change was not kept. The seeded random sequences of the design review's finding R12 are not built yet.
