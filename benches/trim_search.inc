@@ -1,6 +1,8 @@
 * trim search, shared by the trim, disturb and macro benches
 * The including deck has the column instance xcol, word line B on node wlb, the supply on node vdd
-* and the parameter trim_code; a control block ahead of this one may set trim_start_code.
+* and the trim pins' sources vtrim0 to vtrim2; a control block ahead of this one may set trim_start_code.
+* The search sets those sources with alter between runs, because alterparam needs a reset that reloads the
+* whole deck and redoes its setup, about 2.5 s a code in a column deck.
 * A longer pulse discharges more, so the bitline error as word line B rises falls as the code grows.
 * The search walks from the start code the way the sign of the error points, stops where the sign
 * changes or the codes run out, and leaves the nearest code in place. An error that does not shrink
@@ -18,8 +20,14 @@ set direction = 0
 set last_abs = 1e6
 set searching = 1
 while $searching > 0
-  alterparam trim_code = $code
-  reset
+  let trim_now = $code
+  let trim_level = @vdd[dc]
+  let trim_pin0 = trim_level * (trim_now - 2 * floor(trim_now / 2))
+  let trim_pin1 = trim_level * (floor(trim_now / 2) - 2 * floor(trim_now / 4))
+  let trim_pin2 = trim_level * floor(trim_now / 4)
+  alter vtrim0 dc = $&trim_pin0
+  alter vtrim1 dc = $&trim_pin1
+  alter vtrim2 dc = $&trim_pin2
 
   * word line B rises through half the supply at 3.66 ns at ss_cold with code 7, the latest case
   tran 20p 3.9n 0 20p
@@ -78,8 +86,14 @@ end
 if $best_code < 0
   echo "Error: trim search chose no code"
 else
-  alterparam trim_code = $best_code
-  reset
+  let trim_now = $best_code
+  let trim_level = @vdd[dc]
+  let trim_pin0 = trim_level * (trim_now - 2 * floor(trim_now / 2))
+  let trim_pin1 = trim_level * (floor(trim_now / 2) - 2 * floor(trim_now / 4))
+  let trim_pin2 = trim_level * floor(trim_now / 4)
+  alter vtrim0 dc = $&trim_pin0
+  alter vtrim1 dc = $&trim_pin1
+  alter vtrim2 dc = $&trim_pin2
   echo "trim_code = $best_code"
   echo "bitline_error_mv = $best_error"
 end
