@@ -244,13 +244,27 @@ The column was then frozen for drawing with the changes below.
        0.9 ns after a read's falling edge), and macro_100 and the standby wake stopped at
        sf_cold and fs_hot in the project's own runs.
      - a user's sequence can hide the circuit at a corner
-     - Open in part. The stop at reset release at sf_cold came from the host's slow edge on
-       the 30 flops' reset pins, so the macro now buffers rst_n. Stops in an XOR after an
-       idle cycle and in the wake came from steps accepted across the delay line's and the
-       periphery's snaps, with no single node to mend, so the whole-macro decks run at
-       reltol=1e-4, which doubles their analysis time ("Whole-macro transient stops").
-       The seeded random sequences are not built.
-     - macro and macro_100 benches at every corner; signoff/pending, standby_other_corners
+     - The stop at reset release at sf_cold came from the host's slow edge on the 30
+       flops' reset pins, so the macro now buffers rst_n. The later stops followed steps
+       accepted across the delay line's snaps, which the truncation test let through
+       because ngspice's default chgtol (1e-14 C) is above most device charges here. The
+       whole-macro decks run at reltol=1e-3 with chgtol=1e-15. The standby deck also
+       needed gmin=1e-15 to find its operating point at ss_cold, and a 1 ns maximum step
+       to pass the XOR edge after a long sleep at fs_hot ("Whole-macro transient stops").
+       No circuit node was found to be the cause.
+     - macro and macro_100 benches at every corner in CI; standby deck at all five
+       corners outside CI; `make sequences`, two seeds at every corner outside CI
+   * - R13
+     - CI took 222 to 284 CPU-minutes, more than a 2-core machine gives in 120 minutes.
+     - CI does not land on a small machine
+     - reltol=1e-3 with chgtol=1e-15 in place of reltol=1e-4 cut the macro decks by
+       about 40%. Holding one node of each preloaded cell cut each macro deck's operating
+       point from about 94 to 39 s. The trim search starts at the corner's likely code,
+       walks by the sign of the error, ends its transients at 3.9 ns and sets the trim
+       pins by alter instead of reloading the deck. The delay-line bench runs codes 0 to
+       6 as one read cycle each, and the sleep switch bench steps at most 0.5 ns through
+       its microseconds of sleep. No row, corner or sample was dropped.
+     - README, Simulation time, with the CPU of each bench
    * - R14
      - Every latch carried its own pulse stretcher to close the dout hold after sense:
        128 devices in the macro, two 0.15/2 um devices in each column's pitch, and

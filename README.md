@@ -130,7 +130,7 @@ Run the tests:
 make test
 ```
 
-The standby deck is generated: `make decks` writes benches/standby.sp from benches/standby_deck.py, and a test checks that the committed deck matches. `make crossings` runs the blocks' shortest benches at the four crossing corners, which CI does not run.
+The standby deck is generated: `make decks` writes benches/standby.sp from benches/standby_deck.py, and a test checks that the committed deck matches. `make crossings` runs the blocks' shortest benches at the four crossing corners, which CI does not run. `make sequences` runs the macro deck on two seeded random sequences of eight cycles at every corner (benches/sequences.toml, results in build/sequences/summary.txt), which CI does not run either. It takes about 80 CPU-minutes.
 
 `.ci/run` builds everything, runs the tests and `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. Its last whole run is described under Simulation time.
 

@@ -72,7 +72,7 @@ The trim bench chose these codes in the same run, on the schematic column. The p
 | sf_cold | 4 | -61 | 88 |
 | fs_hot | 2 | -17 | -134 |
 
-The search runs codes 3 and 4, walks away from the worse of the two and stops where the error changes sign, so each corner shows two to four codes.
+The search starts at code 3, steps toward the sign of the error and stops where the error changes sign or at code 0 or 7, keeping the code with the smaller error, so each corner shows two or three codes. The macro bench's own search starts at the code listed above for its corner.
 
 ## Energy
 
@@ -100,10 +100,12 @@ The standby current is the whole macro's vdd current once vssa and vdda have set
 | Corner | Standby current (uA) | vssa (mV) | vdda (mV) | Source |
 |---|---|---|---|---|
 | ff_hot | 0.778 | 188.5 | 1026.2 | standby testbench, schematic |
+| fs_hot | 0.292 | 92.9 | 944.8 | standby testbench, schematic, 4 us of sleep before the first reading, run once outside CI |
 | tt | 0.014 | 5.1 | 905.7 | standby testbench, schematic, run once outside CI |
 | sf_cold | 0.005 | 1.8 | 785.9 | standby testbench, schematic, run once outside CI |
+| ss_cold | 0.0006 | 0.1 | 779.8 | standby testbench, schematic, run once outside CI |
 
-At fs_hot vdda had not settled within the testbench's 1.5 us of sleep, and at ss_cold the testbench found no operating point, so those corners have no standby figure. The runs outside CI were made with `signoff sim` on the netlist of e0cc024. Copies of the testbench that end in sleep found every storage node right at fs_hot, sf_cold and ss_cold (design note Standby leakage at ff_hot).
+At fs_hot vdda was still falling by 27 mV a microsecond after the testbench's usual 0.5 us of sleep, so that corner was run with the first reading at 4 us (`--at first_reading=4u`), where both readings agree within 5 mV. The runs outside CI were made with `signoff sim` on the netlist of 536300d. At ss_cold signoff does not judge the figure against the row, because it is more than a thousand times below the limit and signoff takes such a value for a unit error. At the cold corners vssa stays within 2 mV of ground, because the array leaks too little to lift it within the run. Copies of the testbench that end in sleep found every storage node right at fs_hot, sf_cold and ss_cold (design note Standby leakage at ff_hot).
 
 To wake, the host drives rst_n low, releases sleep, releases rst_n once the periphery supply is up, and gives two idle cycles before the first operation. The standby testbench runs this sequence with the intervals below. Shorter intervals were not simulated.
 
@@ -134,12 +136,12 @@ The testbench turns ibias on exactly that lead before the rising edge of an XOR 
 |---|---|---|---|---|---|---|
 | ff_hot | 10 uA | 51 | 3 | 0 | 0 | present, in CI |
 | tt | 10 uA | 51 | 3 | 0 | 0 | present, run once outside CI |
+| ss_cold | 10 uA | 51 | 3 | 0 | 0 | present, run once outside CI |
 | sf_cold | 10 uA | 51 | 3 | 0 | 0 | present, run once outside CI |
-| fs_hot | 10 uA | 51 | 3 | 0 | 0 | present, run once outside CI |
+| fs_hot | 10 uA | 51 | 3 | 0 | 0 | present, run once outside CI, after 1.5 us and after 5 us of sleep |
 | ff_hot | 5 uA | 82 | 3 | 0 | 0 | earlier, pull-ups on vdd |
-| ss_cold | 10 uA | 51 | 3 | 0 | 0 | earlier, pull-ups on vdd |
 
-CI runs the testbench at ff_hot with 10 uA. The other rows were run once with `signoff sim`, setting ibias_ua or trim_code with --at. The two rows of the earlier netlist, whose pull-ups sat on vdd and whose write pull-downs returned to vss, were not repeated on the present one. At ss_cold that run came from a copy with a 1 TOhm shunt on every node and reltol = 1e-4, because the testbench as it stands finds no operating point there. The testbench runs at reltol=1e-4, because at 1e-3 its wake stopped in ngspice with its timestep too small while the periphery supply powered up. At ss_cold the wake is not yet simulated on the present netlist (signoff/pending, standby_other_corners).
+CI runs the testbench at ff_hot with 10 uA. The other rows were run once with `signoff sim`, setting ibias_ua, trim_code or first_reading with --at. The 5 uA row is from an earlier netlist, whose pull-ups sat on vdd and whose write pull-downs returned to vss, and was not repeated on the present one. The testbench runs at reltol=1e-3 with chgtol=1e-15 and gmin=1e-15 and a maximum step of 1 ns. The default gmin of 1e-12 S left ss_cold without an operating point, and a 20 ns maximum step let the run stop at the XOR's clock edge after a long sleep at fs_hot (design note Whole-macro transient stops).
 
 dout is not defined from the release of sleep until the end of the first read or XOR.
 

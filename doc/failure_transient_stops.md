@@ -52,12 +52,36 @@ So the stops came from the simulator's charge tolerance, which is scaled for lar
 
 ## Operating point
 
-The macro bench preloaded the rows with .ic, which holds 512 nodes through ngspice's operating point. A copy of the macro_100 deck at tt that stopped after 0.3 ns took 94 s of CPU with .ic and 36 s with the same values as .nodeset, which are released once the operating point has converged. The macro bench now preloads by .nodeset, and the stored bits of every row are still checked at the end of each deck.
+The macro bench preloaded the rows with .ic on both nodes of every cell, which holds 512 nodes through ngspice's operating point. Copies of the macro_100 deck at tt that stopped after 0.3 ns took, in CPU time:
+
+| Preload | CPU (s) |
+|---|---|
+| .ic on q and qb of every cell | 94 |
+| .ic on q and qb, noopiter | 78 |
+| .ic on the high node of every cell only | 39 |
+| .nodeset on q and qb | 36 |
+
+The macro and macro_100 benches were also run whole with .nodeset at every corner. They counted 60 to 74 and 52 to 68 wrong bits, 132 of them stored bits in macro at tt, so ngspice had dropped the nodesets on its way to the operating point and about half the cells came up in the other state. The macro bench now holds only the high node of each cell, as the standby deck already did, and the stored bits of every row are checked at the end of each deck.
 
 ## Standby at ss_cold
 
 At ss_cold the standby deck found no operating point, at reltol=1e-4 and again at 1e-3 with chgtol=1e-15. ngspice reported a singular matrix at an internal node of a sequencer flop's PMOS on the sleeping periphery supply, then gmin stepping and source stepping failed. The default gmin puts 1e-12 S across every junction, far more than the leakage of a device at -40 C. With gmin=1e-15 S the operating point converged at once and the deck ran through its sleep and wake with 0.62 nA of standby current, the wake XOR right and every cell kept (copy of the deck, 182 s of CPU). The standby deck now runs with gmin=1e-15 S.
 
+## Standby wake after a long sleep at fs_hot
+
+At fs_hot vdda had not settled by the standby deck's readings, so that corner was run with 4 us of sleep before the first reading. That run stopped with its timestep too small exactly at the rising clock edge of the XOR after the wake, at reltol=1e-3 with chgtol=1e-15, and again at reltol=1e-4 and with itl4 raised to 40 and to 100. A copy that saved every node showed the idle wake cycles stepped at 1.4 to 2.9 ns right up to that edge, because the deck's maximum step was 20 ns. Nothing in the circuit was moving fast there. The nodes outside the rails at that point were floating stack nodes in the kit's flops (up to 1.41 V against a 1.32 V supply, pumped when vddp powered up) and in the sleep switch's bias stack (-0.15 V), none of them changing by more than 20 mV over the last three steps. With a 1 ns maximum step the same copy ran through, with 0.292 uA, the wake XOR right and every cell kept. The standby deck now steps at most 1 ns. At ff_hot it took 248 s of CPU with 1 ns against 154 s with 20 ns, both measured with other runs sharing the machine.
+
+## Random sequences
+
+`make sequences` draws eight cycles of operations, rows and data from each of the seeds 7 and 11 and runs them on the macro deck exactly as the macro bench drives it, at 50 MHz at every corner, outside CI. It was run once on the netlist and options of 536300d, with the trim search of 6284c00 for the later runs, which chooses the same codes:
+
+| Seed | Sequence | Corners | Wrong bits | Stops | CPU a run (s) |
+|---|---|---|---|---|---|
+| 7 | XOR 10,2 to 12; XOR 12,2 to 5; write 4, 14 and 15; read 4; write 0; idle | all five | 0 | none | 416 to 481 |
+| 11 | read 12; write 11; read 9; write 13; read 3; XOR 10,2 to 2; XOR 15,14 to 9; idle | all five | 0 | none | 464 to 575 |
+
+Both sequences hold an XOR that follows an XOR and reads followed by writes, the two cases that stopped in the review's runs. The starting rows are drawn from the same seed, and the summary of each run is in build/sequences.
+
 ## Open
 
-At reltol=1e-4 the standby deck, run once outside CI at every corner, woke and ran its XOR with every dout bit and stored cell right at tt, ff_hot, sf_cold and fs_hot. At fs_hot vdda had not settled within the deck's readings, so that run gives no standby figure, and at ss_cold the deck found no operating point. A copy with both latches of every column held cleared by the sleep clamp had stopped at the same time as before at tt, so that change was not kept. The seeded random sequences of the design review's finding R12 are not built yet.
+The standby deck and the two random sequences ran through at every corner on the present options, and the CI decks gave the same figures as at reltol=1e-4 within 3 mV of bitline and 0.01 pJ. The stops were traced to the simulator's tolerances and step limits rather than to a node of the circuit, so a sequence that none of these runs contains may still find a stop. A copy with both latches of every column held cleared by the sleep clamp had stopped at the same time as before at tt, so that change was not kept.
