@@ -258,12 +258,13 @@ The column was then frozen for drawing with the changes below.
      - CI took 222 to 284 CPU-minutes, more than a 2-core machine gives in 120 minutes.
      - CI does not land on a small machine
      - reltol=1e-3 with chgtol=1e-15 in place of reltol=1e-4 cut the macro decks by
-       about 40%. Holding one node of each preloaded cell cut each macro deck's operating
-       point from about 94 to 39 s. The trim search starts at the corner's likely code,
+       about 40%. Holding one node of each preloaded cell cut the operating point of a copy
+       of the macro_100 deck from 94 to 39 s. The trim search starts at the corner's likely code,
        walks by the sign of the error, ends its transients at 3.9 ns and sets the trim
        pins by alter instead of reloading the deck. The delay-line bench runs codes 0 to
        6 as one read cycle each, and the sleep switch bench steps at most 0.5 ns through
-       its microseconds of sleep. No row, corner or sample was dropped.
+       its microseconds of sleep. No row, corner or sample was dropped. CI on a clean
+       clone of 68f94b4 took 135 CPU-minutes.
      - README, Simulation time, with the CPU of each bench
    * - R14
      - Every latch carried its own pulse stretcher to close the dout hold after sense:

@@ -21,7 +21,8 @@ CHARGES = {"charge": -1.5e-12, "array": -1.0e-12, "bias": 0.2e-12, "column_perip
 BLOCK_PJ = {"array": 1.2, "column_periphery": 0.72, "rows": 0.6, "sequencer": 0.48, "bias": 0.24}
 
 
-def correct_values(plan, supply=1.2):
+def right_bits(plan, supply=1.2):
+    """Every dout sample and stored bit right, and no idle word line open."""
     values = {"supply": supply}
     for expectation in plan.expected:
         for bit in range(macro.BITS):
@@ -29,11 +30,16 @@ def correct_values(plan, supply=1.2):
     for row in range(macro.WORDS):
         for bit in range(macro.BITS):
             values[f"q_r{row}_b{bit}"] = supply * (plan.final[row] >> bit & 1)
+    for cycle, _ in macro.idle_after_write(plan):
+        values[f"idle_wordline_c{cycle}"] = 0.01
+    return values
+
+
+def correct_values(plan, supply=1.2):
+    values = right_bits(plan, supply)
     for cycle, operation in enumerate(plan.operations):
         if operation.kind == "xor":
             values.update({f"{name}_c{cycle}": charge for name, charge in CHARGES.items()})
-    for cycle, _ in macro.idle_after_write(plan):
-        values[f"idle_wordline_c{cycle}"] = 0.01
     values[f"bitline_c{macro.first_xor(plan)}"] = supply / 2 + 0.05
     return values
 
@@ -592,17 +598,6 @@ def test_schematic_sequence_takes_no_period_and_no_preload():
 
 # drawn sequences
 
-def drawn_values(plan, supply=1.2):
-    values = {"supply": supply}
-    for expectation in plan.expected:
-        for bit in range(macro.BITS):
-            values[f"dout_c{expectation.cycle}_b{bit}"] = supply * (expectation.dout >> bit & 1)
-    for row in range(macro.WORDS):
-        for bit in range(macro.BITS):
-            values[f"q_r{row}_b{bit}"] = supply * (plan.final[row] >> bit & 1)
-    for cycle, _ in macro.idle_after_write(plan):
-        values[f"idle_wordline_c{cycle}"] = 0.01
-    return values
 
 
 def makefile_seeds():
@@ -671,7 +666,7 @@ def test_drawn_deck_is_the_macro_deck(tmp_path):
 
 def test_correct_drawn_run_has_no_errors():
     plan = macro.drawn_plan(7, 8)
-    figures, wrong = macro.judge_drawn(plan, [20e-9] * 8, drawn_values(plan))
+    figures, wrong = macro.judge_drawn(plan, [20e-9] * 8, right_bits(plan))
     assert figures == {"errors": 0, "dout_errors": 0, "idle_wordline_openings": 0, "stored_errors": 0} and wrong == []
     assert macro.drawn_outcome(figures, None, None) == "errors 0, stored errors 0, no stop"
 
@@ -679,7 +674,7 @@ def test_correct_drawn_run_has_no_errors():
 def test_drawn_run_names_its_wrong_bits():
     plan = macro.drawn_plan(7, 8)
     expectation = plan.expected[1]
-    values = drawn_values(plan)
+    values = right_bits(plan)
     for name in (f"dout_c{expectation.cycle}_b3", f"dout_c{expectation.cycle}_b12", "q_r9_b0"):
         values[name] = 1.2 - values[name]
     cycle, row = macro.idle_after_write(plan)[0]
@@ -695,7 +690,7 @@ def test_drawn_run_names_its_wrong_bits():
 def test_drawn_run_with_a_missing_value_fails():
     plan = macro.drawn_plan(7, 8)
     for name in ("supply", "q_r15_b15", f"dout_c{plan.expected[-1].cycle}_b0"):
-        values = drawn_values(plan)
+        values = right_bits(plan)
         del values[name]
         with pytest.raises(macro.BenchError):
             macro.judge_drawn(plan, [20e-9] * 8, values)
@@ -727,7 +722,7 @@ def test_stop_before_the_first_edge_and_after_the_closing_edge():
 def test_stopped_run_is_judged_before_the_stop_only():
     plan = macro.full_plan()
     log = (CASES / "macro_sequence_stop.log").read_text()
-    stop, values = macro.stop_time(log), drawn_values(plan)
+    stop, values = macro.stop_time(log), right_bits(plan)
     later = [name for name in values if name.startswith("q_r") or
              name.startswith("dout_c") and int(name[6:].split("_")[0]) >= 5]
     for name in later:

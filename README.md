@@ -25,7 +25,7 @@ Compute opens word line A for a pulse T, closes it, and opens word line B for an
 
 ## Results
 
-Every figure below comes from the schematic (junction areas given, wire loads estimated). The column is not drawn yet, so no figure comes from an extracted column, and the model does not exist yet. Unless a line says otherwise, every figure comes from the whole run of `.ci/run` on a clean clone of commit e0cc024 on 2026-12-21 (`signoff run signoff/novrix.toml`), which ended SIGNOFF OPEN. Every failure of that run is listed in `signoff/pending`. The commits after e0cc024 change only documents (with the CPU of each bench, taken after that run), the trim plot, one row of `signoff/pending` that no check reads (ci_cpu_budget), and the time allowance of macro_schematic (from 40 to 80 minutes), and were not run whole.
+Every figure below comes from the schematic (junction areas given, wire loads estimated). The column is not drawn yet, so no figure comes from an extracted column, and the model does not exist yet. Unless a line says otherwise, every figure comes from the whole run of `.ci/run` on a clean clone of commit 68f94b4 on 2026-12-21 (`signoff run signoff/novrix.toml`), which ended SIGNOFF OPEN with 31 of 40 items passed. Every failure of that run is listed in `signoff/pending`. The commits after 68f94b4 change documents, the trim plot (redrawn from that run), `signoff/pending` (the ci_cpu_budget row removed after that run, and the energy row's figures restated from it) and one helper of the macro bench's tests, and were not run whole; `make test` passed on them.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
@@ -42,9 +42,9 @@ Every figure below comes from the schematic (junction areas given, wire loads es
 | xor_100mhz_every_corner (stretch) | 0 bits | 0 | every corner | met on the schematic |
 | energy_stretch (stretch) | 2.5 pJ | 4.55 pJ | tt | missed |
 
-The macro_schematic bench runs at tt, in one transient, the macro bench's 50 MHz sequence and then four XORs and a read at 100 MHz, and reads each block's energy from its own supply meter. The worst XOR cycle took 4.55 pJ: bitlines and array 0.92, column periphery 0.66, rows with the delay line 2.11, sequencer 0.62 and bias 0.24 pJ. The mean of the four 50 MHz XOR cycles was 4.17 pJ, and the 100 MHz XOR cycles took 4.15 to 4.40 pJ. The design note "Energy per XOR cycle over 4 pJ" splits the rows and the column periphery further and gives nine attempts.
+The macro_schematic bench runs at tt, in one transient, the macro bench's 50 MHz sequence and then four XORs and a read at 100 MHz, and reads each block's energy from its own supply meter. The worst XOR cycle took 4.55 pJ: bitlines and array 0.91, column periphery 0.66, rows with the delay line 2.11, sequencer 0.62 and bias 0.24 pJ. The mean of the four 50 MHz XOR cycles was 4.17 pJ, and the 100 MHz XOR cycles took 4.15 to 4.40 pJ. The design note "Energy per XOR cycle over 4 pJ" splits the rows and the column periphery further and gives nine attempts.
 
-The macro bench printed these trim codes and bitline levels as word line B rose in the first XOR of the whole macro: tt code 2, +17.3 mV; ss_cold code 3, +45.1 mV; ff_hot code 3, -34.8 mV; sf_cold code 4, -37.7 mV; fs_hot code 2, +0.6 mV.
+The macro bench printed these trim codes and bitline levels as word line B rose in the first XOR of the whole macro: tt code 2, +14.7 mV; ss_cold code 3, +47.7 mV; ff_hot code 3, -38.3 mV; sf_cold code 4, -38.0 mV; fs_hot code 2, -6.0 mV. They moved by up to 6.6 mV (fs_hot) from the run of e0cc024, whose whole-macro decks ran at reltol=1e-4.
 
 The project's own rows, from the budgets of the plan, all from the same run:
 
@@ -60,7 +60,7 @@ The project's own rows, from the budgets of the plan, all from the same run:
 | array source in sleep, 0.5 uA stand-in load | 200 to 350 mV | 327 mV | tt |
 | sleep clamps | 0 wrong | 0 | every corner |
 | delay line trim span | at least 2.8 | 2.85 | fs_hot |
-| delay line pulse B against pulse A | at most 5% | 1.25% | sf_cold |
+| delay line pulse B against pulse A | at most 5% | 1.30% | sf_cold |
 | precharge at the columns to word line A | at least 0.6 ns | 0.623 ns | ff_hot |
 | write enable off to precharge on, at the columns | at least 0.1 ns | 0.218 ns | ff_hot |
 | precharge off to write enable on, at the columns | at least 0.1 ns | 0.211 ns | ff_hot |
@@ -70,49 +70,43 @@ The project's own rows, from the budgets of the plan, all from the same run:
 
 The planted fault (the sense pair gated by its own bitlines, tests/faults/sense_on_own_bitlines.patch) made the sense row fail at all four of its corners, and the faults check passed.
 
-The dout capture lines close 1.28 to 1.68 ns after se falls over the five corners, and a latch takes 17 to 30 fJ a cycle at tt instead of 37 to 49 fJ, from copies of the history bench run by hand on this netlist before the sense devices were lengthened. Outside CI, the standby deck ran once at every corner on commit e0cc024's netlist: it woke and ran its XOR right at tt, sf_cold and fs_hot as well as ff_hot, gave no settled figure at fs_hot and found no operating point at ss_cold (signoff/pending, standby_other_corners). Outside CI, each block's shortest bench was also run once at four crossings of process, supply, temperature and passives, on the netlist before the array supply was added. Two delay-line rows missed at ff, 1.08 V and 125 C (trim span 2.58, precharge window 0.589 ns), and every other row held (design note "Corner crossings").
+The dout capture lines close 1.28 to 1.68 ns after se falls over the five corners, and a latch takes 17 to 30 fJ a cycle at tt instead of 37 to 49 fJ, from copies of the history bench run by hand on the netlist of e0cc024 before the sense devices were lengthened. Outside CI, on commit 536300d, the standby deck ran once at every corner. It woke and ran its XOR right at all five, and gave 0.014 uA at tt, 0.0054 uA at sf_cold, 0.0006 uA at ss_cold and, with 4 us of sleep before its readings, 0.292 uA at fs_hot (datasheet, Standby and wake). `make sequences` ran two seeded random sequences of eight cycles on the macro deck at every corner, with no wrong bit and no stop (design note Whole-macro transient stops). Outside CI, each block's shortest bench was also run once at four crossings of process, supply, temperature and passives, on the netlist before the array supply was added. Two delay-line rows missed at ff, 1.08 V and 125 C (trim span 2.58, precharge window 0.589 ns), and every other row held (design note "Corner crossings").
 
 ## Simulation time
 
-The whole run of `.ci/run` on a clean clone of e0cc024 took 33.8 minutes of wall time on 8 cores (`nproc` 8) and 259 CPU-minutes of user time (15,525 s user and 46 s system, from `time`), with no other simulation on the machine. That is more than the 200 CPU-minutes that a 2-core machine allows in 120 minutes (signoff/pending, ci_cpu_budget). Moving the dout capture out of the latches had cut a macro deck at tt from about 850 s to 494 s of ngspice analysis time, but the whole-macro decks now run at reltol=1e-4, because at 1e-3 they stopped with 'timestep too small' in the CI run before it (design note "Whole-macro transient stops"), and that doubled them again. The CI run of 0055fa6, whose whole-macro decks still ran at 1e-3, took 183 CPU-minutes, with macro_schematic and standby stopped early.
+The whole run of `.ci/run` on a clean clone of 68f94b4 took 17.5 minutes of wall time on 8 cores (`nproc` 8) and 135 CPU-minutes (8,087 s user and 25 s system, from `time`), with no other simulation on the machine. On a 2-core machine that is about 68 minutes of simulation, within the 150 CPU-minutes that the budget allows before the column's extraction lands. The run of e0cc024 had taken 259 CPU-minutes.
 
-The table gives the elapsed time that ngspice printed for each bench in the run of e0cc024, summed over corners and samples, with the command benches' trim searches included. ngspice's analysis time is lost when a deck resets its circuit (the trim searches), so the table uses elapsed time, and up to eight runs shared the cores. CPU time from the operating system follows under CPU by bench.
+The cuts, none of which drops a row, corner or sample:
 
-| Bench | ngspice runs | ngspice elapsed, all runs (min) | Longest run (min) |
-|---|---|---|---|
-| macro | 10 | 83.9 | 17.4 |
-| macro_100 | 10 | 62.9 | 13.0 |
-| disturb | 60 | 43.3 | 0.9 |
-| macro_schematic | 2 | 27.1 | 26.4 |
-| delay_line | 5 | 16.3 | 3.7 |
-| sleep_switch | 5 | 6.1 | 1.3 |
-| sense | 94 | 5.4 | 0.1 |
-| standby | 1 | 4.9 | 4.9 |
-| history | 5 | 4.5 | 1.0 |
-| trim | 5 | 2.5 | 0.6 |
-| decoder | 5 | 1.2 | 0.3 |
-| write_trip | 93 | 0.8 | under 0.1 |
-| wordline_driver | 5 | 0.4 | 0.1 |
+- The whole-macro decks run at reltol=1e-3 with chgtol=1e-15 instead of reltol=1e-4 (design note Whole-macro transient stops), about 40% less CPU. No bit changed, the bitline at word line B moved by up to 7.1 mV (macro_100 at fs_hot) and no energy by more than 0.01 pJ.
+- The macro decks preload each cell by .ic on its high node only, which cut their operating point to less than half.
+- The trim search starts at the corner's likely code where it knows the corner, walks by the sign of the error, ends its transients at 3.9 ns and sets the trim pins by `alter`, so a code no longer reloads the deck. The disturbance transient ends at 4.8 ns.
+- The delay-line bench runs codes 0 to 6 as a single read cycle each and only code 7 through the whole sequence.
+- The sleep switch bench steps at most 0.5 ns instead of 20 ps through its 5.3 us.
+
+The standby deck grew from about 150 to 260 s, because it now steps at most 1 ns so that its wake finishes after any length of sleep.
 
 ### CPU by bench
 
-After that run each bench was run once more alone with `signoff sim` on the same commit's netlist, timed by the operating system (`/usr/bin/time`, user and system time of the bench and every ngspice run under it). Three benches ran at a time on the 8 cores, so the figures carry some contention. Together they took 242 CPU-minutes, against 259 for the whole CI run, which also builds, runs the tests and the planted fault. No cut is built yet, and the cuts named below are those of the design review's finding R13.
+After the CI run each bench was run once more alone with `signoff sim` on a clone of the same commit, timed by the operating system (`/usr/bin/time`, user and system time of the bench and every ngspice run under it), with up to eight ngspice runs sharing the 8 cores. Together they took 124 CPU-minutes, against 135 for the whole CI run, which also builds, runs the tests and the planted fault. The column before gives the same measurement on the netlist of e0cc024.
 
-| Bench | Runs | CPU (min) | Share | Cut named for it |
+| Bench | Runs | CPU (min) | Share | Before (min) |
 |---|---|---|---|---|
-| macro | 5 | 78.3 | 32% | find the cause of the whole-macro stops, so that reltol=1e-3 serves again; start from the reset state without an operating point |
-| macro_100 | 5 | 57.0 | 24% | as macro |
-| disturb | 60 | 41.9 | 17% | start the search at the corner's likely code; end the transient once word line B has closed |
-| macro_schematic | 1 | 25.3 | 10% | as macro |
-| delay_line | 5 | 16.0 | 7% | a short code sweep in CI |
-| sleep_switch | 5 | 6.8 | 3% | |
-| sense | 94 | 4.9 | 2% | |
-| standby | 1 | 4.2 | 2% | |
-| history | 5 | 3.4 | 1% | |
-| trim | 5 | 2.0 | 1% | |
-| decoder | 5 | 1.1 | | |
-| write_trip | 93 | 0.9 | | |
-| wordline_driver | 5 | 0.4 | | |
+| macro | 5 | 44.9 | 36% | 78.3 |
+| macro_100 | 5 | 31.1 | 25% | 57.0 |
+| disturb | 60 | 16.8 | 14% | 41.9 |
+| macro_schematic | 1 | 14.1 | 11% | 25.3 |
+| delay_line | 5 | 4.4 | 4% | 16.0 |
+| standby | 1 | 4.3 | 3% | 4.2 |
+| sense | 94 | 3.1 | 3% | 4.9 |
+| history | 5 | 2.6 | 2% | 3.4 |
+| trim | 5 | 0.9 | 1% | 2.0 |
+| decoder | 5 | 0.8 | 1% | 1.1 |
+| write_trip | 93 | 0.6 | | 0.9 |
+| wordline_driver | 5 | 0.3 | | 0.4 |
+| sleep_switch | 5 | 0.2 | | 6.8 |
+
+The macro decks are 86 of the 124 minutes, and nearly all of it is the evaluation of the PSP devices in the transient. A 0.5 ns maximum step in a copy of the macro deck at tt saved only 3% of its Newton iterations, so the step stays at 0.25 ns. `make sequences`, outside CI, takes about 80 CPU-minutes.
 
 ## Use
 

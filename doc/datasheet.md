@@ -19,7 +19,7 @@ A compute cycle (read or XOR) runs its windows from the rising edge while clk is
 
 dout is taken from the latches once they have settled after sense, and holds through idle and write cycles until the next compute's sense. One generator in the rows closes the latches' dout capture 1.3 to 1.7 ns after sense enable falls (history testbench, schematic, all five corners), and the pass gate's PMOS always shuts after its NMOS. It is not defined from power-up or wake until the end of the first read or XOR.
 
-The windows come from a current-starved delay line biased by ibias. The table gives its schematic figures, from the delay-line bench in the CI run of commit e0cc024 on 2026-12-21 (`signoff run signoff/novrix.toml`). The bench drives the replica drivers and the 16 columns' loads, and takes precharge at the columns. End of sense is at code 7. Each window reaches the cells one word-line driver delay later (about 245 ps at tt), through the word-line drivers for word lines and through replicas of them for sense, precharge and write-back.
+The windows come from a current-starved delay line biased by ibias. The table gives its schematic figures, from the delay-line bench in the CI run of commit 68f94b4 on 2026-12-21 (`signoff run signoff/novrix.toml`). The bench drives the replica drivers and the 16 columns' loads, and takes precharge at the columns. End of sense is at code 7. Each window reaches the cells one word-line driver delay later (about 245 ps at tt), through the word-line drivers for word lines and through replicas of them for sense, precharge and write-back.
 
 | Window | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -76,13 +76,13 @@ The search starts at code 3, steps toward the sign of the error and stops where 
 
 ## Energy
 
-Energy per cycle counts the charge drawn from vdd and the bias current times VDD over one 20 ns cycle. The macro_schematic bench reads each block from its own supply meter in the macro bench's eight-cycle sequence at tt, 50 MHz, trim code 2 (schematic with estimated wire loads, CI run of e0cc024). The specification allows 4 pJ per XOR cycle, and the figure is still over it.
+Energy per cycle counts the charge drawn from vdd and the bias current times VDD over one 20 ns cycle. The macro_schematic bench reads each block from its own supply meter in the macro bench's eight-cycle sequence at tt, 50 MHz, trim code 2 (schematic with estimated wire loads, CI run of 68f94b4). The specification allows 4 pJ per XOR cycle, and the figure is still over it.
 
 | Block | Worst XOR cycle (pJ) | Mean of four XOR cycles (pJ) |
 |---|---|---|
-| Bitlines and array | 0.92 | 0.64 |
+| Bitlines and array | 0.91 | 0.64 |
 | Column periphery: sense, latches, write drivers | 0.66 | 0.68 |
-| Rows: decoders, word-line drivers, replicas, dout capture, delay line, sleep switch | 2.11 | 1.99 |
+| Rows: decoders, word-line drivers, replicas, dout capture, delay line, sleep switch | 2.11 | 2.00 |
 | Sequencer | 0.62 | 0.61 |
 | Bias, 10 uA | 0.24 | 0.24 |
 | Total | 4.55 | 4.17 |

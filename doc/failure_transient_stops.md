@@ -46,7 +46,7 @@ With chgtol=1e-15 C and reltol=1e-3 the bound is set by the devices' own charge 
 | macro at ss_cold | | 0 errors, 997 s | 0 errors, 587 s | |
 | macro_100 at sf_cold | | 0 errors, 700 s | 0 errors, 462 s | |
 
-The seconds are CPU time of the ngspice run from the operating system for the changed copies, and ngspice's analysis time for the reltol=1e-4 runs of the CI run of e0cc024. bitline_at_wordline_b moved by 2 to 3 mV between the two settings, and every energy by under 0.01 pJ. The whole-macro decks (macro, macro_100, macro_schematic, the random sequences and standby) now run at reltol=1e-3 with chgtol=1e-15 C. The column and block decks keep the default, because none of them has stopped.
+The seconds are CPU time of the ngspice run from the operating system for the changed copies, and ngspice's analysis time for the reltol=1e-4 runs of the CI run of e0cc024. bitline_at_wordline_b moved by 2 to 3 mV between the two settings in these decks, and by up to 7.1 mV (macro_100 at fs_hot) over all ten macro and macro_100 decks of the CI runs of e0cc024 and 68f94b4, and every energy by under 0.01 pJ. The whole-macro decks (macro, macro_100, macro_schematic, the random sequences and standby) now run at reltol=1e-3 with chgtol=1e-15 C. The column and block decks keep the default, because none of them has stopped.
 
 So the stops came from the simulator's charge tolerance, which is scaled for larger devices than these, and not from a node of the circuit.
 
@@ -84,4 +84,4 @@ Both sequences hold an XOR that follows an XOR and reads followed by writes, the
 
 ## Open
 
-The standby deck and the two random sequences ran through at every corner on the present options, and the CI decks gave the same figures as at reltol=1e-4 within 3 mV of bitline and 0.01 pJ. The stops were traced to the simulator's tolerances and step limits rather than to a node of the circuit, so a sequence that none of these runs contains may still find a stop. A copy with both latches of every column held cleared by the sleep clamp had stopped at the same time as before at tt, so that change was not kept.
+The standby deck and the two random sequences ran through at every corner on the present options, and the CI decks gave the same bits as at reltol=1e-4, with the bitline at word line B within 7.1 mV and every energy within 0.01 pJ. The stops were traced to the simulator's tolerances and step limits rather than to a node of the circuit, so a sequence that none of these runs contains may still find a stop. A copy with both latches of every column held cleared by the sleep clamp had stopped at the same time as before at tt, so that change was not kept.
