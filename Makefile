@@ -7,7 +7,7 @@ NETLISTS := $(addprefix $(BUILD)/netlist/,$(addsuffix .spice,$(CELLS)))
 
 export XSCHEM_USER_LIBRARY_PATH := $(CURDIR)/cells
 
-.PHONY: all netlists test plots crossings decks sequences
+.PHONY: all netlists test plots crossings decks sequences layout
 all: netlists sequencer
 
 include rtl/sequencer.mk
@@ -19,6 +19,13 @@ $(BUILD)/netlist/%.spice: cells/%.sch cells/nfet.sym cells/pfet.sym
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o $(abspath $(@D)) $< </dev/null >$@.log 2>&1
 	@! grep -q "IS MISSING" $@ || { echo "$@: missing symbol"; rm -f $@; exit 1; }
 	@test -s $@
+
+# not part of all: the drawn cells are checked through layout/cells.toml, outside CI
+layout:
+	@mkdir -p $(BUILD)/layout
+	rm -f $(BUILD)/layout/*.gds
+	magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc layout/novrix_column.tcl </dev/null >$(BUILD)/layout/magic.log 2>&1
+	@test -s $(BUILD)/layout/novrix_bitcell.gds && test -s $(BUILD)/layout/novrix_bitcell_array.gds || { echo "layout: no GDS, see $(BUILD)/layout/magic.log"; exit 1; }
 
 test: all
 	python3 -m pytest -q tests
