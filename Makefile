@@ -7,7 +7,7 @@ NETLISTS := $(addprefix $(BUILD)/netlist/,$(addsuffix .spice,$(CELLS)))
 
 export XSCHEM_USER_LIBRARY_PATH := $(CURDIR)/cells
 
-.PHONY: all netlists test plots crossings decks sequences
+.PHONY: all netlists test plots crossings decks sequences layout
 all: netlists sequencer
 
 include rtl/sequencer.mk
@@ -25,6 +25,11 @@ test: all
 
 plots:
 	python3 doc/plots/trim_plot.py build/signoff/novrix/spec doc/trim.png
+
+layout: netlists
+	@mkdir -p $(BUILD)/layout
+	magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc layout/novrix_column.tcl </dev/null >$(BUILD)/layout/magic.log 2>&1
+	@test -s $(BUILD)/layout/novrix_sense.gds
 
 decks: benches/standby.sp
 

@@ -1,0 +1,203 @@
+set build [file normalize [file join [file dirname [info script]] .. build layout]]
+file mkdir $build
+
+proc um {value} {
+    return [format %.3fum $value]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+# the A half at x < 0 and its mirror image about the vertical axis
+proc mirrored {layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    rect $layer [expr {-$x2}] $y1 [expr {-$x1}] $y2
+}
+
+# as many 0.16 um cuts as the span holds at the minimum pitch, centred on a 5 nm grid
+proc cuts {type x1 y1 x2 y2} {
+    set pitch 0.34
+    set nx [expr {int(($x2 - $x1 + 0.18 + 1e-6) / $pitch)}]
+    set ny [expr {int(($y2 - $y1 + 0.18 + 1e-6) / $pitch)}]
+    set x0 [expr {round(200 * (($x1 + $x2) / 2 - ($nx - 1) * $pitch / 2 - 0.08)) / 200.0}]
+    set y0 [expr {round(200 * (($y1 + $y2) / 2 - ($ny - 1) * $pitch / 2 - 0.08)) / 200.0}]
+    for {set i 0} {$i < $nx} {incr i} {
+        for {set j 0} {$j < $ny} {incr j} {
+            set x [expr {$x0 + $i * $pitch}]
+            set y [expr {$y0 + $j * $pitch}]
+            rect $type $x $y [expr {$x + 0.16}] [expr {$y + 0.16}]
+        }
+    }
+}
+
+proc via {type x y} {
+    rect $type [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+proc pin {name layer x1 y1 x2 y2 index} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    label $name center $layer
+    port make $index
+}
+
+proc sense_pair {} {
+    set half 2.0
+    set top 10.91
+    set bitline 0.83
+
+    # wells
+    rect nwell -$half 0 $half 1.71
+    rect nwell -$half 5.09 $half 9.34
+
+    # clear inverter, horizontal current under a vertical se gate
+    rect pdiff -0.32 1.175 0.32 1.325
+    mirrored pdiff -0.62 1.10 -0.32 1.40
+    rect ndiff -0.62 2.02 0.62 2.62
+    rect poly -0.25 0.725 0.25 1.60
+    rect poly -0.065 1.60 0.065 2.80
+    rect pfet -0.25 1.175 0.25 1.325
+    rect nfet -0.065 2.02 0.065 2.62
+
+    # enable inverter, the same way round
+    rect pdiff -0.62 8.23 0.62 9.03
+    rect ndiff -0.62 9.65 0.62 10.05
+    rect poly -0.065 8.05 0.065 10.12
+    rect poly -0.15 10.12 0.15 10.42
+    rect pfet -0.065 8.23 0.065 9.03
+    rect nfet -0.065 9.65 0.065 10.05
+
+    # clear nmos pair
+    mirrored ndiff -0.98 3.91 -0.68 4.21
+    mirrored ndiff -0.905 4.21 -0.755 4.48
+    mirrored ndiff -0.98 4.48 -0.68 4.78
+    rect poly -1.085 4.28 1.085 4.41
+    rect poly -0.065 2.98 0.065 4.28
+    rect poly -0.15 2.98 0.15 3.28
+    mirrored nfet -0.905 4.28 -0.755 4.41
+
+    # firing and enable pmos, stacked on a shared xa diffusion
+    mirrored pdiff -1.33 5.40 -0.33 6.18
+    mirrored pdiff -1.43 6.18 -0.23 6.89
+    mirrored poly -1.88 5.74 -0.15 5.94
+    mirrored poly -1.88 5.69 -1.58 5.99
+    mirrored pfet -1.33 5.74 -0.33 5.94
+    rect poly -1.61 6.42 1.61 6.55
+    rect poly -0.065 6.55 0.065 7.57
+    rect poly -0.15 7.57 0.15 7.87
+    mirrored pfet -1.43 6.42 -0.23 6.55
+
+    # substrate and well ties
+    rect nsd -1.0 0.24 1.0 0.54
+    mirrored psd -1.9 3.40 -0.30 3.70
+    mirrored nsd -1.76 7.11 -0.30 7.41
+    rect psd -1.9 10.61 1.9 10.91
+
+    # rails
+    rect metal1 -$half 0.24 $half 0.54
+    rect metal1 -$half 3.40 $half 3.70
+    rect metal1 -$half 7.11 $half 7.41
+    rect metal1 -$half 10.61 $half 10.91
+
+    # inverter sources, outputs and se pads
+    rect metal1 -0.55 0.54 -0.39 1.38
+    rect metal1 -0.55 2.19 -0.39 3.40
+    rect metal1 0.39 1.12 0.55 3.21
+    rect metal1 -0.13 3.05 0.55 3.21
+    rect metal1 -0.55 7.41 -0.39 8.93
+    rect metal1 -0.55 9.72 -0.39 10.61
+    rect metal1 0.39 7.64 0.55 9.98
+    rect metal1 -0.13 7.64 0.55 7.8
+    rect metal1 -0.15 0.72 0.15 1.03
+    rect metal1 -0.15 10.115 0.15 10.425
+
+    # pair wiring: bitline rows, sa rows and down to the clears
+    mirrored metal1 -1.30 6.635 -0.36 6.845
+    mirrored metal1 -1.30 5.47 -0.36 5.63
+    mirrored metal1 -0.91 3.70 -0.75 4.19
+    mirrored metal1 -0.91 4.50 -0.75 5.47
+    mirrored metal1 -1.835 5.62 -1.625 6.06
+
+    # contacts
+    cuts nsc -0.93 0.31 0.93 0.47
+    cuts pdc -0.55 1.17 -0.39 1.33
+    cuts pdc 0.39 1.17 0.55 1.33
+    cuts ndc -0.55 2.09 -0.39 2.55
+    cuts ndc 0.39 2.09 0.55 2.55
+    cuts pc -0.08 0.795 0.08 0.955
+    cuts pc -0.08 3.05 0.08 3.21
+    cuts psc -1.83 3.47 -0.37 3.63
+    cuts psc 0.37 3.47 1.83 3.63
+    foreach x {-0.83 0.83} {
+        cuts ndc [expr {$x - 0.08}] 3.98 [expr {$x + 0.08}] 4.14
+        cuts ndc [expr {$x - 0.08}] 4.55 [expr {$x + 0.08}] 4.71
+    }
+    cuts pdc -1.26 5.47 -0.40 5.63
+    cuts pdc 0.40 5.47 1.26 5.63
+    cuts pdc -1.36 6.66 -0.30 6.82
+    cuts pdc 0.30 6.66 1.36 6.82
+    cuts pc -1.81 5.76 -1.65 5.92
+    cuts pc 1.65 5.76 1.81 5.92
+    cuts nsc -1.69 7.18 -0.37 7.34
+    cuts nsc 0.37 7.18 1.69 7.34
+    cuts pc -0.08 7.64 0.08 7.8
+    cuts pdc -0.55 8.3 -0.39 8.96
+    cuts pdc 0.39 8.3 0.55 8.96
+    cuts ndc -0.55 9.72 -0.39 9.98
+    cuts ndc 0.39 9.72 0.55 9.98
+    cuts pc -0.08 10.19 0.08 10.35
+    cuts psc -1.83 10.68 1.83 10.84
+
+    # bitlines and se on metal2; vss rails joined at both sides
+    mirrored metal2 -[expr {$bitline + 0.1}] 0 -[expr {$bitline - 0.1}] $top
+    rect metal2 -0.1 0.72 0.1 10.425
+    mirrored metal2 -1.40 3.40 -1.20 10.91
+    foreach x [list -$bitline $bitline] {
+        via via1 $x 6.74
+    }
+    via via1 0 0.875
+    via via1 0 10.27
+    foreach x {-1.30 1.30} {
+        via via1 $x 3.55
+        via via1 $x 10.76
+    }
+
+    # crossed firing gates
+    # each gate rises on metal2 and crosses to the far bitline on metal3; the two crossings are
+    # point images of each other about the pair's centre, because mirror images would short
+    rect metal2 -1.835 5.60 -1.625 6.30
+    rect metal2 1.625 5.38 1.835 6.08
+    via via1 -1.73 5.84
+    via via1 1.73 5.84
+    rect metal3 -1.88 5.95 [expr {$bitline + 0.15}] 6.15
+    rect metal3 -[expr {$bitline + 0.15}] 5.53 1.88 5.73
+    via via2 -1.73 6.05
+    via via2 $bitline 6.05
+    via via2 1.73 5.63
+    via via2 -$bitline 5.63
+
+    # ports
+    pin bl metal2 -[expr {$bitline + 0.1}] [expr {$top - 0.4}] -[expr {$bitline - 0.1}] $top 1
+    pin blb metal2 [expr {$bitline - 0.1}] [expr {$top - 0.4}] [expr {$bitline + 0.1}] $top 2
+    pin se metal2 -0.1 4.8 0.1 5.2 3
+    pin sa metal1 -0.91 4.8 -0.75 5.2 4
+    pin sb metal1 0.75 4.8 0.91 5.2 5
+    pin vdd metal1 -$half 7.11 $half 7.41 6
+    pin vddp metal1 -$half 0.24 $half 0.54 7
+    pin vss metal1 -$half 10.61 $half 10.91 8
+}
+
+proc write_cell {name body} {
+    global build
+    load $name -silent
+    $body
+    set here [pwd]
+    cd $build
+    save $name
+    gds write $name
+    cd $here
+}
+
+write_cell novrix_sense sense_pair
+quit -noprompt
