@@ -1,20 +1,196 @@
-# make layout runs this from the project root with the kit's magicrc
+# make layout runs this with the kit's magicrc
 
-proc paint_box {layer x1 y1 x2 y2} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
+set build [file normalize [file join [file dirname [info script]] .. build layout]]
+file mkdir $build
+
+# start from empty cells, since load would bring back an earlier run's labels
+file delete {*}[glob -nocomplain [file join $build *.mag]]
+
+proc um {value} {
+    return [format %.3fum $value]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
     paint $layer
 }
 
-# paints the box and its mirror image about the cell's vertical axis
-proc paint_pair {layer x1 y1 x2 y2} {
-    paint_box $layer $x1 $y1 $x2 $y2
-    paint_box $layer [expr {-$x2}] $y1 [expr {-$x1}] $y2
+# the A half at x < 0 and its mirror image about the vertical axis
+proc mirrored {layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    rect $layer [expr {-$x2}] $y1 [expr {-$x1}] $y2
 }
 
-proc port_label {name layer x1 y1 x2 y2 index} {
-    box values ${x1}um ${y1}um ${x2}um ${y2}um
-    label $name c $layer
+# as many 0.16 um cuts as the span holds at the minimum pitch, centred on a 5 nm grid
+proc cuts {type x1 y1 x2 y2} {
+    set pitch 0.34
+    set nx [expr {int(($x2 - $x1 + 0.18 + 1e-6) / $pitch)}]
+    set ny [expr {int(($y2 - $y1 + 0.18 + 1e-6) / $pitch)}]
+    set x0 [expr {round(200 * (($x1 + $x2) / 2 - ($nx - 1) * $pitch / 2 - 0.08)) / 200.0}]
+    set y0 [expr {round(200 * (($y1 + $y2) / 2 - ($ny - 1) * $pitch / 2 - 0.08)) / 200.0}]
+    for {set i 0} {$i < $nx} {incr i} {
+        for {set j 0} {$j < $ny} {incr j} {
+            set x [expr {$x0 + $i * $pitch}]
+            set y [expr {$y0 + $j * $pitch}]
+            rect $type $x $y [expr {$x + 0.16}] [expr {$y + 0.16}]
+        }
+    }
+}
+
+proc via {type x y} {
+    rect $type [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+proc pin {name layer x1 y1 x2 y2 index} {
+    box [um $x1] [um $y1] [um $x2] [um $y2]
+    label $name center $layer
     port make $index
+}
+
+proc sense_pair {} {
+    set half 2.0
+    set top 10.91
+    set bitline 0.83
+
+    # wells
+    rect nwell -$half 0 $half 1.71
+    rect nwell -$half 5.09 $half 9.34
+
+    # clear inverter, horizontal current under a vertical se gate
+    rect pdiff -0.32 1.175 0.32 1.325
+    mirrored pdiff -0.62 1.10 -0.32 1.40
+    rect ndiff -0.62 2.02 0.62 2.62
+    rect poly -0.25 0.725 0.25 1.60
+    rect poly -0.065 1.60 0.065 2.80
+    rect pfet -0.25 1.175 0.25 1.325
+    rect nfet -0.065 2.02 0.065 2.62
+
+    # enable inverter, the same way round
+    rect pdiff -0.62 8.23 0.62 9.03
+    rect ndiff -0.62 9.65 0.62 10.05
+    rect poly -0.065 8.05 0.065 10.12
+    rect poly -0.15 10.12 0.15 10.42
+    rect pfet -0.065 8.23 0.065 9.03
+    rect nfet -0.065 9.65 0.065 10.05
+
+    # clear nmos pair
+    mirrored ndiff -0.98 3.91 -0.68 4.21
+    mirrored ndiff -0.905 4.21 -0.755 4.48
+    mirrored ndiff -0.98 4.48 -0.68 4.78
+    rect poly -1.085 4.28 1.085 4.41
+    rect poly -0.065 2.98 0.065 4.28
+    rect poly -0.15 2.98 0.15 3.28
+    mirrored nfet -0.905 4.28 -0.755 4.41
+
+    # firing and enable pmos, stacked on a shared xa diffusion
+    mirrored pdiff -1.33 5.40 -0.33 6.18
+    mirrored pdiff -1.43 6.18 -0.23 6.89
+    mirrored poly -1.88 5.74 -0.15 5.94
+    mirrored poly -1.88 5.69 -1.58 5.99
+    mirrored pfet -1.33 5.74 -0.33 5.94
+    rect poly -1.61 6.42 1.61 6.55
+    rect poly -0.065 6.55 0.065 7.57
+    rect poly -0.15 7.57 0.15 7.87
+    mirrored pfet -1.43 6.42 -0.23 6.55
+
+    # substrate and well ties
+    rect nsd -1.0 0.24 1.0 0.54
+    mirrored psd -1.9 3.40 -0.30 3.70
+    mirrored nsd -1.76 7.11 -0.30 7.41
+    rect psd -1.9 10.61 1.9 10.91
+
+    # rails
+    rect metal1 -$half 0.24 $half 0.54
+    rect metal1 -$half 3.40 $half 3.70
+    rect metal1 -$half 7.11 $half 7.41
+    rect metal1 -$half 10.61 $half 10.91
+
+    # inverter sources, outputs and se pads
+    rect metal1 -0.55 0.54 -0.39 1.38
+    rect metal1 -0.55 2.19 -0.39 3.40
+    rect metal1 0.39 1.12 0.55 3.21
+    rect metal1 -0.13 3.05 0.55 3.21
+    rect metal1 -0.55 7.41 -0.39 8.93
+    rect metal1 -0.55 9.72 -0.39 10.61
+    rect metal1 0.39 7.64 0.55 9.98
+    rect metal1 -0.13 7.64 0.55 7.8
+    rect metal1 -0.15 0.72 0.15 1.03
+    rect metal1 -0.15 10.115 0.15 10.425
+
+    # pair wiring: bitline rows, sa rows and down to the clears
+    mirrored metal1 -1.30 6.635 -0.36 6.845
+    mirrored metal1 -1.30 5.47 -0.36 5.63
+    mirrored metal1 -0.91 3.70 -0.75 4.19
+    mirrored metal1 -0.91 4.50 -0.75 5.47
+    mirrored metal1 -1.835 5.62 -1.625 6.06
+
+    # contacts
+    cuts nsc -0.93 0.31 0.93 0.47
+    cuts pdc -0.55 1.17 -0.39 1.33
+    cuts pdc 0.39 1.17 0.55 1.33
+    cuts ndc -0.55 2.09 -0.39 2.55
+    cuts ndc 0.39 2.09 0.55 2.55
+    cuts pc -0.08 0.795 0.08 0.955
+    cuts pc -0.08 3.05 0.08 3.21
+    cuts psc -1.83 3.47 -0.37 3.63
+    cuts psc 0.37 3.47 1.83 3.63
+    foreach x {-0.83 0.83} {
+        cuts ndc [expr {$x - 0.08}] 3.98 [expr {$x + 0.08}] 4.14
+        cuts ndc [expr {$x - 0.08}] 4.55 [expr {$x + 0.08}] 4.71
+    }
+    cuts pdc -1.26 5.47 -0.40 5.63
+    cuts pdc 0.40 5.47 1.26 5.63
+    cuts pdc -1.36 6.66 -0.30 6.82
+    cuts pdc 0.30 6.66 1.36 6.82
+    cuts pc -1.81 5.76 -1.65 5.92
+    cuts pc 1.65 5.76 1.81 5.92
+    cuts nsc -1.69 7.18 -0.37 7.34
+    cuts nsc 0.37 7.18 1.69 7.34
+    cuts pc -0.08 7.64 0.08 7.8
+    cuts pdc -0.55 8.3 -0.39 8.96
+    cuts pdc 0.39 8.3 0.55 8.96
+    cuts ndc -0.55 9.72 -0.39 9.98
+    cuts ndc 0.39 9.72 0.55 9.98
+    cuts pc -0.08 10.19 0.08 10.35
+    cuts psc -1.83 10.68 1.83 10.84
+
+    # bitlines and se on metal2; vss rails joined at both sides
+    mirrored metal2 -[expr {$bitline + 0.1}] 0 -[expr {$bitline - 0.1}] $top
+    rect metal2 -0.1 0.72 0.1 10.425
+    mirrored metal2 -1.40 3.40 -1.20 10.91
+    foreach x [list -$bitline $bitline] {
+        via via1 $x 6.74
+    }
+    via via1 0 0.875
+    via via1 0 10.27
+    foreach x {-1.30 1.30} {
+        via via1 $x 3.55
+        via via1 $x 10.76
+    }
+
+    # crossed firing gates
+    # each gate rises on metal2 and crosses to the far bitline on metal3; the two crossings are
+    # point images of each other about the pair's centre, because mirror images would short
+    rect metal2 -1.835 5.60 -1.625 6.30
+    rect metal2 1.625 5.38 1.835 6.08
+    via via1 -1.73 5.84
+    via via1 1.73 5.84
+    rect metal3 -1.88 5.95 [expr {$bitline + 0.15}] 6.15
+    rect metal3 -[expr {$bitline + 0.15}] 5.53 1.88 5.73
+    via via2 -1.73 6.05
+    via via2 $bitline 6.05
+    via via2 1.73 5.63
+    via via2 -$bitline 5.63
+
+    # ports
+    pin bl metal2 -[expr {$bitline + 0.1}] [expr {$top - 0.4}] -[expr {$bitline - 0.1}] $top 1
+    pin blb metal2 [expr {$bitline - 0.1}] [expr {$top - 0.4}] [expr {$bitline + 0.1}] $top 2
+    pin se metal2 -0.1 4.8 0.1 5.2 3
+    pin sa metal1 -0.91 4.8 -0.75 5.2 4
+    pin sb metal1 0.75 4.8 0.91 5.2 5
+    pin vdd metal1 -$half 7.11 $half 7.41 6
+    pin vddp metal1 -$half 0.24 $half 0.54 7
+    pin vss metal1 -$half 10.61 $half 10.91 8
 }
 
 set bitcell_half_width 1.38
@@ -24,75 +200,73 @@ proc novrix_bitcell {} {
     global bitcell_half_width bitcell_height
     set w $bitcell_half_width
     set h $bitcell_height
-    load novrix_bitcell -silent
-
     # substrate tap and vss rail; the contacts sit 0.09 um in from the edge, so that they keep their spacing to the mirrored neighbour's
-    paint_box psd -$w 0 $w 0.32
-    paint_box psc [expr {0.07 - $w}] 0.09 [expr {$w - 0.07}] 0.25
-    paint_box metal1 -$w 0 $w 0.30
+    rect psd -$w 0 $w 0.32
+    rect psc [expr {0.07 - $w}] 0.09 [expr {$w - 0.07}] 0.25
+    rect metal1 -$w 0 $w 0.30
 
     # wordline rail and the access gates' contacts
-    paint_box metal1 -$w 0.52 $w 0.68
-    paint_pair poly 0.685 0.45 0.985 0.75
-    paint_pair pc 0.755 0.52 0.915 0.68
+    rect metal1 -$w 0.52 $w 0.68
+    mirrored poly 0.685 0.45 0.985 0.75
+    mirrored pc 0.755 0.52 0.915 0.68
 
     # vssa rail
-    paint_box metal1 -$w 0.86 $w 1.04
+    rect metal1 -$w 0.86 $w 1.04
 
     # nmos row: pull-downs share the vssa contact, the access devices take the bitline contacts
-    paint_box ndiff -0.70 1.20 0.70 1.50
-    paint_pair ndiff 0.70 1.20 0.97 1.40
-    paint_pair ndiff 0.97 1.20 1.27 1.50
-    paint_box ndc -0.08 1.27 0.08 1.43
-    paint_box metal1 -0.13 0.86 0.13 1.43
-    paint_pair ndc 0.47 1.27 0.63 1.43
-    paint_pair ndc 1.04 1.27 1.20 1.43
+    rect ndiff -0.70 1.20 0.70 1.50
+    mirrored ndiff 0.70 1.20 0.97 1.40
+    mirrored ndiff 0.97 1.20 1.27 1.50
+    rect ndc -0.08 1.27 0.08 1.43
+    rect metal1 -0.13 0.86 0.13 1.43
+    mirrored ndc 0.47 1.27 0.63 1.43
+    mirrored ndc 1.04 1.27 1.20 1.43
 
     # access gates, down to their wordline contacts
-    paint_pair poly 0.77 0.75 0.90 1.58
+    mirrored poly 0.77 0.75 0.90 1.58
 
     # inverter gates: 0.13 um over the nmos row, 0.2 um over the pmos row
-    paint_pair poly 0.19 1.02 0.32 2.24
-    paint_pair poly 0.19 2.24 0.39 3.40
+    mirrored poly 0.19 1.02 0.32 2.24
+    mirrored poly 0.19 2.24 0.39 3.40
 
     # pmos row in the n-well
-    paint_box nwell -$w 1.96 $w 4.34
-    paint_box pdiff -0.73 2.42 0.73 3.22
-    paint_box pdc -0.08 2.49 0.08 3.15
-    paint_pair pdc 0.50 2.49 0.66 3.15
+    rect nwell -$w 1.96 $w 4.34
+    rect pdiff -0.73 2.42 0.73 3.22
+    rect pdc -0.08 2.49 0.08 3.15
+    mirrored pdc 0.50 2.49 0.66 3.15
 
     # storage nodes q (left) and qb (right)
-    paint_pair metal1 0.47 1.22 0.66 3.20
+    mirrored metal1 0.47 1.22 0.66 3.20
 
     # cross-coupling: each gate is contacted near the axis and strapped to the far node
-    paint_box poly -0.30 1.57 0.00 1.87
-    paint_box pc -0.23 1.64 -0.07 1.80
-    paint_box metal1 -0.28 1.64 0.66 1.80
-    paint_box poly 0.00 2.05 0.30 2.35
-    paint_box pc 0.07 2.12 0.23 2.28
-    paint_box metal1 -0.66 2.12 0.28 2.28
+    rect poly -0.30 1.57 0.00 1.87
+    rect pc -0.23 1.64 -0.07 1.80
+    rect metal1 -0.28 1.64 0.66 1.80
+    rect poly 0.00 2.05 0.30 2.35
+    rect pc 0.07 2.12 0.23 2.28
+    rect metal1 -0.66 2.12 0.28 2.28
 
     # vdda rail, 0.22 um from the vdd rail, which is over 0.3 um wide once two cells share it
-    paint_box metal1 -0.13 2.49 0.13 3.38
-    paint_box metal1 -$w 3.38 $w 3.58
+    rect metal1 -0.13 2.49 0.13 3.38
+    rect metal1 -$w 3.38 $w 3.58
 
     # n-well tap and vdd rail; the tap stays 0.24 um inside the cell's sides, so that a lone cell keeps its well overlap
-    paint_box nsd [expr {0.24 - $w}] 3.78 [expr {$w - 0.24}] 4.10
-    paint_box nsc [expr {0.31 - $w}] 3.85 [expr {$w - 0.31}] 4.01
-    paint_box metal1 -$w 3.80 $w 4.10
+    rect nsd [expr {0.24 - $w}] 3.78 [expr {$w - 0.24}] 4.10
+    rect nsc [expr {0.31 - $w}] 3.85 [expr {$w - 0.31}] 4.01
+    rect metal1 -$w 3.80 $w 4.10
 
     # bitlines
-    paint_pair metal1 1.01 1.22 1.23 1.67
-    paint_pair via1 1.02 1.29 1.22 1.49
-    paint_pair metal2 1.02 0 1.22 $h
+    mirrored metal1 1.01 1.22 1.23 1.67
+    mirrored via1 1.02 1.29 1.22 1.49
+    mirrored metal2 1.02 0 1.22 $h
 
-    port_label bl metal2 -1.22 0 -1.02 $h 1
-    port_label blb metal2 1.02 0 1.22 $h 2
-    port_label wl metal1 -$w 0.52 $w 0.68 3
-    port_label vdda metal1 -$w 3.38 $w 3.58 4
-    port_label vdd metal1 -$w 3.80 $w 4.10 5
-    port_label vssa metal1 -$w 0.86 $w 1.04 6
-    port_label vss metal1 -$w 0 $w 0.30 7
+    pin bl metal2 -1.22 0 -1.02 $h 1
+    pin blb metal2 1.02 0 1.22 $h 2
+    pin wl metal1 -$w 0.52 $w 0.68 3
+    pin vdda metal1 -$w 3.38 $w 3.58 4
+    pin vdd metal1 -$w 3.80 $w 4.10 5
+    pin vssa metal1 -$w 0.86 $w 1.04 6
+    pin vss metal1 -$w 0 $w 0.30 7
 }
 
 # sixteen bitcells at the cell pitch, every other row upside down so that neighbours share their rails
@@ -100,8 +274,6 @@ proc novrix_bitcell_array {} {
     global bitcell_half_width bitcell_height
     set w $bitcell_half_width
     set h $bitcell_height
-    load novrix_bitcell_array -silent
-
     for {set row 0} {$row < 16} {incr row} {
         set bottom [expr {$row * $h}]
         if {$row % 2 == 0} {
@@ -111,38 +283,39 @@ proc novrix_bitcell_array {} {
             getcell novrix_bitcell child 0 0 parent 0 [expr {$bottom + $h}]um v
             set wordline [list [expr {$bottom + $h - 0.68}] [expr {$bottom + $h - 0.52}]]
         }
-        port_label wl$row metal1 -$w [lindex $wordline 0] $w [lindex $wordline 1] [expr {$row + 3}]
+        pin wl$row metal1 -$w [lindex $wordline 0] $w [lindex $wordline 1] [expr {$row + 3}]
     }
 
     # one label on each piece of every rail; the level above joins them
     set top [expr {16 * $h}]
-    port_label bl metal2 -1.22 0 -1.02 $top 1
-    port_label blb metal2 1.02 0 1.22 $top 2
+    pin bl metal2 -1.22 0 -1.02 $top 1
+    pin blb metal2 1.02 0 1.22 $top 2
     for {set pair 0} {$pair < 8} {incr pair} {
         set middle [expr {(2 * $pair + 1) * $h}]
         set lower [expr {2 * $pair * $h}]
         set upper [expr {(2 * $pair + 2) * $h}]
-        port_label vdda metal1 -$w [expr {$middle - 0.72}] $w [expr {$middle - 0.52}] 19
-        port_label vdda metal1 -$w [expr {$middle + 0.52}] $w [expr {$middle + 0.72}] 19
-        port_label vdd metal1 -$w [expr {$middle - 0.30}] $w [expr {$middle + 0.30}] 20
-        port_label vssa metal1 -$w [expr {$lower + 0.86}] $w [expr {$lower + 1.04}] 21
-        port_label vssa metal1 -$w [expr {$upper - 1.04}] $w [expr {$upper - 0.86}] 21
-        port_label vss metal1 -$w [expr {$lower}] $w [expr {$lower + 0.30}] 22
+        pin vdda metal1 -$w [expr {$middle - 0.72}] $w [expr {$middle - 0.52}] 19
+        pin vdda metal1 -$w [expr {$middle + 0.52}] $w [expr {$middle + 0.72}] 19
+        pin vdd metal1 -$w [expr {$middle - 0.30}] $w [expr {$middle + 0.30}] 20
+        pin vssa metal1 -$w [expr {$lower + 0.86}] $w [expr {$lower + 1.04}] 21
+        pin vssa metal1 -$w [expr {$upper - 1.04}] $w [expr {$upper - 0.86}] 21
+        pin vss metal1 -$w [expr {$lower}] $w [expr {$lower + 0.30}] 22
     }
-    port_label vss metal1 -$w [expr {$top - 0.30}] $w $top 22
+    pin vss metal1 -$w [expr {$top - 0.30}] $w $top 22
 }
 
-# start from empty cells, since load would bring back an earlier run's labels
-file mkdir build/layout
-cd build/layout
-file delete {*}[glob -nocomplain *.mag]
+proc write_cell {name body} {
+    global build
+    load $name -silent
+    $body
+    set here [pwd]
+    cd $build
+    save $name
+    gds write $name
+    cd $here
+}
 
-novrix_bitcell
-save novrix_bitcell
-gds write novrix_bitcell
-
-novrix_bitcell_array
-save novrix_bitcell_array
-gds write novrix_bitcell_array
-
+write_cell novrix_bitcell novrix_bitcell
+write_cell novrix_bitcell_array novrix_bitcell_array
+write_cell novrix_sense sense_pair
 quit -noprompt
