@@ -32,6 +32,7 @@ test: all
 
 plots:
 	python3 doc/plots/trim_plot.py build/signoff/novrix/spec doc/trim.png
+	python3 doc/plots/layout_plot.py build/layout doc/layout.png
 
 decks: benches/standby.sp
 

@@ -72,6 +72,20 @@ The planted fault (the sense pair gated by its own bitlines, tests/faults/sense_
 
 The dout capture lines close 1.28 to 1.68 ns after se falls over the five corners, and a latch takes 17 to 30 fJ a cycle at tt instead of 37 to 49 fJ, from copies of the history bench run by hand on the netlist of e0cc024 before the sense devices were lengthened. Outside CI, on commit 536300d, the standby deck ran once at every corner. It woke and ran its XOR right at all five, and gave 0.014 uA at tt, 0.0054 uA at sf_cold, 0.0006 uA at ss_cold and, with 4 us of sleep before its readings, 0.292 uA at fs_hot (datasheet, Standby and wake). `make sequences` ran two seeded random sequences of eight cycles on the macro deck at every corner, with no wrong bit and no stop (design note Whole-macro transient stops). Outside CI, each block's shortest bench was also run once at four crossings of process, supply, temperature and passives, on the netlist before the array supply was added. Two delay-line rows missed at ff, 1.08 V and 125 C (trim span 2.58, precharge window 0.589 ns), and every other row held (design note "Corner crossings").
 
+## Layout
+
+The column's layout is drawn by one Magic Tcl script, layout/novrix_column.tcl, which `make layout` runs into build/layout. It draws so far the bitcell, a column of 16 bitcells and the sense pair. None of it is in CI yet. Each passed the kit's KLayout DRC with zero errors and matched its schematic in LVS (`signoff run layout/cells.toml --only drc,lvs`, run once on commit 27e1dd2), the array against a 16-cell netlist in layout/.
+
+| Cell | Size (um) | Devices | Notes |
+|---|---|---|---|
+| novrix_bitcell | 2.76 by 4.10 at the pitch | 6 | halves mirrored about the cell's axis, bl and blb on metal2, rails shared by mirrored neighbours |
+| novrix_bitcell_array | 2.76 by 65.6 | 96 | vdda, vdd and vssa come in pieces that the column must strap |
+| novrix_sense | 4.00 by 10.94 | 10 | the firing and enable PMOS of each side side by side and mirrored; the crossed gates run on metal2 and metal3 |
+
+The sense pair is wider than the bitcell's pitch and its bitlines sit 1.66 um apart against the bitcell's 2.24 um, so the column's assembly must still reconcile them. The precharge, latch and write driver, the assembly, the extraction and the layout fault are not drawn yet (signoff/pending, drawn_column). doc/layout_novrix_bitcell.png and doc/layout_novrix_sense.png are drawn from the build by doc/plots/layout_plot.py (`make plots`).
+
+![bitcell](doc/layout_novrix_bitcell.png)
+
 ## Simulation time
 
 The whole run of `.ci/run` on a clean clone of 68f94b4 took 17.5 minutes of wall time on 8 cores (`nproc` 8) and 135 CPU-minutes (8,087 s user and 25 s system, from `time`), with no other simulation on the machine. On a 2-core machine that is about 68 minutes of simulation, within the 150 CPU-minutes that the budget allows before the column's extraction lands. The run of e0cc024 had taken 259 CPU-minutes.
