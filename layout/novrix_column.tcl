@@ -304,6 +304,81 @@ proc novrix_bitcell_array {} {
     pin vss metal1 -$w [expr {$top - 0.30}] $w $top 22
 }
 
+proc precharge {} {
+    set half 2.0
+    set top 14.50
+    set bitline 1.12
+
+    # one n-well for every device, tied to vdd along the bottom
+    rect nwell -$half 0 $half $top
+    rect nsd -1.76 0.24 1.76 0.54
+    cuts nsc -1.69 0.31 1.69 0.47
+    rect metal1 -$half 0.24 $half 0.54
+
+    # diode, its 10 um channel running up the axis
+    rect pdiff -0.15 0.75 0.15 1.05
+    rect pdiff -0.075 1.05 0.075 11.19
+    rect pdiff -0.15 11.19 0.15 11.49
+    rect poly -0.255 1.12 0.255 11.12
+    rect poly 0.15 10.73 0.45 11.03
+    rect pfet -0.075 1.12 0.075 11.12
+    cuts pdc -0.08 0.82 0.08 0.98
+    cuts pdc -0.08 11.26 0.08 11.42
+    cuts pc 0.22 10.80 0.38 10.96
+    rect metal1 -0.08 0.54 0.08 1.03
+    rect metal1 -0.16 11.23 0.43 11.45
+    rect metal1 0.22 10.75 0.38 11.45
+
+    # header fingers: vdd below, vdda between, and a vdd row shared with the pull-ups
+    rect pdiff -1.5 11.70 1.5 13.16
+    rect poly -1.68 12.04 1.68 12.24
+    rect poly -1.68 12.62 1.68 12.82
+    rect poly -1.87 12.04 -1.57 12.82
+    rect pfet -1.5 12.04 1.5 12.24
+    rect pfet -1.5 12.62 1.5 12.82
+    cuts pdc -1.43 11.77 1.43 11.93
+    cuts pdc -1.43 12.35 1.43 12.51
+    cuts pdc -1.43 12.93 1.43 13.09
+    cuts pc -1.80 12.35 -1.64 12.51
+    rect metal1 -1.32 11.77 1.96 11.93
+    rect metal1 -1.32 12.32 1.32 12.54
+    rect metal1 -1.32 12.93 1.96 13.09
+    rect metal1 -1.86 12.25 -1.58 12.61
+    rect metal1 1.70 0.24 1.96 13.09
+
+    # bitline pull-ups under one pre_n gate, the equaliser between their drains
+    mirrored pdiff -1.5 13.16 -0.7 13.83
+    rect pdiff -0.7 13.43 0.7 13.83
+    rect poly -1.68 13.23 1.68 13.36
+    rect poly -0.065 13.36 0.065 13.90
+    rect poly -0.15 13.90 0.15 14.20
+    mirrored pfet -1.5 13.23 -0.7 13.36
+    rect pfet -0.065 13.43 0.065 13.83
+    foreach x {-1.1 1.1} {
+        cuts pdc [expr {$x - 0.33}] 13.47 [expr {$x + 0.33}] 13.63
+    }
+    cuts pc -0.08 13.97 0.08 14.13
+    mirrored metal1 -1.40 13.44 -0.80 13.66
+    rect metal1 -0.16 13.89 0.16 14.21
+
+    # bitlines, and vdda up from the diode to the header
+    mirrored metal2 -[expr {$bitline + 0.1}] 0 -[expr {$bitline - 0.1}] $top
+    foreach x [list -$bitline $bitline] {
+        via via1 $x 13.55
+    }
+    rect metal2 -0.1 11.19 0.1 12.58
+    via via1 0 11.34
+    via via1 0 12.43
+
+    # ports
+    pin bl metal2 -[expr {$bitline + 0.1}] [expr {$top - 0.4}] -[expr {$bitline - 0.1}] $top 1
+    pin blb metal2 [expr {$bitline - 0.1}] [expr {$top - 0.4}] [expr {$bitline + 0.1}] $top 2
+    pin pre_n metal1 -0.16 13.89 0.16 14.21 3
+    pin clamp metal1 -1.86 12.25 -1.58 12.61 4
+    pin vdda metal1 -1.32 12.32 1.32 12.54 5
+    pin vdd metal1 -$half 0.24 $half 0.54 6
+}
+
 proc write_cell {name body} {
     global build
     load $name -silent
@@ -318,4 +393,5 @@ proc write_cell {name body} {
 write_cell novrix_bitcell novrix_bitcell
 write_cell novrix_bitcell_array novrix_bitcell_array
 write_cell novrix_sense sense_pair
+write_cell novrix_precharge precharge
 quit -noprompt
