@@ -379,6 +379,232 @@ proc precharge {} {
     pin vdd metal1 -$half 0.24 $half 0.54 6
 }
 
+proc write_driver {} {
+    set half 2.0
+    set top 14.30
+    set bitline 1.12
+
+    # bitline pull-downs
+    rect metal1 -$half 0.24 $half 0.54
+    mirrored ndiff -1.27 0.80 -0.46 1.80
+    mirrored nfet -0.93 0.80 -0.80 1.80
+    mirrored poly -0.93 0.62 -0.80 1.97
+    mirrored poly -0.93 1.97 -0.48 2.27
+    mirrored metal1 -1.225 0.82 -1.015 1.78
+    mirrored metal1 -0.69 0.54 -0.53 1.78
+    mirrored metal1 -0.735 1.975 -0.415 2.265
+    foreach side {-1 1} {
+        cuts ndc [expr {$side * 1.12 - 0.08}] 0.87 [expr {$side * 1.12 + 0.08}] 1.73
+        cuts ndc [expr {$side * 0.61 - 0.08}] 0.87 [expr {$side * 0.61 + 0.08}] 1.73
+        cuts pc [expr {$side * 0.63 - 0.08}] 2.04 [expr {$side * 0.63 + 0.08}] 2.20
+        via via1 [expr {$side * $bitline}] 1.30
+        via via1 [expr {$side * 0.63}] 2.12
+    }
+
+    # substrate tie
+    rect psd -1.9 2.60 1.9 2.90
+    cuts psc -1.83 2.67 1.83 2.83
+    rect metal1 -$half 2.60 $half 2.90
+
+    # gate drivers, wb_n outside
+    mirrored ndiff -1.69 3.25 -0.25 3.45
+    foreach x {-1.54 -0.97 -0.40} {
+        mirrored ndiff [expr {$x - 0.15}] 3.20 [expr {$x + 0.15}] 3.50
+        mirrored ndc [expr {$x - 0.08}] 3.27 [expr {$x + 0.08}] 3.43
+    }
+    mirrored pdiff -1.69 4.92 -0.25 5.72
+    foreach x {-1.255 -0.685} {
+        mirrored poly [expr {$x - 0.065}] 3.07 [expr {$x + 0.065}] 5.90
+        mirrored nfet [expr {$x - 0.065}] 3.25 [expr {$x + 0.065}] 3.45
+        mirrored pfet [expr {$x - 0.065}] 4.92 [expr {$x + 0.065}] 5.72
+    }
+    foreach x {-1.54 -0.40} {
+        foreach side {-1 1} {
+            set c [expr {$side * $x}]
+            cuts pdc [expr {$c - 0.08}] 4.99 [expr {$c + 0.08}] 5.65
+        }
+    }
+    mirrored metal1 -1.62 2.90 -1.46 3.48
+    mirrored metal1 -0.48 2.90 -0.32 3.48
+    mirrored metal1 -1.05 3.22 -0.89 4.345
+    mirrored metal1 -1.05 4.135 -0.32 4.345
+    mirrored metal1 -0.48 4.135 -0.32 5.70
+    mirrored metal1 -1.62 4.94 -1.46 6.07
+
+    # driver inputs
+    mirrored poly -0.75 3.66 -0.45 3.96
+    mirrored pc -0.68 3.73 -0.52 3.89
+    mirrored metal1 -0.68 3.68 -0.52 3.94
+    mirrored metal1 -0.68 3.705 -0.105 3.915
+    mirrored metal1 -0.315 3.665 -0.105 3.955
+    mirrored poly -1.405 4.48 -1.105 4.78
+    mirrored pc -1.335 4.55 -1.175 4.71
+    mirrored metal1 -1.745 4.525 -1.125 4.735
+    foreach side {-1 1} {
+        via via1 [expr {$side * 0.21}] 3.81
+        via via1 [expr {$side * 0.63}] 4.24
+        via via1 [expr {$side * 1.6}] 4.63
+    }
+    mirrored metal2 -0.735 1.975 -0.525 4.385
+
+    # vddp tie
+    rect nwell -$half 4.61 $half 7.63
+    rect nsd -1.76 6.07 1.76 6.37
+    cuts nsc -1.69 6.14 1.69 6.30
+    rect metal1 -$half 6.07 $half 6.37
+
+    # data and wb inverters
+    rect pdiff -0.435 6.72 0.435 7.02
+    rect ndiff -0.435 7.94 0.435 8.09
+    mirrored ndiff -0.435 7.94 -0.135 8.24
+    rect poly -0.065 6.54 0.065 8.27
+    rect pfet -0.065 6.72 0.065 7.02
+    rect nfet -0.065 7.94 0.065 8.09
+    mirrored pdc -0.365 6.79 -0.205 6.95
+    mirrored ndc -0.365 8.01 -0.205 8.17
+    rect metal1 -0.365 6.74 -0.205 8.22
+    rect metal1 -0.365 7.195 -0.105 7.485
+    rect metal1 0.205 6.37 0.365 7.00
+    rect metal1 0.205 7.96 0.365 8.60
+    rect poly -0.065 7.19 0.36 7.49
+    rect pc 0.13 7.26 0.29 7.42
+    rect metal1 0.105 7.195 0.425 7.485
+    via via1 -0.21 7.34
+    via via1 0.21 7.34
+
+    rect pdiff -1.505 6.72 -0.695 7.32
+    rect ndiff -1.505 7.94 -0.695 8.24
+    rect poly -1.165 6.54 -1.035 8.42
+    rect pfet -1.165 6.72 -1.035 7.32
+    rect nfet -1.165 7.94 -1.035 8.24
+    cuts pdc -1.435 6.79 -1.275 7.25
+    cuts pdc -0.925 6.79 -0.765 7.25
+    cuts ndc -1.435 8.01 -1.275 8.17
+    cuts ndc -0.925 8.01 -0.765 8.17
+    rect metal1 -1.435 6.74 -1.275 8.22
+    rect metal1 -1.745 7.495 -1.275 7.705
+    rect metal1 -0.925 6.37 -0.765 7.30
+    rect metal1 -0.925 7.96 -0.765 8.60
+    rect poly -1.13 7.47 -0.83 7.77
+    rect pc -1.06 7.54 -0.90 7.70
+    rect metal1 -1.06 7.49 -0.70 7.75
+    via via1 -1.6 7.60
+
+    # wb_n crossing on metal3
+    mirrored metal2 -1.705 4.485 -1.495 7.745
+    rect metal3 -1.745 7.10 1.745 7.30
+    via via2 -1.6 7.20
+    via via2 1.6 7.20
+
+    # data and data_n tracks
+    rect metal2 -0.315 3.665 -0.105 7.485
+    rect metal2 0.105 3.665 0.315 10.20
+
+    # vss tie
+    rect psd -1.9 8.60 1.9 8.90
+    cuts psc -1.83 8.67 1.83 8.83
+    rect metal1 -$half 8.60 $half 8.90
+
+    # data multiplexer
+    rect ndiff -1.23 9.26 1.23 9.41
+    foreach x {-1.08 0 1.08} {
+        rect ndiff [expr {$x - 0.15}] 9.11 [expr {$x + 0.15}] 9.41
+        rect ndc [expr {$x - 0.08}] 9.18 [expr {$x + 0.08}] 9.34
+    }
+    rect pdiff -1.23 10.80 1.23 11.10
+    foreach x {-1.08 -0.54 0 0.54 1.08} {
+        rect pdc [expr {$x - 0.08}] 10.87 [expr {$x + 0.08}] 11.03
+    }
+    foreach x {-0.795 -0.285 0.285 0.795} {
+        rect poly [expr {$x - 0.065}] 9.08 [expr {$x + 0.065}] 11.28
+        rect nfet [expr {$x - 0.065}] 9.26 [expr {$x + 0.065}] 9.41
+        rect pfet [expr {$x - 0.065}] 10.80 [expr {$x + 0.065}] 11.10
+    }
+    mirrored metal1 -1.16 8.90 -1.00 9.39
+    rect metal1 -0.08 9.13 0.08 10.16
+    rect metal1 -0.08 9.95 0.62 10.16
+    rect metal1 0.46 9.95 0.62 11.08
+    rect metal1 -1.16 10.46 0.08 10.62
+    rect metal1 -1.16 10.46 -1.00 11.08
+    rect metal1 -0.08 10.46 0.08 11.42
+    rect metal1 1.00 10.82 1.16 11.42
+    rect metal1 -0.08 11.26 1.16 11.42
+    rect metal1 -0.62 10.82 -0.46 11.60
+    rect poly -0.91 9.49 -0.61 9.79
+    rect pc -0.84 9.56 -0.68 9.72
+    rect metal1 -0.89 9.55 -0.47 9.77
+    rect poly -0.49 10.00 -0.19 10.30
+    rect pc -0.42 10.07 -0.26 10.23
+    rect metal1 -0.775 10.02 -0.26 10.28
+    rect poly 0.19 9.48 0.49 9.78
+    rect pc 0.26 9.55 0.42 9.71
+    rect metal1 0.26 9.50 0.775 9.76
+    rect poly 0.73 10.07 1.03 10.37
+    rect pc 0.80 10.14 0.96 10.30
+    rect metal1 0.80 10.09 1.22 10.35
+    via via1 -0.63 10.15
+    via via1 0.63 9.63
+    via via1 0.21 10.055
+
+    # vddp tie
+    rect nwell -$half 10.49 $half 12.86
+    rect nsd -1.76 11.60 1.76 11.90
+    cuts nsc -1.69 11.67 1.69 11.83
+    rect metal1 -$half 11.60 $half 11.90
+
+    # wsel inverter
+    rect pdiff -0.435 12.25 0.435 12.55
+    rect ndiff -0.435 13.25 0.435 13.40
+    mirrored ndiff -0.435 13.25 -0.135 13.55
+    rect poly -0.065 12.07 0.065 13.58
+    rect pfet -0.065 12.25 0.065 12.55
+    rect nfet -0.065 13.25 0.065 13.40
+    mirrored pdc -0.365 12.32 -0.205 12.48
+    mirrored ndc -0.365 13.32 -0.205 13.48
+    rect metal1 -0.365 11.90 -0.205 12.53
+    rect metal1 -0.365 13.27 -0.205 13.76
+    rect metal1 0.205 12.27 0.365 13.53
+    rect metal1 0.205 13.055 0.775 13.265
+    rect poly -0.26 12.67 0.04 12.97
+    rect pc -0.19 12.74 -0.03 12.90
+    rect metal1 -0.775 12.715 0.02 12.925
+    via via1 -0.63 12.82
+    via via1 0.63 13.16
+    rect metal2 -0.735 10.005 -0.525 12.965
+    rect metal2 0.525 9.485 0.735 13.305
+
+    # vss tie along the top
+    rect psd -1.9 13.76 1.9 14.06
+    cuts psc -1.83 13.83 1.83 13.99
+    rect metal1 -$half 13.76 $half 14.06
+
+    # bitlines
+    mirrored metal2 -[expr {$bitline + 0.1}] 0 -[expr {$bitline - 0.1}] $top
+
+    # the rails are joined on metal4; vddp drops in at x = 0.63 because the outer metal2 tracks carry wb_n there
+    foreach {x y} {-1.6 2.75 -1.6 8.75 -1.6 13.91 0.63 6.22 1.6 11.75} {
+        rect metal2 [expr {$x - 0.105}] [expr {$y - 0.345}] [expr {$x + 0.105}] [expr {$y + 0.345}]
+        rect metal3 [expr {$x - 0.105}] [expr {$y - 0.345}] [expr {$x + 0.105}] [expr {$y + 0.345}]
+        via via1 $x $y
+        via via2 $x $y
+        via via3 $x $y
+    }
+    rect metal4 -1.705 2.405 -1.495 14.255
+    rect metal4 1.495 6.115 1.705 12.095
+    rect metal4 0.485 6.115 1.705 6.325
+
+    # ports
+    pin xr metal1 0.80 10.09 1.22 10.35 1
+    pin din metal1 -0.89 9.55 -0.47 9.77 2
+    pin wsel metal1 -0.775 12.715 0.02 12.925 3
+    pin wb metal1 -1.06 7.49 -0.70 7.75 4
+    pin bl metal2 -[expr {$bitline + 0.1}] [expr {$top - 0.4}] -[expr {$bitline - 0.1}] $top 5
+    pin blb metal2 [expr {$bitline - 0.1}] [expr {$top - 0.4}] [expr {$bitline + 0.1}] $top 6
+    pin vddp metal1 -$half 6.07 $half 6.37 7
+    pin vssa metal1 -$half 0.24 $half 0.54 8
+    pin vss metal1 -$half 13.76 $half 14.06 9
+}
+
 proc write_cell {name body} {
     global build
     load $name -silent
@@ -394,4 +620,5 @@ write_cell novrix_bitcell novrix_bitcell
 write_cell novrix_bitcell_array novrix_bitcell_array
 write_cell novrix_sense sense_pair
 write_cell novrix_precharge precharge
+write_cell novrix_write_driver write_driver
 quit -noprompt
