@@ -377,6 +377,132 @@ proc precharge {} {
     pin clamp metal1 -1.86 12.25 -1.58 12.61 4
     pin vdda metal1 -1.32 12.32 1.32 12.54 5
     pin vdd metal1 -$half 0.24 $half 0.54 6
+proc novrix_latch {} {
+    set half 2.0
+    set top 5.79
+
+    # wells
+    rect nwell -$half 0 $half 1.55
+    rect nwell -$half 4.30 $half $top
+
+    # lower row pmos: q, vddp and state contacts about the output and feedback gates
+    mirrored pdiff -1.69 0.94 -0.88 1.24
+    mirrored pdiff -0.88 0.94 -0.61 1.09
+    mirrored pdiff -0.61 0.94 -0.31 1.24
+
+    # lower row nmos: vss on the axis, clear, feedback and output devices
+    rect ndiff -0.66 1.90 0.66 2.30
+    mirrored ndiff -0.93 1.90 -0.66 2.05
+    mirrored ndiff -1.23 1.90 -0.93 2.20
+    mirrored ndiff -1.50 1.90 -1.23 2.05
+    mirrored ndiff -1.80 1.90 -1.50 2.20
+
+    # lower row gates; the inverted state drives all four through one bar
+    mirrored poly -0.81 0.76 -0.68 1.34
+    mirrored poly -1.35 0.76 -1.22 1.34
+    mirrored poly -1.43 1.34 -0.68 1.64
+    mirrored poly -0.86 1.64 -0.73 2.23
+    mirrored poly -1.43 1.64 -1.30 2.23
+    mirrored poly -0.32 1.64 -0.19 2.48
+    rect poly -0.32 1.34 0.32 1.64
+
+    # upper row nmos: vss on the axis, feedback and set devices
+    rect ndiff -0.15 3.30 0.15 3.60
+    mirrored ndiff -0.65 3.30 -0.15 3.45
+    mirrored ndiff -1.46 3.30 -0.65 3.90
+
+    # upper row pmos: vddp on the axis, long feedback device
+    rect pdiff -0.15 4.70 0.15 5.00
+    mirrored pdiff -0.65 4.70 -0.15 4.85
+    mirrored pdiff -0.95 4.70 -0.65 5.00
+
+    # upper row gates: state, and the set input turned out to its contact
+    mirrored poly -0.435 3.12 -0.305 3.98
+    mirrored poly -0.52 3.98 -0.22 5.03
+    mirrored poly -1.12 3.12 -0.99 4.61
+    mirrored poly -1.40 4.48 -1.10 4.78
+
+    # substrate and well ties
+    rect nsd -1.76 0.24 1.76 0.54
+    rect psd -1.9 2.65 1.9 2.95
+    rect nsd -1.76 5.25 1.76 5.55
+
+    # rails
+    rect metal1 -$half 0.24 $half 0.54
+    rect metal1 -$half 2.65 $half 2.95
+    rect metal1 -$half 5.25 $half 5.55
+
+    # lower row wiring
+    mirrored metal1 -1.11 0.54 -0.95 1.22
+    mirrored metal1 -1.16 1.92 -1.00 2.65
+    rect metal1 -0.08 1.97 0.08 2.65
+    mirrored metal1 -0.59 0.96 -0.38 2.245
+    mirrored metal1 -0.59 1.955 -0.31 2.245
+    mirrored metal1 -1.83 0.96 -1.67 2.18
+    mirrored metal1 -1.83 0.96 -1.46 1.22
+    mirrored metal1 -1.83 1.92 -1.57 2.18
+    mirrored metal1 -1.395 1.405 -0.95 1.615
+    rect metal1 -0.105 1.27 0.105 1.71
+
+    # upper row wiring
+    rect metal1 -0.08 2.95 0.08 3.58
+    rect metal1 -0.08 4.72 0.08 5.25
+    mirrored metal1 -1.39 2.95 -1.23 3.58
+    mirrored metal1 -0.88 3.32 -0.72 4.98
+    mirrored metal1 -1.395 4.025 -0.72 4.235
+    mirrored metal1 -0.525 3.96 -0.24 4.30
+    mirrored metal1 -1.45 4.485 -1.10 4.775
+
+    # contacts
+    mirrored pdc -1.62 1.01 -1.46 1.17
+    mirrored pdc -1.11 1.01 -0.95 1.17
+    mirrored pdc -0.54 1.01 -0.38 1.17
+    rect ndc -0.08 2.02 0.08 2.18
+    mirrored ndc -0.59 2.02 -0.43 2.18
+    mirrored ndc -1.16 1.97 -1.00 2.13
+    mirrored ndc -1.73 1.97 -1.57 2.13
+    mirrored pc -1.16 1.41 -1.00 1.57
+    rect pc -0.08 1.41 0.08 1.57
+    rect ndc -0.08 3.37 0.08 3.53
+    mirrored ndc -0.88 3.37 -0.72 3.53
+    mirrored ndc -1.39 3.37 -1.23 3.53
+    rect pdc -0.08 4.77 0.08 4.93
+    mirrored pdc -0.88 4.77 -0.72 4.93
+    mirrored pc -0.45 4.05 -0.29 4.21
+    mirrored pc -1.33 4.55 -1.17 4.71
+    cuts nsc -1.69 0.31 1.69 0.47
+    cuts psc -1.83 2.72 1.83 2.88
+    cuts nsc -1.69 5.32 1.69 5.48
+
+    # state up, inverted state down and the set inputs out, on metal2 clear of the bitline straps
+    mirrored metal2 -0.515 1.955 -0.315 4.275
+    mirrored metal2 -1.35 1.365 -1.15 4.275
+    mirrored metal2 -1.35 4.485 -1.15 $top
+    mirrored metal2 -1.80 0.245 -1.60 5.545
+    rect metal2 -0.1 1.345 0.1 $top
+    foreach x {-0.415 0.415} {
+        via via1 $x 2.10
+        via via1 $x 4.13
+    }
+    foreach x {-1.25 1.25} {
+        via via1 $x 1.51
+        via via1 $x 4.13
+        via via1 $x 4.63
+    }
+    foreach x {-1.70 1.70} {
+        via via1 $x 0.39
+        via via1 $x 5.40
+    }
+    via via1 0 1.49
+
+    # ports
+    pin sa metal2 -1.35 [expr {$top - 0.4}] -1.15 $top 1
+    pin sb metal2 1.15 [expr {$top - 0.4}] 1.35 $top 2
+    pin clr metal2 -0.1 [expr {$top - 0.4}] 0.1 $top 3
+    pin and_q metal1 -1.83 1.3 -1.67 1.7 8
+    pin nor_q metal1 1.67 1.3 1.83 1.7 9
+    pin vddp metal1 -$half 5.25 $half 5.55 12
+    pin vss metal1 -$half 2.65 $half 2.95 13
 }
 
 proc write_cell {name body} {
@@ -394,4 +520,5 @@ write_cell novrix_bitcell novrix_bitcell
 write_cell novrix_bitcell_array novrix_bitcell_array
 write_cell novrix_sense sense_pair
 write_cell novrix_precharge precharge
+write_cell novrix_latch novrix_latch
 quit -noprompt
