@@ -377,12 +377,14 @@ proc precharge {} {
     pin clamp metal1 -1.86 12.25 -1.58 12.61 4
     pin vdda metal1 -1.32 12.32 1.32 12.54 5
     pin vdd metal1 -$half 0.24 $half 0.54 6
+}
+
 proc novrix_latch {} {
     set half 2.0
     set top 5.79
 
     # wells
-    rect nwell -$half 0 $half 1.55
+    rect nwell -$half -1.07 $half 1.55
     rect nwell -$half 4.30 $half $top
 
     # lower row pmos: q, vddp and state contacts about the output and feedback gates
@@ -440,6 +442,7 @@ proc novrix_latch {} {
     mirrored metal1 -0.59 1.955 -0.31 2.245
     mirrored metal1 -1.83 0.96 -1.67 2.18
     mirrored metal1 -1.83 0.96 -1.46 1.22
+    mirrored metal1 -1.83 0.945 -1.59 1.235
     mirrored metal1 -1.83 1.92 -1.57 2.18
     mirrored metal1 -1.395 1.405 -0.95 1.615
     rect metal1 -0.105 1.27 0.105 1.71
@@ -478,7 +481,7 @@ proc novrix_latch {} {
     mirrored metal2 -0.515 1.955 -0.315 4.275
     mirrored metal2 -1.35 1.365 -1.15 4.275
     mirrored metal2 -1.35 4.485 -1.15 $top
-    mirrored metal2 -1.80 0.245 -1.60 5.545
+    mirrored metal2 -1.80 -1.235 -1.60 1.235
     rect metal2 -0.1 1.345 0.1 $top
     foreach x {-0.415 0.415} {
         via via1 $x 2.10
@@ -490,10 +493,58 @@ proc novrix_latch {} {
         via via1 $x 4.63
     }
     foreach x {-1.70 1.70} {
-        via via1 $x 0.39
-        via via1 $x 5.40
+        via via1 $x 1.09
     }
     via via1 0 1.49
+
+    # supplies on metal3, since every metal2 track across the latch rows is taken
+    mirrored metal2 -1.80 2.225 -1.60 2.945
+    mirrored metal2 -1.80 4.825 -1.60 5.545
+    mirrored metal2 -1.35 0.245 -1.15 0.965
+    mirrored metal3 -1.80 -1.945 -1.60 2.595
+    mirrored metal3 -1.80 3.30 -1.15 3.50
+    mirrored metal3 -1.80 3.30 -1.60 5.20
+    mirrored metal3 -1.35 0.60 -1.15 3.50
+    mirrored metal2 -1.80 -2.265 -1.60 -1.545
+    foreach x {-1.70 1.70} {
+        via via1 $x 2.80
+        via via2 $x 2.45
+        via via1 $x 5.40
+        via via2 $x 5.05
+        via via1 $x -2.12
+        via via2 $x -1.80
+    }
+    foreach x {-1.25 1.25} {
+        via via1 $x 0.39
+        via via2 $x 0.75
+    }
+
+    # xr gate: nor of the two latch outputs
+    rect pdiff -0.69 -0.76 0.69 -0.16
+    rect ndiff -0.42 -1.57 0.42 -1.42
+    rect ndiff -0.15 -1.72 0.15 -1.42
+    mirrored ndiff -0.72 -1.72 -0.42 -1.42
+    mirrored poly -0.35 -1.75 -0.22 0.02
+    mirrored poly -0.80 -1.24 -0.22 -0.94
+    mirrored pc -0.73 -1.17 -0.57 -1.01
+    rect pdc -0.62 -0.54 -0.46 -0.38
+    rect pdc 0.46 -0.69 0.62 -0.53
+    rect ndc -0.08 -1.65 0.08 -1.49
+    mirrored ndc -0.65 -1.65 -0.49 -1.49
+    rect metal1 -0.62 -0.59 -0.46 0.24
+    rect metal1 0.31 -0.79 0.67 -0.49
+    rect metal1 -0.08 -0.72 0.67 -0.56
+    rect metal1 -0.08 -1.70 0.08 -0.56
+    mirrored metal1 -0.65 -1.97 -0.49 -1.44
+    mirrored metal1 -1.845 -1.195 -0.52 -0.985
+    foreach x {-1.70 1.70} {
+        via via1 $x -1.09
+    }
+
+    # vss rail below the xr gate
+    rect psd -1.9 -2.27 1.9 -1.97
+    rect metal1 -$half -2.27 $half -1.97
+    cuts psc -1.83 -2.20 1.83 -2.04
 
     # ports
     pin sa metal2 -1.35 [expr {$top - 0.4}] -1.15 $top 1
@@ -501,6 +552,7 @@ proc novrix_latch {} {
     pin clr metal2 -0.1 [expr {$top - 0.4}] 0.1 $top 3
     pin and_q metal1 -1.83 1.3 -1.67 1.7 8
     pin nor_q metal1 1.67 1.3 1.83 1.7 9
+    pin xr metal1 -0.08 -1.30 0.08 -0.90 10
     pin vddp metal1 -$half 5.25 $half 5.55 12
     pin vss metal1 -$half 2.65 $half 2.95 13
 }
