@@ -546,6 +546,98 @@ proc novrix_latch {} {
     rect metal1 -$half -2.27 $half -1.97
     cuts psc -1.83 -2.20 1.83 -2.04
 
+    # read multiplexer, gate order and_q, rd, rd_n, xr; the rd inverter's nmos shares its vss contact
+    rect ndiff -1.68 -3.65 0.66 -3.35
+    rect ndiff 0.66 -3.50 1.23 -3.35
+    rect ndiff 0.93 -3.65 1.23 -3.35
+    rect pdiff -1.68 -5.30 0.66 -4.70
+    rect pdiff 0.87 -5.00 1.68 -4.70
+    foreach x {-1.275 -0.765 -0.255 0.255} {
+        rect poly [expr {$x - 0.065}] -5.48 [expr {$x + 0.065}] -3.17
+    }
+    rect poly 0.73 -4.20 0.86 -2.45
+    rect poly 0.73 -4.20 1.34 -4.07
+    rect poly 1.21 -5.18 1.34 -4.07
+    foreach x {-1.53 -0.51 0.51 1.08} {
+        rect ndc [expr {$x - 0.08}] -3.58 [expr {$x + 0.08}] -3.42
+    }
+    foreach x {-1.53 -1.02 -0.51 0 0.51} {
+        rect pdc [expr {$x - 0.08}] -5.08 [expr {$x + 0.08}] -4.92
+    }
+    foreach x {1.02 1.53} {
+        rect pdc [expr {$x - 0.08}] -4.93 [expr {$x + 0.08}] -4.77
+    }
+
+    # gate contacts: and_q, rd and the inverter's rd above the nmos, rd_n and xr below the pmos
+    rect poly -1.34 -3.17 -1.21 -2.45
+    rect poly -1.40 -2.75 -1.10 -2.45
+    rect pc -1.33 -2.68 -1.17 -2.52
+    rect poly -0.83 -3.17 -0.70 -2.45
+    rect poly -0.915 -2.75 -0.615 -2.45
+    rect pc -0.845 -2.68 -0.685 -2.52
+    rect poly 0.645 -2.75 0.945 -2.45
+    rect pc 0.715 -2.68 0.875 -2.52
+    rect poly -0.405 -5.75 -0.105 -5.45
+    rect pc -0.335 -5.68 -0.175 -5.52
+    rect poly 0.105 -5.75 0.405 -5.45
+    rect pc 0.175 -5.68 0.335 -5.52
+
+    # multiplexer wiring; dmux_n hops over the pm1 link on metal2 at the axis
+    rect metal1 -1.61 -3.63 -1.45 -3.37
+    rect metal1 -1.77 -3.53 -1.45 -3.37
+    rect metal1 -1.77 -3.53 -1.61 -1.97
+    rect metal1 0.43 -3.63 0.59 -3.37
+    rect metal1 0.37 -3.53 0.59 -3.37
+    rect metal1 0.37 -3.53 0.53 -1.97
+    rect metal1 -0.59 -4.095 -0.43 -3.37
+    rect metal1 -0.59 -4.095 0.105 -3.805
+    rect metal1 -1.61 -4.48 0.59 -4.32
+    foreach x {-1.53 -0.51 0.51} {
+        rect metal1 [expr {$x - 0.08}] -5.13 [expr {$x + 0.08}] -4.32
+    }
+    rect metal1 -0.105 -5.145 0.105 -4.70
+    rect metal1 -1.10 -6.05 -0.94 -4.87
+    rect metal1 1.45 -6.05 1.61 -4.72
+    rect metal1 0.94 -4.98 1.21 -3.37
+    rect metal1 0.94 -4.245 1.355 -3.955
+    rect metal2 -0.1 -5.145 0.1 -3.805
+    via via1 0 -3.95
+    via via1 0 -5.0
+
+    # and_q down the outer track, xr down the inner one
+    rect metal1 -1.355 -1.235 -1.145 -0.945
+    rect metal2 -1.35 -2.745 -1.15 -0.945
+    rect metal1 -1.355 -2.76 -1.06 -2.45
+    via via1 -1.25 -1.09
+    via via1 -1.25 -2.60
+    rect metal2 0.315 -5.745 0.515 -0.495
+    rect metal1 0.175 -5.745 0.52 -5.455
+    via via1 0.415 -0.64
+    via via1 0.415 -5.60
+
+    # rd and rd_n to the multiplexer on metal3
+    rect metal1 -0.845 -2.745 -0.31 -2.455
+    rect metal1 0.715 -2.745 1.355 -2.455
+    rect metal1 -0.52 -5.745 -0.175 -5.455
+    foreach {x y} {-0.415 -2.60 1.25 -2.60 1.25 -4.10 -0.415 -5.60} {
+        rect metal2 [expr {$x - 0.1}] [expr {$y - 0.36}] [expr {$x + 0.1}] [expr {$y + 0.36}]
+        via via1 $x $y
+        via via2 $x $y
+    }
+    rect metal3 -0.515 -2.745 1.355 -2.455
+    rect metal3 -0.515 -5.745 1.355 -5.455
+    rect metal3 1.15 -5.745 1.35 -3.955
+
+    # vddp tie under the multiplexer
+    rect nwell -$half -6.59 $half -4.30
+    rect nsd -1.76 -6.35 1.76 -6.05
+    cuts nsc -1.69 -6.28 1.69 -6.12
+    rect metal1 -$half -6.35 $half -6.05
+    rect metal3 -1.35 -6.345 -1.15 0.60
+    rect metal2 -1.35 -6.56 -1.15 -5.84
+    via via1 -1.25 -6.20
+    via via2 -1.25 -6.20
+
     # ports
     pin sa metal2 -1.35 [expr {$top - 0.4}] -1.15 $top 1
     pin sb metal2 1.15 [expr {$top - 0.4}] 1.35 $top 2
@@ -553,6 +645,7 @@ proc novrix_latch {} {
     pin and_q metal1 -1.83 1.3 -1.67 1.7 8
     pin nor_q metal1 1.67 1.3 1.83 1.7 9
     pin xr metal1 -0.08 -1.30 0.08 -0.90 10
+    pin rd metal1 -0.845 -2.745 -0.52 -2.455 4
     pin vddp metal1 -$half 5.25 $half 5.55 12
     pin vss metal1 -$half 2.65 $half 2.95 13
 }
