@@ -638,6 +638,120 @@ proc novrix_latch {} {
     via via1 -1.25 -6.20
     via via2 -1.25 -6.20
 
+    # capture pass gate and clocked keeper on three straight gates: capture_n, hold, capture
+    rect nwell -$half -7.55 $half -6.59
+    rect pdiff -0.23 -7.22 0.58 -6.92
+    rect pdiff 0.58 -7.145 1.39 -6.995
+    rect pdiff 1.39 -7.22 1.69 -6.92
+    rect ndiff -0.26 -8.16 0.04 -7.86
+    rect ndiff 0.04 -8.085 0.85 -7.935
+    rect ndiff 0.85 -8.16 1.66 -7.86
+    foreach x {0.175 0.715 1.255} {
+        rect poly [expr {$x - 0.065}] -8.34 [expr {$x + 0.065}] -6.74
+    }
+    foreach x {-0.08 0.43 1.54} {
+        rect pdc [expr {$x - 0.08}] -7.15 [expr {$x + 0.08}] -6.99
+    }
+    foreach x {-0.11 1.00 1.51} {
+        rect ndc [expr {$x - 0.08}] -8.09 [expr {$x + 0.08}] -7.93
+    }
+
+    # hold gate contact above the pmos row, out to the left metal2 track
+    rect poly 0.565 -6.79 0.865 -6.49
+    rect pc 0.635 -6.72 0.795 -6.56
+    rect metal1 -0.56 -6.745 0.845 -6.535
+    via via1 -0.415 -6.64
+
+    # capture_n and capture contacts between the rows
+    rect poly -0.15 -7.69 0.24 -7.39
+    rect pc -0.08 -7.62 0.08 -7.46
+    rect metal1 -0.40 -7.67 0.08 -7.41
+    rect poly 1.105 -7.69 1.405 -7.39
+    rect pc 1.175 -7.62 1.335 -7.46
+    rect metal1 0.90 -7.67 1.335 -7.41
+
+    # keeper wiring: vddp up, vss down, hold_n onto the right metal2 track
+    rect metal1 1.46 -7.20 1.62 -6.35
+    rect metal1 -0.19 -8.51 -0.03 -7.88
+    rect metal1 0.35 -7.515 0.51 -6.94
+    rect metal1 0.31 -7.515 0.52 -7.225
+    rect metal1 0.27 -8.115 1.13 -7.905
+    rect metal2 0.315 -12.045 0.515 -7.225
+    via via1 0.415 -7.37
+    via via1 0.415 -8.01
+
+    # dmux_n from the axis track to the nmos side, over the bitline band on metal3
+    rect metal1 -0.21 -7.215 0.105 -6.925
+    rect metal2 -0.1 -7.215 0.1 -5.145
+    via via1 0 -7.07
+    via via2 0 -7.07
+    rect metal3 -0.145 -7.175 1.655 -6.965
+    rect metal2 1.405 -8.155 1.615 -6.925
+    via via2 1.51 -7.07
+    via via1 1.51 -8.01
+    rect metal1 1.405 -8.30 1.655 -7.865
+
+    # vss rail between the keeper and the output stage
+    rect psd -1.9 -8.81 1.9 -8.51
+    cuts psc -1.83 -8.74 1.83 -8.58
+    rect metal1 -$half -8.81 $half -8.51
+    rect metal3 -1.80 -8.805 -1.60 -1.945
+    rect metal2 -1.80 -9.03 -1.60 -8.29
+    via via1 -1.70 -8.66
+    via via2 -1.70 -8.66
+
+    # hold inverter and dout gate on three gates: hold_n, clamp, hold_n
+    rect ndiff -1.155 -9.46 -0.855 -9.16
+    rect ndiff -0.855 -9.31 -0.585 -9.16
+    rect ndiff -0.585 -9.46 0.055 -9.16
+    rect ndiff 0.055 -9.76 0.795 -9.16
+    rect nwell -$half -12.77 $half -10.07
+    rect pdiff -1.125 -10.69 -0.585 -10.39
+    rect pdiff -0.585 -11.59 0.795 -10.39
+    foreach x {-0.72 0.39} {
+        rect poly [expr {$x - 0.065}] -12.08 [expr {$x + 0.065}] -8.98
+    }
+    rect poly -0.185 -11.77 -0.055 -8.98
+    rect poly -0.785 -12.08 0.455 -11.95
+    foreach x {-1.005 -0.435 0.135 0.645} {
+        rect ndc [expr {$x - 0.08}] -9.39 [expr {$x + 0.08}] -9.23
+    }
+    rect pdc -1.055 -10.62 -0.895 -10.46
+    cuts pdc -0.515 -11.52 -0.355 -10.80
+    cuts pdc 0.565 -11.52 0.725 -10.46
+
+    # clamp contact between the rows, hold_n contact on the bar below the pmos row
+    rect poly -0.27 -10.32 0.03 -10.02
+    rect pc -0.20 -10.25 -0.04 -10.09
+    rect metal1 -0.45 -10.30 0.05 -10.04
+    rect poly 0.265 -12.05 0.565 -11.75
+    rect pc 0.335 -11.98 0.495 -11.82
+    rect metal1 0.10 -12.045 0.52 -11.755
+    via via1 0.415 -11.90
+
+    # output stage wiring
+    foreach x {-0.435 0.645} {
+        rect metal1 [expr {$x - 0.08}] -9.44 [expr {$x + 0.08}] -8.81
+    }
+    rect metal1 -1.085 -9.855 -0.925 -9.18
+    rect metal1 -1.085 -9.855 -0.27 -9.645
+    rect metal1 -1.055 -10.67 -0.895 -9.855
+    rect metal2 -0.515 -9.895 -0.315 -6.495
+    via via1 -0.415 -9.75
+    rect metal1 0.055 -9.83 0.215 -9.18
+    rect metal1 0.055 -9.83 0.725 -9.67
+    rect metal1 0.565 -11.57 0.725 -9.67
+    rect metal1 -0.515 -12.23 -0.355 -10.85
+
+    # final vddp rail
+    rect nsd -1.76 -12.53 1.76 -12.23
+    cuts nsc -1.69 -12.46 1.69 -12.30
+    rect metal1 -$half -12.53 $half -12.23
+    rect metal3 -1.35 -12.525 -1.15 -6.345
+    rect metal2 -1.35 -12.75 -1.15 -12.01
+    via via1 -1.25 -12.38
+    via via2 -1.25 -12.38
+
     # ports
     pin sa metal2 -1.35 [expr {$top - 0.4}] -1.15 $top 1
     pin sb metal2 1.15 [expr {$top - 0.4}] 1.35 $top 2
@@ -646,6 +760,10 @@ proc novrix_latch {} {
     pin nor_q metal1 1.67 1.3 1.83 1.7 9
     pin xr metal1 -0.08 -1.30 0.08 -0.90 10
     pin rd metal1 -0.845 -2.745 -0.52 -2.455 4
+    pin clamp metal1 -0.45 -10.30 0.05 -10.04 5
+    pin capture metal1 0.90 -7.67 1.335 -7.41 6
+    pin capture_n metal1 -0.40 -7.67 0.08 -7.41 7
+    pin dout metal1 0.565 -11.20 0.725 -10.80 11
     pin vddp metal1 -$half 5.25 $half 5.55 12
     pin vss metal1 -$half 2.65 $half 2.95 13
 }
