@@ -379,6 +379,395 @@ proc precharge {} {
     pin vdd metal1 -$half 0.24 $half 0.54 6
 }
 
+proc novrix_latch {} {
+    set half 2.0
+    set top 5.79
+
+    # wells
+    rect nwell -$half -1.07 $half 1.55
+    rect nwell -$half 4.30 $half $top
+
+    # lower row pmos: q, vddp and state contacts about the output and feedback gates
+    mirrored pdiff -1.69 0.94 -0.88 1.24
+    mirrored pdiff -0.88 0.94 -0.61 1.09
+    mirrored pdiff -0.61 0.94 -0.31 1.24
+
+    # lower row nmos: vss on the axis, clear, feedback and output devices
+    rect ndiff -0.66 1.90 0.66 2.30
+    mirrored ndiff -0.93 1.90 -0.66 2.05
+    mirrored ndiff -1.23 1.90 -0.93 2.20
+    mirrored ndiff -1.50 1.90 -1.23 2.05
+    mirrored ndiff -1.80 1.90 -1.50 2.20
+
+    # lower row gates; the inverted state drives all four through one bar
+    mirrored poly -0.81 0.76 -0.68 1.34
+    mirrored poly -1.35 0.76 -1.22 1.34
+    mirrored poly -1.43 1.34 -0.68 1.64
+    mirrored poly -0.86 1.64 -0.73 2.23
+    mirrored poly -1.43 1.64 -1.30 2.23
+    mirrored poly -0.32 1.64 -0.19 2.48
+    rect poly -0.32 1.34 0.32 1.64
+
+    # upper row nmos: vss on the axis, feedback and set devices
+    rect ndiff -0.15 3.30 0.15 3.60
+    mirrored ndiff -0.65 3.30 -0.15 3.45
+    mirrored ndiff -1.46 3.30 -0.65 3.90
+
+    # upper row pmos: vddp on the axis, long feedback device
+    rect pdiff -0.15 4.70 0.15 5.00
+    mirrored pdiff -0.65 4.70 -0.15 4.85
+    mirrored pdiff -0.95 4.70 -0.65 5.00
+
+    # upper row gates: state, and the set input turned out to its contact
+    mirrored poly -0.435 3.12 -0.305 3.98
+    mirrored poly -0.52 3.98 -0.22 5.03
+    mirrored poly -1.12 3.12 -0.99 4.61
+    mirrored poly -1.40 4.48 -1.10 4.78
+
+    # substrate and well ties
+    rect nsd -1.76 0.24 1.76 0.54
+    rect psd -1.9 2.65 1.9 2.95
+    rect nsd -1.76 5.25 1.76 5.55
+
+    # rails
+    rect metal1 -$half 0.24 $half 0.54
+    rect metal1 -$half 2.65 $half 2.95
+    rect metal1 -$half 5.25 $half 5.55
+
+    # lower row wiring
+    mirrored metal1 -1.11 0.54 -0.95 1.22
+    mirrored metal1 -1.16 1.92 -1.00 2.65
+    rect metal1 -0.08 1.97 0.08 2.65
+    mirrored metal1 -0.59 0.96 -0.38 2.245
+    mirrored metal1 -0.59 1.955 -0.31 2.245
+    mirrored metal1 -1.83 0.96 -1.67 2.18
+    mirrored metal1 -1.83 0.96 -1.46 1.22
+    mirrored metal1 -1.83 0.945 -1.59 1.235
+    mirrored metal1 -1.83 1.92 -1.57 2.18
+    mirrored metal1 -1.395 1.405 -0.95 1.615
+    rect metal1 -0.105 1.27 0.105 1.71
+
+    # upper row wiring
+    rect metal1 -0.08 2.95 0.08 3.58
+    rect metal1 -0.08 4.72 0.08 5.25
+    mirrored metal1 -1.39 2.95 -1.23 3.58
+    mirrored metal1 -0.88 3.32 -0.72 4.98
+    mirrored metal1 -1.395 4.025 -0.72 4.235
+    mirrored metal1 -0.525 3.96 -0.24 4.30
+    mirrored metal1 -1.45 4.485 -1.10 4.775
+
+    # contacts
+    mirrored pdc -1.62 1.01 -1.46 1.17
+    mirrored pdc -1.11 1.01 -0.95 1.17
+    mirrored pdc -0.54 1.01 -0.38 1.17
+    rect ndc -0.08 2.02 0.08 2.18
+    mirrored ndc -0.59 2.02 -0.43 2.18
+    mirrored ndc -1.16 1.97 -1.00 2.13
+    mirrored ndc -1.73 1.97 -1.57 2.13
+    mirrored pc -1.16 1.41 -1.00 1.57
+    rect pc -0.08 1.41 0.08 1.57
+    rect ndc -0.08 3.37 0.08 3.53
+    mirrored ndc -0.88 3.37 -0.72 3.53
+    mirrored ndc -1.39 3.37 -1.23 3.53
+    rect pdc -0.08 4.77 0.08 4.93
+    mirrored pdc -0.88 4.77 -0.72 4.93
+    mirrored pc -0.45 4.05 -0.29 4.21
+    mirrored pc -1.33 4.55 -1.17 4.71
+    cuts nsc -1.69 0.31 1.69 0.47
+    cuts psc -1.83 2.72 1.83 2.88
+    cuts nsc -1.69 5.32 1.69 5.48
+
+    # state up, inverted state down and the set inputs out, on metal2 clear of the bitline straps
+    mirrored metal2 -0.515 1.955 -0.315 4.275
+    mirrored metal2 -1.35 1.365 -1.15 4.275
+    mirrored metal2 -1.35 4.485 -1.15 $top
+    mirrored metal2 -1.80 -1.235 -1.60 1.235
+    rect metal2 -0.1 1.345 0.1 $top
+    foreach x {-0.415 0.415} {
+        via via1 $x 2.10
+        via via1 $x 4.13
+    }
+    foreach x {-1.25 1.25} {
+        via via1 $x 1.51
+        via via1 $x 4.13
+        via via1 $x 4.63
+    }
+    foreach x {-1.70 1.70} {
+        via via1 $x 1.09
+    }
+    via via1 0 1.49
+
+    # supplies on metal3, since every metal2 track across the latch rows is taken
+    mirrored metal2 -1.80 2.225 -1.60 2.945
+    mirrored metal2 -1.80 4.825 -1.60 5.545
+    mirrored metal2 -1.35 0.245 -1.15 0.965
+    mirrored metal3 -1.80 -1.945 -1.60 2.595
+    mirrored metal3 -1.80 3.30 -1.15 3.50
+    mirrored metal3 -1.80 3.30 -1.60 5.20
+    mirrored metal3 -1.35 0.60 -1.15 3.50
+    mirrored metal2 -1.80 -2.265 -1.60 -1.545
+    foreach x {-1.70 1.70} {
+        via via1 $x 2.80
+        via via2 $x 2.45
+        via via1 $x 5.40
+        via via2 $x 5.05
+        via via1 $x -2.12
+        via via2 $x -1.80
+    }
+    foreach x {-1.25 1.25} {
+        via via1 $x 0.39
+        via via2 $x 0.75
+    }
+
+    # xr gate: nor of the two latch outputs
+    rect pdiff -0.69 -0.76 0.69 -0.16
+    rect ndiff -0.42 -1.57 0.42 -1.42
+    rect ndiff -0.15 -1.72 0.15 -1.42
+    mirrored ndiff -0.72 -1.72 -0.42 -1.42
+    mirrored poly -0.35 -1.75 -0.22 0.02
+    mirrored poly -0.80 -1.24 -0.22 -0.94
+    mirrored pc -0.73 -1.17 -0.57 -1.01
+    rect pdc -0.62 -0.54 -0.46 -0.38
+    rect pdc 0.46 -0.69 0.62 -0.53
+    rect ndc -0.08 -1.65 0.08 -1.49
+    mirrored ndc -0.65 -1.65 -0.49 -1.49
+    rect metal1 -0.62 -0.59 -0.46 0.24
+    rect metal1 0.31 -0.79 0.67 -0.49
+    rect metal1 -0.08 -0.72 0.67 -0.56
+    rect metal1 -0.08 -1.70 0.08 -0.56
+    mirrored metal1 -0.65 -1.97 -0.49 -1.44
+    mirrored metal1 -1.845 -1.195 -0.52 -0.985
+    foreach x {-1.70 1.70} {
+        via via1 $x -1.09
+    }
+
+    # vss rail below the xr gate
+    rect psd -1.9 -2.27 1.9 -1.97
+    rect metal1 -$half -2.27 $half -1.97
+    cuts psc -1.83 -2.20 1.83 -2.04
+
+    # read multiplexer, gate order and_q, rd, rd_n, xr; the rd inverter's nmos shares its vss contact
+    rect ndiff -1.68 -3.65 0.66 -3.35
+    rect ndiff 0.66 -3.50 1.23 -3.35
+    rect ndiff 0.93 -3.65 1.23 -3.35
+    rect pdiff -1.68 -5.30 0.66 -4.70
+    rect pdiff 0.87 -5.00 1.68 -4.70
+    foreach x {-1.275 -0.765 -0.255 0.255} {
+        rect poly [expr {$x - 0.065}] -5.48 [expr {$x + 0.065}] -3.17
+    }
+    rect poly 0.73 -4.20 0.86 -2.45
+    rect poly 0.73 -4.20 1.34 -4.07
+    rect poly 1.21 -5.18 1.34 -4.07
+    foreach x {-1.53 -0.51 0.51 1.08} {
+        rect ndc [expr {$x - 0.08}] -3.58 [expr {$x + 0.08}] -3.42
+    }
+    foreach x {-1.53 -1.02 -0.51 0 0.51} {
+        rect pdc [expr {$x - 0.08}] -5.08 [expr {$x + 0.08}] -4.92
+    }
+    foreach x {1.02 1.53} {
+        rect pdc [expr {$x - 0.08}] -4.93 [expr {$x + 0.08}] -4.77
+    }
+
+    # gate contacts: and_q, rd and the inverter's rd above the nmos, rd_n and xr below the pmos
+    rect poly -1.34 -3.17 -1.21 -2.45
+    rect poly -1.40 -2.75 -1.10 -2.45
+    rect pc -1.33 -2.68 -1.17 -2.52
+    rect poly -0.83 -3.17 -0.70 -2.45
+    rect poly -0.915 -2.75 -0.615 -2.45
+    rect pc -0.845 -2.68 -0.685 -2.52
+    rect poly 0.645 -2.75 0.945 -2.45
+    rect pc 0.715 -2.68 0.875 -2.52
+    rect poly -0.405 -5.75 -0.105 -5.45
+    rect pc -0.335 -5.68 -0.175 -5.52
+    rect poly 0.105 -5.75 0.405 -5.45
+    rect pc 0.175 -5.68 0.335 -5.52
+
+    # multiplexer wiring; dmux_n hops over the pm1 link on metal2 at the axis
+    rect metal1 -1.61 -3.63 -1.45 -3.37
+    rect metal1 -1.77 -3.53 -1.45 -3.37
+    rect metal1 -1.77 -3.53 -1.61 -1.97
+    rect metal1 0.43 -3.63 0.59 -3.37
+    rect metal1 0.37 -3.53 0.59 -3.37
+    rect metal1 0.37 -3.53 0.53 -1.97
+    rect metal1 -0.59 -4.095 -0.43 -3.37
+    rect metal1 -0.59 -4.095 0.105 -3.805
+    rect metal1 -1.61 -4.48 0.59 -4.32
+    foreach x {-1.53 -0.51 0.51} {
+        rect metal1 [expr {$x - 0.08}] -5.13 [expr {$x + 0.08}] -4.32
+    }
+    rect metal1 -0.105 -5.145 0.105 -4.70
+    rect metal1 -1.10 -6.05 -0.94 -4.87
+    rect metal1 1.45 -6.05 1.61 -4.72
+    rect metal1 0.94 -4.98 1.21 -3.37
+    rect metal1 0.94 -4.245 1.355 -3.955
+    rect metal2 -0.1 -5.145 0.1 -3.805
+    via via1 0 -3.95
+    via via1 0 -5.0
+
+    # and_q down the outer track, xr down the inner one
+    rect metal1 -1.355 -1.235 -1.145 -0.945
+    rect metal2 -1.35 -2.745 -1.15 -0.945
+    rect metal1 -1.355 -2.76 -1.06 -2.45
+    via via1 -1.25 -1.09
+    via via1 -1.25 -2.60
+    rect metal2 0.315 -5.745 0.515 -0.495
+    rect metal1 0.175 -5.745 0.52 -5.455
+    via via1 0.415 -0.64
+    via via1 0.415 -5.60
+
+    # rd and rd_n to the multiplexer on metal3
+    rect metal1 -0.845 -2.745 -0.31 -2.455
+    rect metal1 0.715 -2.745 1.355 -2.455
+    rect metal1 -0.52 -5.745 -0.175 -5.455
+    foreach {x y} {-0.415 -2.60 1.25 -2.60 1.25 -4.10 -0.415 -5.60} {
+        rect metal2 [expr {$x - 0.1}] [expr {$y - 0.36}] [expr {$x + 0.1}] [expr {$y + 0.36}]
+        via via1 $x $y
+        via via2 $x $y
+    }
+    rect metal3 -0.515 -2.745 1.355 -2.455
+    rect metal3 -0.515 -5.745 1.355 -5.455
+    rect metal3 1.15 -5.745 1.35 -3.955
+
+    # vddp tie under the multiplexer
+    rect nwell -$half -6.59 $half -4.30
+    rect nsd -1.76 -6.35 1.76 -6.05
+    cuts nsc -1.69 -6.28 1.69 -6.12
+    rect metal1 -$half -6.35 $half -6.05
+    rect metal3 -1.35 -6.345 -1.15 0.60
+    rect metal2 -1.35 -6.56 -1.15 -5.84
+    via via1 -1.25 -6.20
+    via via2 -1.25 -6.20
+
+    # capture pass gate and clocked keeper on three straight gates: capture_n, hold, capture
+    rect nwell -$half -7.55 $half -6.59
+    rect pdiff -0.23 -7.22 0.58 -6.92
+    rect pdiff 0.58 -7.145 1.39 -6.995
+    rect pdiff 1.39 -7.22 1.69 -6.92
+    rect ndiff -0.26 -8.16 0.04 -7.86
+    rect ndiff 0.04 -8.085 0.85 -7.935
+    rect ndiff 0.85 -8.16 1.66 -7.86
+    foreach x {0.175 0.715 1.255} {
+        rect poly [expr {$x - 0.065}] -8.34 [expr {$x + 0.065}] -6.74
+    }
+    foreach x {-0.08 0.43 1.54} {
+        rect pdc [expr {$x - 0.08}] -7.15 [expr {$x + 0.08}] -6.99
+    }
+    foreach x {-0.11 1.00 1.51} {
+        rect ndc [expr {$x - 0.08}] -8.09 [expr {$x + 0.08}] -7.93
+    }
+
+    # hold gate contact above the pmos row, out to the left metal2 track
+    rect poly 0.565 -6.79 0.865 -6.49
+    rect pc 0.635 -6.72 0.795 -6.56
+    rect metal1 -0.56 -6.745 0.845 -6.535
+    via via1 -0.415 -6.64
+
+    # capture_n and capture contacts between the rows
+    rect poly -0.15 -7.69 0.24 -7.39
+    rect pc -0.08 -7.62 0.08 -7.46
+    rect metal1 -0.40 -7.67 0.08 -7.41
+    rect poly 1.105 -7.69 1.405 -7.39
+    rect pc 1.175 -7.62 1.335 -7.46
+    rect metal1 0.90 -7.67 1.335 -7.41
+
+    # keeper wiring: vddp up, vss down, hold_n onto the right metal2 track
+    rect metal1 1.46 -7.20 1.62 -6.35
+    rect metal1 -0.19 -8.51 -0.03 -7.88
+    rect metal1 0.35 -7.515 0.51 -6.94
+    rect metal1 0.31 -7.515 0.52 -7.225
+    rect metal1 0.27 -8.115 1.13 -7.905
+    rect metal2 0.315 -12.045 0.515 -7.225
+    via via1 0.415 -7.37
+    via via1 0.415 -8.01
+
+    # dmux_n from the axis track to the nmos side, over the bitline band on metal3
+    rect metal1 -0.21 -7.215 0.105 -6.925
+    rect metal2 -0.1 -7.215 0.1 -5.145
+    via via1 0 -7.07
+    via via2 0 -7.07
+    rect metal3 -0.145 -7.175 1.655 -6.965
+    rect metal2 1.405 -8.155 1.615 -6.925
+    via via2 1.51 -7.07
+    via via1 1.51 -8.01
+    rect metal1 1.405 -8.30 1.655 -7.865
+
+    # vss rail between the keeper and the output stage
+    rect psd -1.9 -8.81 1.9 -8.51
+    cuts psc -1.83 -8.74 1.83 -8.58
+    rect metal1 -$half -8.81 $half -8.51
+    rect metal3 -1.80 -8.805 -1.60 -1.945
+    rect metal2 -1.80 -9.03 -1.60 -8.29
+    via via1 -1.70 -8.66
+    via via2 -1.70 -8.66
+
+    # hold inverter and dout gate on three gates: hold_n, clamp, hold_n
+    rect ndiff -1.155 -9.46 -0.855 -9.16
+    rect ndiff -0.855 -9.31 -0.585 -9.16
+    rect ndiff -0.585 -9.46 0.055 -9.16
+    rect ndiff 0.055 -9.76 0.795 -9.16
+    rect nwell -$half -12.77 $half -10.07
+    rect pdiff -1.125 -10.69 -0.585 -10.39
+    rect pdiff -0.585 -11.59 0.795 -10.39
+    foreach x {-0.72 0.39} {
+        rect poly [expr {$x - 0.065}] -12.08 [expr {$x + 0.065}] -8.98
+    }
+    rect poly -0.185 -11.77 -0.055 -8.98
+    rect poly -0.785 -12.08 0.455 -11.95
+    foreach x {-1.005 -0.435 0.135 0.645} {
+        rect ndc [expr {$x - 0.08}] -9.39 [expr {$x + 0.08}] -9.23
+    }
+    rect pdc -1.055 -10.62 -0.895 -10.46
+    cuts pdc -0.515 -11.52 -0.355 -10.80
+    cuts pdc 0.565 -11.52 0.725 -10.46
+
+    # clamp contact between the rows, hold_n contact on the bar below the pmos row
+    rect poly -0.27 -10.32 0.03 -10.02
+    rect pc -0.20 -10.25 -0.04 -10.09
+    rect metal1 -0.45 -10.30 0.05 -10.04
+    rect poly 0.265 -12.05 0.565 -11.75
+    rect pc 0.335 -11.98 0.495 -11.82
+    rect metal1 0.10 -12.045 0.52 -11.755
+    via via1 0.415 -11.90
+
+    # output stage wiring
+    foreach x {-0.435 0.645} {
+        rect metal1 [expr {$x - 0.08}] -9.44 [expr {$x + 0.08}] -8.81
+    }
+    rect metal1 -1.085 -9.855 -0.925 -9.18
+    rect metal1 -1.085 -9.855 -0.27 -9.645
+    rect metal1 -1.055 -10.67 -0.895 -9.855
+    rect metal2 -0.515 -9.895 -0.315 -6.495
+    via via1 -0.415 -9.75
+    rect metal1 0.055 -9.83 0.215 -9.18
+    rect metal1 0.055 -9.83 0.725 -9.67
+    rect metal1 0.565 -11.57 0.725 -9.67
+    rect metal1 -0.515 -12.23 -0.355 -10.85
+
+    # final vddp rail
+    rect nsd -1.76 -12.53 1.76 -12.23
+    cuts nsc -1.69 -12.46 1.69 -12.30
+    rect metal1 -$half -12.53 $half -12.23
+    rect metal3 -1.35 -12.525 -1.15 -6.345
+    rect metal2 -1.35 -12.75 -1.15 -12.01
+    via via1 -1.25 -12.38
+    via via2 -1.25 -12.38
+
+    # ports
+    pin sa metal2 -1.35 [expr {$top - 0.4}] -1.15 $top 1
+    pin sb metal2 1.15 [expr {$top - 0.4}] 1.35 $top 2
+    pin clr metal2 -0.1 [expr {$top - 0.4}] 0.1 $top 3
+    pin and_q metal1 -1.83 1.3 -1.67 1.7 8
+    pin nor_q metal1 1.67 1.3 1.83 1.7 9
+    pin xr metal1 -0.08 -1.30 0.08 -0.90 10
+    pin rd metal1 -0.845 -2.745 -0.52 -2.455 4
+    pin clamp metal1 -0.45 -10.30 0.05 -10.04 5
+    pin capture metal1 0.90 -7.67 1.335 -7.41 6
+    pin capture_n metal1 -0.40 -7.67 0.08 -7.41 7
+    pin dout metal1 0.565 -11.20 0.725 -10.80 11
+    pin vddp metal1 -$half 5.25 $half 5.55 12
+    pin vss metal1 -$half 2.65 $half 2.95 13
+}
+
 proc write_driver {} {
     set half 2.0
     set top 14.30
@@ -620,5 +1009,6 @@ write_cell novrix_bitcell novrix_bitcell
 write_cell novrix_bitcell_array novrix_bitcell_array
 write_cell novrix_sense sense_pair
 write_cell novrix_precharge precharge
+write_cell novrix_latch novrix_latch
 write_cell novrix_write_driver write_driver
 quit -noprompt
