@@ -25,7 +25,7 @@ layout:
 	@mkdir -p $(BUILD)/layout
 	rm -f $(BUILD)/layout/*.gds
 	magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc layout/novrix_column.tcl </dev/null >$(BUILD)/layout/magic.log 2>&1
-	@for cell in novrix_bitcell novrix_bitcell_array novrix_sense novrix_precharge novrix_latch novrix_write_driver; do test -s $(BUILD)/layout/$$cell.gds || { echo "layout: no $$cell.gds, see $(BUILD)/layout/magic.log"; exit 1; }; done
+	@for cell in novrix_bitcell novrix_bitcell_array novrix_sense novrix_precharge novrix_latch novrix_write_driver novrix_column; do test -s $(BUILD)/layout/$$cell.gds || { echo "layout: no $$cell.gds, see $(BUILD)/layout/magic.log"; exit 1; }; done
 
 test: all
 	python3 -m pytest -q tests

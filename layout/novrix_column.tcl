@@ -994,6 +994,198 @@ proc write_driver {} {
     pin vss metal1 -$half 13.76 $half 14.06 9
 }
 
+# the periphery stacked under the array on one axis: write driver at the bottom, then latch, sense pair and precharge
+proc novrix_column {} {
+    global bitcell_height
+    set h $bitcell_height
+
+    # the 0.31 um gaps keep the precharge's n-well off the substrate taps above and below it
+    set driver 0.0
+    set latch [expr {14.30 + 0.20 + 12.77}]
+    set sense [expr {$latch + 5.79}]
+    set precharge [expr {$sense + 10.91 + 0.31}]
+    set array [expr {$precharge + 14.50 + 0.31}]
+    set low [expr {$latch - 12.77}]
+    set high [expr {$sense + 10.91}]
+    set top [expr {$array + 16 * $h}]
+
+    getcell novrix_write_driver child 0 0 parent 0 [um $driver] 0
+    getcell novrix_latch child 0 0 parent 0 [um $latch] 0
+    getcell novrix_sense child 0 0 parent 0 [um $sense] 0
+    getcell novrix_precharge child 0 0 parent 0 [um $precharge] 0
+    getcell novrix_bitcell_array child 0 0 parent 0 [um $array] 0
+
+    # bitlines: straps through the latch, jogs to the sense pair's pitch and back
+    mirrored metal2 -0.93 [expr {$low - 0.40}] -0.73 $sense
+    mirrored metal2 -1.22 [expr {$low - 0.40}] -0.73 [expr {$low - 0.20}]
+    mirrored metal2 -0.93 [expr {$high - 0.10}] -0.73 [expr {$high + 0.41}]
+    mirrored metal2 -1.22 [expr {$high + 0.21}] -0.73 [expr {$high + 0.41}]
+    mirrored metal2 -1.22 [expr {$array - 0.31}] -1.02 $array
+
+    # vddp rails of the sense pair and latch merged across the abutment
+    rect metal1 -2.0 [expr {$sense - 0.54}] 2.0 [expr {$sense + 0.54}]
+
+    # sa and sb down beside se, then over the straps on metal3 to the latch inputs
+    mirrored metal1 -0.52 [expr {$sense + 5.15}] -0.31 [expr {$sense + 5.63}]
+    mirrored metal2 -0.52 [expr {$sense - 0.345}] -0.31 [expr {$sense + 5.445}]
+    mirrored metal3 -1.395 [expr {$sense - 0.305}] -0.27 [expr {$sense - 0.095}]
+    foreach x {-0.415 0.415} {
+        via via1 $x [expr {$sense + 5.30}]
+        via via2 $x [expr {$sense - 0.20}]
+    }
+    foreach x {-1.25 1.25} {
+        via via2 $x [expr {$sense - 0.20}]
+    }
+
+    # array taps: vss and vssa up to metal4, vdda and vdd up to metal3
+    set rails [list [expr {$array + 0.15}] [expr {$top - 0.15}]]
+    for {set pair 1} {$pair < 8} {incr pair} {
+        lappend rails [expr {$array + 2 * $pair * $h}]
+    }
+    foreach y $rails {
+        set upper [expr {min($y + 0.345, $top)}]
+        rect metal2 -0.315 [expr {$upper - 0.69}] -0.105 $upper
+        rect metal3 -0.315 [expr {$upper - 0.69}] -0.105 $upper
+        via via1 -0.21 $y
+        via via2 -0.21 $y
+        via via3 -0.21 $y
+    }
+    for {set pair 0} {$pair < 8} {incr pair} {
+        set bottom [expr {$array + 2 * $pair * $h}]
+        set y [expr {$bottom + $h}]
+        rect metal2 0.525 [expr {$y - 0.345}] 0.735 [expr {$y + 0.345}]
+        via via1 0.63 $y
+        via via2 0.63 $y
+        foreach y [list [expr {$bottom + 3.43}] [expr {$bottom + 2 * $h - 3.43}]] {
+            rect metal2 -0.775 [expr {$y - 0.105}] 0.145 [expr {$y + 0.105}]
+            via via1 0 $y
+            via via2 -0.63 $y
+        }
+        foreach y [list [expr {$bottom + 1.05}] [expr {$bottom + 2 * $h - 1.05}]] {
+            rect metal2 -0.145 [expr {$y - 0.105}] 0.545 [expr {$y + 0.105}]
+            rect metal3 0.105 [expr {$y - 0.345}] 0.315 [expr {$y + 0.345}]
+            via via1 0 $y
+            via via2 0.21 $y
+            via via3 0.21 $y
+        }
+    }
+
+    # vdda down to the precharge's header rail
+    set y [expr {$precharge + 12.43}]
+    rect metal2 -0.735 [expr {$y - 0.345}] -0.525 [expr {$y + 0.345}]
+    via via1 -0.63 $y
+    via via2 -0.63 $y
+    rect metal3 -0.735 [expr {$y - 0.345}] -0.525 [expr {$top - 3.285}]
+
+    # vdd down the right side to the precharge and sense pair rails
+    set turn [expr {$precharge + 6.0}]
+    set tap [expr {$sense + 7.26}]
+    rect metal3 0.525 [expr {$turn - 0.105}] 0.735 [expr {$top - 3.755}]
+    rect metal3 0.525 [expr {$turn - 0.105}] 1.935 [expr {$turn + 0.105}]
+    rect metal3 1.725 [expr {$tap - 0.345}] 1.935 [expr {$turn + 0.345}]
+    foreach y [list $turn $tap] {
+        rect metal2 1.725 [expr {$y - 0.345}] 1.935 [expr {$y + 0.345}]
+        via via1 1.83 $y
+        via via2 1.83 $y
+    }
+
+    # vss: metal4 from the array to the left spine, tapped at the sense pair's strap and the latch's metal3
+    set turn [expr {$precharge + 10.0}]
+    rect metal4 -0.315 [expr {$turn - 0.105}] -0.105 $top
+    rect metal4 -1.705 [expr {$turn - 0.105}] -0.105 [expr {$turn + 0.105}]
+    rect metal4 -1.705 14.0 -1.495 [expr {$turn + 0.105}]
+    set y [expr {$sense + 9.0}]
+    rect metal3 -1.405 [expr {$y - 0.345}] -1.195 [expr {$y + 0.345}]
+    rect metal4 -1.705 [expr {$y - 0.105}] -1.155 [expr {$y + 0.105}]
+    via via2 -1.30 $y
+    via via3 -1.30 $y
+    set y [expr {$latch - 4.0}]
+    rect metal4 -1.805 [expr {$y - 0.345}] -1.495 [expr {$y + 0.345}]
+    via via3 -1.70 $y
+
+    # vssa: metal4 from the array down to the write driver's bottom rail
+    set turn [expr {$precharge + 9.0}]
+    set y [expr {$driver + 0.39}]
+    rect metal4 0.105 [expr {$turn - 0.105}] 0.315 [expr {$top - 0.705}]
+    rect metal4 -0.765 [expr {$turn - 0.105}] 0.315 [expr {$turn + 0.105}]
+    rect metal4 -0.765 [expr {$y - 0.345}] -0.555 [expr {$turn + 0.105}]
+    rect metal2 -0.765 [expr {$y - 0.345}] -0.555 [expr {$y + 0.345}]
+    rect metal3 -0.765 [expr {$y - 0.345}] -0.555 [expr {$y + 0.345}]
+    via via1 -0.66 $y
+    via via2 -0.66 $y
+    via via3 -0.66 $y
+
+    # vddp: latch's bottom rail to the write driver's metal4
+    set y [expr {$latch - 12.38}]
+    rect metal2 1.495 [expr {$y - 0.345}] 1.705 [expr {$y + 0.345}]
+    rect metal3 1.495 [expr {$y - 0.345}] 1.705 [expr {$y + 0.345}]
+    rect metal4 1.495 [expr {$driver + 12.0}] 1.705 [expr {$y + 0.345}]
+    via via1 1.6 $y
+    via via2 1.6 $y
+    via via3 1.6 $y
+
+    # clamp: precharge gate down on metal3, then metal4 to the latch's dout gate
+    set y [expr {$precharge + 12.43}]
+    set turn [expr {$precharge + 8.0}]
+    set tap [expr {$latch - 10.17}]
+    rect metal2 -1.825 [expr {$y - 0.345}] -1.615 [expr {$y + 0.345}]
+    via via1 -1.72 $y
+    via via2 -1.72 $y
+    rect metal3 -1.825 [expr {$turn - 0.105}] -1.615 [expr {$y + 0.345}]
+    rect metal3 -1.825 [expr {$turn - 0.105}] -0.055 [expr {$turn + 0.105}]
+    via via3 -0.20 $turn
+    rect metal4 -0.305 [expr {$tap - 0.145}] -0.095 [expr {$turn + 0.145}]
+
+    # the latch's clamp contact sits between its two hold tracks, so the stack lands on the axis
+    # and the metal1 pad is widened to the right to enclose the via
+    rect metal1 0.05 [expr {$tap - 0.13}] 0.15 [expr {$tap + 0.13}]
+    rect metal2 -0.105 [expr {$tap - 0.345}] 0.105 [expr {$tap + 0.345}]
+    rect metal3 -0.345 [expr {$tap - 0.15}] 0.145 [expr {$tap + 0.15}]
+    via via1 0 $tap
+    via via2 0 $tap
+    via via3 -0.20 $tap
+
+    # xr: from the latch's inner metal2 track down to the write driver's multiplexer gate
+    set y [expr {$latch - 1.2}]
+    set tap [expr {$driver + 10.22}]
+    rect metal3 0.31 [expr {$y - 0.345}] 0.52 [expr {$y + 0.345}]
+    via via2 0.415 $y
+    via via3 0.415 $y
+    rect metal4 0.31 [expr {$tap - 0.145}] 0.52 [expr {$y + 0.145}]
+    via via3 0.415 $tap
+    rect metal3 0.27 [expr {$tap - 0.105}] 1.85 [expr {$tap + 0.105}]
+    rect metal2 1.595 [expr {$tap - 0.345}] 1.805 [expr {$tap + 0.345}]
+    rect metal1 1.22 [expr {$tap - 0.13}] 1.85 [expr {$tap + 0.13}]
+    via via2 1.70 $tap
+    via via1 1.70 $tap
+
+    # ports
+    for {set row 0} {$row < 16} {incr row} {
+        set bottom [expr {$array + $row * $h}]
+        if {$row % 2 == 0} {
+            set wordline [list [expr {$bottom + 0.52}] [expr {$bottom + 0.68}]]
+        } else {
+            set wordline [list [expr {$bottom + $h - 0.68}] [expr {$bottom + $h - 0.52}]]
+        }
+        pin wl$row metal1 -1.38 [lindex $wordline 0] 1.38 [lindex $wordline 1] [expr {$row + 1}]
+    }
+    pin pre_n metal1 -0.16 [expr {$precharge + 13.89}] 0.16 [expr {$precharge + 14.21}] 17
+    pin se metal2 -0.1 [expr {$sense + 4.8}] 0.1 [expr {$sense + 5.2}] 18
+    pin capture metal1 0.90 [expr {$latch - 7.67}] 1.335 [expr {$latch - 7.41}] 19
+    pin capture_n metal1 -0.40 [expr {$latch - 7.67}] 0.08 [expr {$latch - 7.41}] 20
+    pin clr metal2 -0.1 [expr {$latch + 5.39}] 0.1 [expr {$latch + 5.79}] 21
+    pin rd metal1 -0.845 [expr {$latch - 2.745}] -0.52 [expr {$latch - 2.455}] 22
+    pin clamp metal1 -1.86 [expr {$precharge + 12.25}] -1.58 [expr {$precharge + 12.61}] 23
+    pin din metal1 -0.89 [expr {$driver + 9.55}] -0.47 [expr {$driver + 9.77}] 24
+    pin wsel metal1 -0.775 [expr {$driver + 12.715}] 0.02 [expr {$driver + 12.925}] 25
+    pin wb metal1 -1.06 [expr {$driver + 7.49}] -0.70 [expr {$driver + 7.75}] 26
+    pin dout metal1 0.565 [expr {$latch - 11.20}] 0.725 [expr {$latch - 10.80}] 27
+    pin vdd metal1 -2.0 [expr {$sense + 7.11}] 2.0 [expr {$sense + 7.41}] 28
+    pin vddp metal1 -2.0 [expr {$sense - 0.54}] 2.0 [expr {$sense + 0.54}] 29
+    pin vssa metal1 -2.0 [expr {$driver + 0.24}] 2.0 [expr {$driver + 0.54}] 30
+    pin vss metal1 -2.0 [expr {$sense + 10.61}] 2.0 [expr {$sense + 10.91}] 31
+}
+
 proc write_cell {name body} {
     global build
     load $name -silent
@@ -1011,4 +1203,5 @@ write_cell novrix_sense sense_pair
 write_cell novrix_precharge precharge
 write_cell novrix_latch novrix_latch
 write_cell novrix_write_driver write_driver
+write_cell novrix_column novrix_column
 quit -noprompt
