@@ -25,7 +25,7 @@ Compute opens word line A for a pulse T, closes it, and opens word line B for an
 
 ## Results
 
-Every figure below comes from the schematic (junction areas given, wire loads estimated). The column is not drawn yet, so no figure comes from an extracted column, and the model does not exist yet. Unless a line says otherwise, every figure comes from the whole run of `.ci/run` on a clean clone of commit 68f94b4 on 2026-12-21 (`signoff run signoff/novrix.toml`), which ended SIGNOFF OPEN with 31 of 40 items passed. Every failure of that run is listed in `signoff/pending`. The commits after 68f94b4 change documents, the trim plot (redrawn from that run), `signoff/pending` (the ci_cpu_budget row removed after that run, the energy and drawn_column rows restated), one helper of the macro bench's tests, and add the first drawn cells with `make layout`, which CI does not run. They were not run whole. On a clean clone of d336552 `make all`, `make test`, `make layout` and `signoff run layout/cells.toml --only drc,lvs` passed, and the last two passed again on 8974419, which adds the precharge cell, the write driver and the latch.
+Every figure below comes from the schematic (junction areas given, wire loads estimated). The column is not drawn yet, so no figure comes from an extracted column, and the model does not exist yet. Unless a line says otherwise, every figure comes from the whole run of `.ci/run` on a clean clone of commit 68f94b4 on 2026-12-21 (`signoff run signoff/novrix.toml`), which ended SIGNOFF OPEN with 31 of 40 items passed. Every failure of that run is listed in `signoff/pending`. The commits after 68f94b4 change documents, the trim plot (redrawn from that run), `signoff/pending` (the ci_cpu_budget row removed after that run, the energy and drawn_column rows restated), one helper of the macro bench's tests, and add the first drawn cells with `make layout`, which CI does not run. They were not run whole. On a clean clone of d336552 `make all`, `make test`, `make layout` and `signoff run layout/cells.toml --only drc,lvs` passed, and the last two passed again on 6b42cfd, which adds the other leaf cells and the assembled column.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
@@ -74,18 +74,19 @@ The dout capture lines close 1.28 to 1.68 ns after se falls over the five corner
 
 ## Layout
 
-The column's layout is drawn by one Magic Tcl script, layout/novrix_column.tcl, which `make layout` runs into build/layout. It draws every leaf cell of the column: the bitcell, a column of 16 bitcells, the precharge cell, the sense pair, the latch and the write driver. None of it is in CI yet. Each passed the kit's KLayout DRC with zero errors and matched its schematic in LVS (`signoff run layout/cells.toml --only drc,lvs`, run on commit 8974419), the array against a 16-cell netlist in layout/.
+The column's layout is drawn by one Magic Tcl script, layout/novrix_column.tcl, which `make layout` runs into build/layout. It draws every leaf cell of the column and assembles the column from them: the 16-cell array at the top, then the precharge cell, the sense pair, the latch and the write driver, on one vertical axis. None of it is in CI yet. Every cell passed the kit's KLayout DRC with zero errors and matched its schematic in LVS (`signoff run layout/cells.toml --only drc,lvs`, run on commit 6b42cfd). The array is matched against a 16-cell netlist in layout/, and the column against layout/novrix_column.spice, a copy of the product's column netlist without its two estimated bitline wire capacitors, which signoff refuses in LVS as ideal elements.
 
 | Cell | Size (um) | Devices | Notes |
 |---|---|---|---|
+| novrix_column | 4.00 by 124.72, 498.9 um2 | 177 | bitlines continuous on metal2 with mirrored jogs; vdda and vdd on metal3, vss and vssa on metal4 |
 | novrix_bitcell | 2.76 by 4.10 at the pitch | 6 | halves mirrored about the cell's axis, bl and blb on metal2, rails shared by mirrored neighbours |
-| novrix_bitcell_array | 2.76 by 65.6 | 96 | vdda, vdd and vssa come in pieces that the column must strap |
-| novrix_sense | 4.00 by 10.94 | 10 | the firing and enable PMOS of each side side by side and mirrored; the crossed gates run on metal2 and metal3 |
+| novrix_bitcell_array | 2.76 by 65.6 | 96 | vdda, vdd and vssa come in pieces that the column straps |
 | novrix_precharge | 4.00 by 14.50 | 5 | bitline pull-ups mirrored under one pre_n gate; the 0.15/10 um diode runs up the axis and sets the height |
+| novrix_sense | 4.00 by 10.94 | 10 | the firing and enable PMOS of each side side by side and mirrored; the crossed gates run on metal2 and metal3 |
 | novrix_latch | 4.00 by 18.56 | 42 | AND and NOR latches mirrored about the axis; a metal2 band left free for the bitlines to pass |
 | novrix_write_driver | 4.00 by 14.30 | 24 | bitline pull-downs and their gate drivers mirrored; supply rails joined on metal4 inside the cell |
 
-The periphery cells are 4.00 um wide against the bitcell's 2.76 um pitch, and the sense pair's bitlines sit 1.66 um apart against 2.24 um in the bitcell, precharge and write driver. The sense pair's bitlines must jog to meet the others' in the assembly. The column's assembly, its extraction and the layout fault are not done yet (signoff/pending, drawn_column). doc/layout_novrix_bitcell.png and doc/layout_novrix_sense.png are drawn from the build by doc/plots/layout_plot.py (`make plots`).
+The bitlines run at 2.24 um apart through the array, the precharge cell and the write driver, and jog symmetrically to 1.66 um apart through the sense pair and the latch. Magic's capacitance extraction of the column (`signoff run layout/cells.toml --only pex`, same commit) gives 24.9 fF on bl and 25.5 fF on blb, coupling included, against the 8 fF of wire that the schematic estimates, and 195 fF of wiring in the whole column. These are layout figures only: no bench has run on the extracted column yet. The column's analog configuration in signoff/, the extracted column in the benches and the layout fault are not done (signoff/pending, drawn_column and column_configuration). doc/layout_novrix_bitcell.png and doc/layout_novrix_sense.png are drawn from the build by doc/plots/layout_plot.py (`make plots`).
 
 ![bitcell](doc/layout_novrix_bitcell.png)
 

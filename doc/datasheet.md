@@ -147,4 +147,4 @@ dout is not defined from the release of sleep until the end of the first read or
 
 ## Design figures
 
-Figures of the macro rows are kept in the README's results table, each with the run that made it. The column's area is not reported yet, because the column is not drawn whole. The drawn bitcell is 2.76 by 4.10 um at its pitch, the drawn sense pair 4.00 by 10.94 um, the drawn precharge cell 4.00 by 14.50 um, the drawn latch 4.00 by 18.56 um and the drawn write driver 4.00 by 14.30 um, all DRC and LVS clean (README, Layout).
+Figures of the macro rows are kept in the README's results table, each with the run that made it. The drawn column is 4.00 by 124.72 um (498.9 um2), DRC and LVS clean, with the bitcell at a 2.76 by 4.10 um pitch (README, Layout). No figure of this datasheet comes from the extracted column yet.
