@@ -47,9 +47,19 @@ proc pin {name layer x1 y1 x2 y2 index} {
     port make $index
 }
 
+set bitcell_half_width 1.38
+set bitcell_height 4.10
+set periphery_half_width 2.0
+set precharge_height 14.50
+set sense_height 10.91
+set latch_top 5.79
+set latch_bottom -12.77
+set driver_height 14.30
+
 proc sense_pair {} {
-    set half 2.0
-    set top 10.91
+    global periphery_half_width sense_height
+    set half $periphery_half_width
+    set top $sense_height
     set bitline 0.83
 
     # wells
@@ -193,9 +203,6 @@ proc sense_pair {} {
     pin vss metal1 -$half 10.61 $half 10.91 8
 }
 
-set bitcell_half_width 1.38
-set bitcell_height 4.10
-
 proc novrix_bitcell {} {
     global bitcell_half_width bitcell_height
     set w $bitcell_half_width
@@ -305,8 +312,9 @@ proc novrix_bitcell_array {} {
 }
 
 proc precharge {} {
-    set half 2.0
-    set top 14.50
+    global periphery_half_width precharge_height
+    set half $periphery_half_width
+    set top $precharge_height
     set bitline 1.12
 
     # one n-well for every device, tied to vdd along the bottom
@@ -380,8 +388,9 @@ proc precharge {} {
 }
 
 proc novrix_latch {} {
-    set half 2.0
-    set top 5.79
+    global periphery_half_width latch_top latch_bottom
+    set half $periphery_half_width
+    set top $latch_top
 
     # wells
     rect nwell -$half -1.07 $half 1.55
@@ -705,7 +714,7 @@ proc novrix_latch {} {
     rect ndiff -0.855 -9.31 -0.585 -9.16
     rect ndiff -0.585 -9.46 0.055 -9.16
     rect ndiff 0.055 -9.76 0.795 -9.16
-    rect nwell -$half -12.77 $half -10.07
+    rect nwell -$half $latch_bottom $half -10.07
     rect pdiff -1.125 -10.69 -0.585 -10.39
     rect pdiff -0.585 -11.59 0.795 -10.39
     foreach x {-0.72 0.39} {
@@ -769,8 +778,9 @@ proc novrix_latch {} {
 }
 
 proc write_driver {} {
-    set half 2.0
-    set top 14.30
+    global periphery_half_width driver_height
+    set half $periphery_half_width
+    set top $driver_height
     set bitline 1.12
 
     # bitline pull-downs
@@ -996,17 +1006,18 @@ proc write_driver {} {
 
 # the periphery stacked under the array on one axis: write driver at the bottom, then latch, sense pair and precharge
 proc novrix_column {} {
-    global bitcell_height
+    global bitcell_height periphery_half_width precharge_height sense_height latch_top latch_bottom driver_height
     set h $bitcell_height
+    set half $periphery_half_width
 
     # the 0.31 um gaps keep the precharge's n-well off the substrate taps above and below it
     set driver 0.0
-    set latch [expr {14.30 + 0.20 + 12.77}]
-    set sense [expr {$latch + 5.79}]
-    set precharge [expr {$sense + 10.91 + 0.31}]
-    set array [expr {$precharge + 14.50 + 0.31}]
-    set low [expr {$latch - 12.77}]
-    set high [expr {$sense + 10.91}]
+    set latch [expr {$driver_height + 0.20 - $latch_bottom}]
+    set sense [expr {$latch + $latch_top}]
+    set precharge [expr {$sense + $sense_height + 0.31}]
+    set array [expr {$precharge + $precharge_height + 0.31}]
+    set low [expr {$latch + $latch_bottom}]
+    set high [expr {$sense + $sense_height}]
     set top [expr {$array + 16 * $h}]
 
     getcell novrix_write_driver child 0 0 parent 0 [um $driver] 0
@@ -1023,7 +1034,7 @@ proc novrix_column {} {
     mirrored metal2 -1.22 [expr {$array - 0.31}] -1.02 $array
 
     # vddp rails of the sense pair and latch merged across the abutment
-    rect metal1 -2.0 [expr {$sense - 0.54}] 2.0 [expr {$sense + 0.54}]
+    rect metal1 -$half [expr {$sense - 0.54}] $half [expr {$sense + 0.54}]
 
     # sa and sb down beside se, then over the straps on metal3 to the latch inputs
     mirrored metal1 -0.52 [expr {$sense + 5.15}] -0.31 [expr {$sense + 5.63}]
@@ -1180,10 +1191,10 @@ proc novrix_column {} {
     pin wsel metal1 -0.775 [expr {$driver + 12.715}] 0.02 [expr {$driver + 12.925}] 25
     pin wb metal1 -1.06 [expr {$driver + 7.49}] -0.70 [expr {$driver + 7.75}] 26
     pin dout metal1 0.565 [expr {$latch - 11.20}] 0.725 [expr {$latch - 10.80}] 27
-    pin vdd metal1 -2.0 [expr {$sense + 7.11}] 2.0 [expr {$sense + 7.41}] 28
-    pin vddp metal1 -2.0 [expr {$sense - 0.54}] 2.0 [expr {$sense + 0.54}] 29
-    pin vssa metal1 -2.0 [expr {$driver + 0.24}] 2.0 [expr {$driver + 0.54}] 30
-    pin vss metal1 -2.0 [expr {$sense + 10.61}] 2.0 [expr {$sense + 10.91}] 31
+    pin vdd metal1 -$half [expr {$sense + 7.11}] $half [expr {$sense + 7.41}] 28
+    pin vddp metal1 -$half [expr {$sense - 0.54}] $half [expr {$sense + 0.54}] 29
+    pin vssa metal1 -$half [expr {$driver + 0.24}] $half [expr {$driver + 0.54}] 30
+    pin vss metal1 -$half [expr {$sense + $sense_height - 0.30}] $half [expr {$sense + $sense_height}] 31
 }
 
 proc write_cell {name body} {
