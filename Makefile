@@ -21,9 +21,11 @@ $(BUILD)/netlist/%.spice: cells/%.sch cells/nfet.sym cells/pfet.sym
 	@test -s $@
 
 # not part of all: the drawn cells are checked through layout/cells.toml, outside CI
+# The column's LVS netlist is the product's less its estimated bitline wire, which LVS refuses as ideal elements.
 layout:
 	@mkdir -p $(BUILD)/layout
 	rm -f $(BUILD)/layout/*.gds
+	grep -v ' cparasitic ' netlist/novrix_column.spice >$(BUILD)/layout/novrix_column.spice
 	magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc layout/novrix_column.tcl </dev/null >$(BUILD)/layout/magic.log 2>&1
 	@for cell in novrix_bitcell novrix_bitcell_array novrix_sense novrix_precharge novrix_latch novrix_write_driver novrix_column; do test -s $(BUILD)/layout/$$cell.gds || { echo "layout: no $$cell.gds, see $(BUILD)/layout/magic.log"; exit 1; }; done
 

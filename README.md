@@ -74,7 +74,7 @@ The dout capture lines close 1.28 to 1.68 ns after se falls over the five corner
 
 ## Layout
 
-The column's layout is drawn by one Magic Tcl script, layout/novrix_column.tcl, which `make layout` runs into build/layout. It draws every leaf cell of the column and assembles the column from them: the 16-cell array at the top, then the precharge cell, the sense pair, the latch and the write driver, on one vertical axis. None of it is in CI yet. Every cell passed the kit's KLayout DRC with zero errors and matched its schematic in LVS (`signoff run layout/cells.toml --only drc,lvs`, run on commit 6b42cfd). The array is matched against a 16-cell netlist in layout/, and the column against layout/novrix_column.spice, a copy of the product's column netlist without its two estimated bitline wire capacitors, which signoff refuses in LVS as ideal elements.
+The column's layout is drawn by one Magic Tcl script, layout/novrix_column.tcl, which `make layout` runs into build/layout. It draws every leaf cell of the column and assembles the column from them: the 16-cell array at the top, then the precharge cell, the sense pair, the latch and the write driver, on one vertical axis. None of it is in CI yet. Every cell passed the kit's KLayout DRC with zero errors and matched its schematic in LVS (`signoff run layout/cells.toml --only drc,lvs`, run on commit 6b42cfd). The array is matched against a 16-cell netlist in layout/, and the column against the product's column netlist without its two estimated bitline wire capacitors, which signoff refuses in LVS as ideal elements (`make layout` writes that copy into build/layout).
 
 | Cell | Size (um) | Devices | Notes |
 |---|---|---|---|
