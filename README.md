@@ -25,7 +25,7 @@ Compute opens word line A for a pulse T, closes it, and opens word line B for an
 
 ## Results
 
-Every figure below comes from the schematic (junction areas given, wire loads estimated). The column is not drawn yet, so no figure comes from an extracted column, and the model does not exist yet. Unless a line says otherwise, every figure comes from the whole run of `.ci/run` on a clean clone of commit 68f94b4 on 2026-12-21 (`signoff run signoff/novrix.toml`), which ended SIGNOFF OPEN with 31 of 40 items passed. Every failure of that run is listed in `signoff/pending`. The commits after 68f94b4 change documents, the trim plot (redrawn from that run), `signoff/pending` (the ci_cpu_budget row removed after that run, the energy and drawn_column rows restated), one helper of the macro bench's tests, and add the first drawn cells with `make layout`, which CI does not run. They were not run whole, and none of them changes a bench, a netlist, a cell, a configuration in signoff/ or .ci/run. On a clean clone of 2810a5d `make all`, `make test`, `make layout` and `signoff run layout/cells.toml --only drc,lvs` passed.
+Every figure below comes from the schematic (junction areas given, wire loads estimated). The column is not drawn yet, so no figure comes from an extracted column, and the model does not exist yet. Unless a line says otherwise, every figure comes from the whole run of `.ci/run` on a clean clone of commit 68f94b4 on 2026-12-21 (`signoff run signoff/novrix.toml`), which ended SIGNOFF OPEN with 31 of 40 items passed. Every failure of that run is listed in `signoff/pending`. The commits after 68f94b4 change documents, the trim plot (redrawn from that run), `signoff/pending` (the ci_cpu_budget row removed after that run, the energy and drawn_column rows restated), one helper of the macro bench's tests, and add the first drawn cells with `make layout`, which CI does not run. They were not run whole, and none of them changes a bench, a netlist, a cell, a configuration in signoff/ or .ci/run. On a clean clone of 2810a5d `make all`, `make test`, `make layout` and `signoff run layout/cells.toml --only drc,lvs` passed. `make test`, `make layout` and the layout checks passed again on 6ec5770, whose two commits before it change only the layout script's constants and where the column's LVS netlist comes from.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
