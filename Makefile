@@ -8,7 +8,7 @@ NETLISTS := $(addprefix $(BUILD)/netlist/,$(addsuffix .spice,$(CELLS)))
 export XSCHEM_USER_LIBRARY_PATH := $(CURDIR)/cells
 
 .PHONY: all netlists test plots crossings decks sequences layout
-all: netlists sequencer
+all: netlists sequencer layout
 
 include rtl/sequencer.mk
 
@@ -20,12 +20,10 @@ $(BUILD)/netlist/%.spice: cells/%.sch cells/nfet.sym cells/pfet.sym
 	@! grep -q "IS MISSING" $@ || { echo "$@: missing symbol"; rm -f $@; exit 1; }
 	@test -s $@
 
-# not part of all: the drawn cells are checked through layout/cells.toml, outside CI
-# The column's LVS netlist is the product's less its estimated bitline wire, which LVS refuses as ideal elements.
+# the drawn column and its cells, checked and extracted by signoff/novrix_column.toml and simulated by signoff/novrix.toml
 layout:
 	@mkdir -p $(BUILD)/layout
 	rm -f $(BUILD)/layout/*.gds
-	grep -v ' cparasitic ' netlist/novrix_column.spice >$(BUILD)/layout/novrix_column.spice
 	magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/ihp-sg13g2.magicrc layout/novrix_column.tcl </dev/null >$(BUILD)/layout/magic.log 2>&1
 	@for cell in novrix_bitcell novrix_bitcell_array novrix_sense novrix_precharge novrix_latch novrix_write_driver novrix_column; do test -s $(BUILD)/layout/$$cell.gds || { echo "layout: no $$cell.gds, see $(BUILD)/layout/magic.log"; exit 1; }; done
 

@@ -8,6 +8,10 @@ xcol_10 wla wlb wld 0 0 0 0 0 0 0 0 0 0 0 0 0 pre_n se capture capture_n clr 0 c
 xdout_10_load dout_10_load dout_10 vbench 0 sg13g2_inv_1
 .ic v(xcol_10.xcell0.q)={vdd} v(xcol_10.xcell0.qb)=0 v(xcol_10.xcell1.q)=0 v(xcol_10.xcell1.qb)={vdd}
 
+* On the extracted column the search ends at code 6 or 7 at every corner, so it starts at 6.
+.control
+set trim_start_code = 6
+.endc
 .include trim_search.inc
 
 .control
@@ -28,22 +32,42 @@ if $?best_code
 end
 set disturbance = 0
 set flips = 0
-foreach column xcol xcol_10
-  foreach cell xcell0 xcell1
+* each storage pair by its literal node names, which the extracted column renames as it does the schematic's
+foreach pair 0 1 2 3
+  if $pair = 0
+    set cell = "xcol cell 0"
+    set q_node = v(xcol.xcell0.q)
+    set qb_node = v(xcol.xcell0.qb)
+  end
+  if $pair = 1
+    set cell = "xcol cell 1"
+    set q_node = v(xcol.xcell1.q)
+    set qb_node = v(xcol.xcell1.qb)
+  end
+  if $pair = 2
+    set cell = "xcol_10 cell 0"
+    set q_node = v(xcol_10.xcell0.q)
+    set qb_node = v(xcol_10.xcell0.qb)
+  end
+  if $pair = 3
+    set cell = "xcol_10 cell 1"
+    set q_node = v(xcol_10.xcell1.q)
+    set qb_node = v(xcol_10.xcell1.qb)
+  end
     let q_start = 1e6
     let q_end = 1e6
     let q_top = 1e6
     let q_bottom = 1e6
     let qb_top = 1e6
     let qb_bottom = 1e6
-    meas tran q_start find v({$column}.{$cell}.q) at=0.4n
-    meas tran q_end find v({$column}.{$cell}.q) at=4.75n
-    meas tran q_top max v({$column}.{$cell}.q) from=0.5n to=4.5n
-    meas tran q_bottom min v({$column}.{$cell}.q) from=0.5n to=4.5n
-    meas tran qb_top max v({$column}.{$cell}.qb) from=0.5n to=4.5n
-    meas tran qb_bottom min v({$column}.{$cell}.qb) from=0.5n to=4.5n
+    meas tran q_start find $q_node at=0.4n
+    meas tran q_end find $q_node at=4.75n
+    meas tran q_top max $q_node from=0.5n to=4.5n
+    meas tran q_bottom min $q_node from=0.5n to=4.5n
+    meas tran qb_top max $qb_node from=0.5n to=4.5n
+    meas tran qb_bottom min $qb_node from=0.5n to=4.5n
     if q_start > 1e5 | q_end > 1e5 | q_top > 1e5 | q_bottom > 1e5 | qb_top > 1e5 | qb_bottom > 1e5
-      echo "Error: no storage-node value in {$column} {$cell}"
+      echo "Error: no storage-node value in $cell"
       set failed = 1
     end
     if q_start > supply / 2
@@ -67,8 +91,7 @@ foreach column xcol xcol_10
       let counted = $flips + 1
       set flips = "$&counted"
     end
-    echo "moved by $&moved mV: {$column} {$cell}"
-  end
+    echo "moved by $&moved mV: $cell"
 end
 if $failed = 0
   echo "disturbance_mv = $disturbance"

@@ -38,8 +38,17 @@ KINDS = ("idle", "write", "read", "xor")
 LEAST_CYCLES = 5
 KIT_CELLS = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 
-# the trim search starts at the code that the macro bench chose at each corner in CI (README, Results)
-LIKELY_TRIM_CODES = {"tt": 2, "ss_cold": 3, "ff_hot": 3, "sf_cold": 4, "fs_hot": 2}
+# the trim search starts at the code that the trim bench chose at each corner on the extracted column (README, Results)
+LIKELY_TRIM_CODES = {"tt": 6, "ss_cold": 7, "ff_hot": 7, "sf_cold": 7, "fs_hot": 6}
+
+# The column's netlist, and the wire that a schematic column lacks: each bitline's wiring capacitance in Magic's
+# extraction of the drawn column (README, Layout), put on the bitline to ground.
+COLUMN = ROOT / "netlist" / "novrix_column.spice"
+COLUMN_INCLUDE = "novrix_column.spice"
+BITLINE_WIRE = {"bl": "25f", "blb": "25f"}
+# An extracted column is flat: the net n of its block x1 is x1_n, as signoff names it in the decks it writes.
+COLUMN_SUBCKT = re.compile(r"^\s*\.subckt\s+novrix_column\s", re.I | re.M)
+COLUMN_PROBE = re.compile(r"\b(xcol\w*)\.(x[a-z]+\d*)\.([a-z_0-9]+)\b")
 
 # supply meters of the macro copy: block, instances, supply pin, metered net
 METERS = (
@@ -289,15 +298,20 @@ def operation_text(operation):
 
 # metered macro
 
-def metered_macro(text, folder):
+def metered_macro(text, folder, column=COLUMN):
     """The macro netlist with the supply pins of the sequencer and the columns on nets of their own, each fed from
     its supply through a zero-volt meter, or from a global net that the deck supplies (OWN_SOURCE). Relative
-    includes become absolute, because the copy lives elsewhere."""
+    includes become absolute, because the copy lives elsewhere. The column's include becomes column, or goes
+    where column is None, because the deck's netlist has the extracted column."""
     lines, subcircuit, instance, macros = [], None, None, 0
     renamed = {block: 0 for block, *_ in METERS}
     for line in text.split("\n"):
         words = line.lower().split()
-        if words and words[0] == ".include" and not Path(line.split()[1]).is_absolute():
+        if words and words[0] == ".include" and Path(line.split()[1]).name == COLUMN_INCLUDE:
+            if column is None:
+                continue
+            line = f"{line.split()[0]} {Path(column).resolve()}"
+        elif words and words[0] == ".include" and not Path(line.split()[1]).is_absolute():
             line = f"{line.split()[0]} {(folder / line.split()[1]).resolve()}"
         if words and not words[0].startswith("+"):
             instance = words[0]
@@ -325,6 +339,56 @@ def metered_macro(text, folder):
 
 def meter_current(block):
     return f"i(vmeter_{block})" if block in OWN_SOURCE else f"i(v.xmacro.vmeter_{block})"
+
+
+def column_is_extracted(netlist_text):
+    """True when the netlist that signoff gives the bench defines the column, which it does only from the layout."""
+    return bool(COLUMN_SUBCKT.search(netlist_text))
+
+
+def flat_probes(text):
+    """Probes into a column's blocks named as in the extracted, flat column: xcolumn3.xcell4.q becomes xcolumn3.xcell4_q."""
+    return COLUMN_PROBE.sub(r"\1.\2_\3", text)
+
+
+def wired_column(text):
+    """The schematic column with the drawn bitlines' wire on each bitline."""
+    lines = text.split("\n")
+    ends = [n for n, line in enumerate(lines) if line.lower().split()[:2] == [".ends", "novrix_column"]]
+    if len(ends) != 1:
+        raise BenchError(f"the column netlist ends novrix_column {len(ends)} times, not once")
+    wire = ["* each bitline's wire in the drawn column's extraction, to ground"]
+    wire += [f"xwire_{net} {net} vss cparasitic c={value}" for net, value in BITLINE_WIRE.items()]
+    return "\n".join(lines[:ends[0]] + wire + lines[ends[0]:])
+
+
+def inlined(path, column):
+    """A bench include with its relative includes written in place, recursively, and the column's netlist replaced
+    by column, or left out where column is None."""
+    lines = []
+    for line in path.read_text().split("\n"):
+        words = line.split()
+        if words[:1] == [".include"] and not Path(words[1]).is_absolute():
+            target = (path.parent / words[1]).resolve()
+            if target.name == COLUMN_INCLUDE:
+                if column is not None:
+                    lines.append(f".include {Path(column).resolve()}")
+                continue
+            lines += inlined(target, column).split("\n")
+            continue
+        lines.append(line)
+    return "\n".join(lines)
+
+
+def column_view(folder, extracted):
+    """The column that the bench's decks include: None where the deck's netlist holds the extracted column, or else
+    the schematic column with the drawn bitlines' wire, written into the bench's folder."""
+    if extracted:
+        return None
+    column = folder / "macro" / "novrix_column_wired.spice"
+    column.parent.mkdir(parents=True, exist_ok=True)
+    column.write_text(wired_column(COLUMN.read_text()))
+    return column
 
 
 def supply_lines():
@@ -714,12 +778,16 @@ def worst_cycle(energies):
     return max(energies, key=energies.get)
 
 
-def trim_deck(corner, vdd, header, netlist):
+def trim_deck(corner, vdd, header, netlist, column=COLUMN):
+    """The trim search on one column: column is the column's netlist, or None on the extracted column, which the
+    deck's netlist holds and whose probes are named flat."""
     start = LIKELY_TRIM_CODES.get(corner, 3)
-    return "\n".join([f"* novrix trim search at {corner}", f".include {header}", f".include {netlist}", f".include {KIT_CELLS}",
-                      f".include {ROOT}/benches/trim_column.inc", f".param trim_code=3 vdd={vdd}",
+    bench = inlined(ROOT / "benches" / "trim_column.inc", column)
+    text = "\n".join([f"* novrix trim search at {corner}", f".include {header}", f".include {netlist}", f".include {KIT_CELLS}",
+                      bench, f".param trim_code=3 vdd={vdd}",
                       ".control", f"set trim_start_code = {start}", ".endc",
                       f".include {ROOT}/benches/trim_search.inc", ".control", "rusage", ".endc", ".end", ""])
+    return flat_probes(text) if column is None else text
 
 
 def trim_result(values):
@@ -748,14 +816,15 @@ def simulate(deck, folder, name):
     return (folder / f"{name}.log").read_text()
 
 
-def metered_copy(folder):
+def metered_copy(folder, column):
+    """The metered macro on column, or on the extracted column that the deck's netlist holds where column is None."""
     macro = folder / "macro" / "novrix_macro_metered.spice"
     macro.parent.mkdir(parents=True, exist_ok=True)
-    macro.write_text(metered_macro(MACRO.read_text(), MACRO.parent))
+    macro.write_text(metered_macro(MACRO.read_text(), MACRO.parent, column))
     return macro
 
 
-def run_drawn(plan, periods, seed, trim, header, netlist, folder, vdd, ibias):
+def run_drawn(plan, periods, seed, trim, header, netlist, folder, vdd, ibias, extracted):
     """Run a drawn sequence and record its line in sequence.txt, a stop or a failure included. 1 when ngspice failed."""
     heading = f"seed {seed} {os.environ.get('SIGNOFF_CORNER', '')}: " + ", ".join(operation_text(operation) for operation in plan.operations)
     print(heading)
@@ -763,9 +832,11 @@ def run_drawn(plan, periods, seed, trim, header, netlist, folder, vdd, ibias):
     print(f"not judged: {NOT_JUDGED}")
     try:
         code, trim_error = trim_result(read_values(simulate(trim, folder / "trim", "trim")))
+        print(f"column_extracted = {int(extracted)}")
         print(f"trim_code = {code}")
         print(f"trim_bitline_error_mv = {trim_error:.4g}")
-        deck = deck_text(plan, periods, code, vdd, header, netlist, metered_copy(folder), ibias)
+        deck = deck_text(plan, periods, code, vdd, header, netlist, metered_copy(folder, column_view(folder, extracted)), ibias)
+        deck = flat_probes(deck) if extracted else deck
 
         # a stop or a non-zero exit is recorded, so the log is read in both cases
         try:
@@ -845,9 +916,12 @@ def main(argv=None):
     # a terminated bench takes its ngspice run down with it
     signal.signal(signal.SIGTERM, stop_on_terminate)
 
-    trim = trim_deck(os.environ.get("SIGNOFF_CORNER", ""), vdd, header, netlist)
+    extracted = column_is_extracted(Path(netlist).read_text())
+    column = column_view(folder, extracted)
+    trim = trim_deck(os.environ.get("SIGNOFF_CORNER", ""), vdd, header, netlist, column)
     if drawn:
-        return run_drawn(drawn, [args.period] * args.cycles, args.seed, trim, header, netlist, folder, vdd, args.ibias)
+        return run_drawn(drawn, [args.period] * args.cycles, args.seed, trim, header, netlist, folder, vdd, args.ibias,
+                         extracted)
     code, trim_error = trim_result(read_values(simulate(trim, folder / "trim", "trim")))
 
     if args.schematic_sequence:
@@ -856,11 +930,14 @@ def main(argv=None):
     else:
         plan = preloaded_plan() if args.preload else full_plan()
         periods, checkpoints = [args.period] * len(plan.operations), ()
-    deck = deck_text(plan, periods, code, vdd, header, netlist, metered_copy(folder), args.ibias, checkpoints=checkpoints)
+    deck = deck_text(plan, periods, code, vdd, header, netlist, metered_copy(folder, column), args.ibias,
+                     checkpoints=checkpoints)
+    deck = flat_probes(deck) if extracted else deck
     log = simulate(deck, folder / "macro", "macro")
     values = read_values(log)
     figures = judge_schematic(plan, values, split) if args.schematic_sequence else judge(plan, values, args.period)
     total, transient = cpu_seconds(log)
+    print(f"column_extracted = {int(extracted)}")
     print(f"trim_code = {code}")
     print(f"trim_bitline_error_mv = {trim_error:.4g}")
     for name, value in figures.items():

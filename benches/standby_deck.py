@@ -23,8 +23,10 @@ class Names:
     periphery: str = "v(xmacro.vddp)"
     supply_current: str = "i(vdd)"
 
+    # The column is the drawn one's extraction (signoff/novrix.toml), which is flat: its cell x's node q is x_q.
+    # signoff renames such probes only under an instance of the column at the deck's top, not inside the macro.
     def cell(self, row, bit, side):
-        return f"v(xmacro.xcolumn{bit}.xcell{row}.{side})"
+        return f"v(xmacro.xcolumn{bit}.xcell{row}_{side})"
 
     def dout(self, bit):
         return f"v(dout{bit})"
@@ -49,7 +51,8 @@ def operand_pairs(a, b):
 
 def parameters():
     return """.param vdd=1.32
-.param ibias_ua=10 trim_code=3 period=20n
+* trim code 7, which the trim search finds at ff_hot, where CI runs this deck; other corners set theirs with --at
+.param ibias_ua=10 trim_code=7 period=20n
 
 * settled sleep, readings a microsecond apart
 .param first_reading=500n reading_gap=1u

@@ -16,8 +16,8 @@ C {iopin.sym} -600 -150 0 0 {name=p6 lab=vdd}
 C {iopin.sym} -600 -120 0 0 {name=p7 lab=vddp}
 C {iopin.sym} -600 -90 0 0 {name=p8 lab=vss}
 T {clear, then enable} -300 -300 0 0 0.2 0.2 {}
-C {pfet.sym} -300 -200 0 0 {name=MPC w=0.15u l=0.5u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u spiceprefix=X}
-T {long, so the clear returns well after the enables are off and a firing side has time to set its latch} -240 -210 0 0 0.15 0.15 {}
+C {pfet.sym} -300 -200 0 0 {name=MPC w=0.15u l=1u ng=1 m=1 as=0.051p ad=0.051p ps=0.98u pd=0.98u spiceprefix=X}
+T {long, so the clear returns well after the enables are off and a firing side has time to set its latch: 1 um, since with 0.5 um the clear came back before the latch set at ss_cold with the drawn column's wire on each output} -240 -210 0 0 0.15 0.15 {}
 C {lab_pin.sym} -280 -230 0 0 {name=l1 lab=vddp}
 C {lab_pin.sym} -320 -200 0 0 {name=l2 lab=se}
 C {lab_pin.sym} -280 -170 0 0 {name=l3 lab=clear}

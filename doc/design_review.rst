@@ -303,6 +303,30 @@ The column was then frozen for drawing with the changes below.
        schematic there once it is drawn. The 100 MHz XORs write rows that the 50 MHz
        part left holding other words.
      - macro_schematic at tt: energy_per_cycle, energy_stretch, xor_100mhz_typical
+   * - R17
+     - On the extracted column the sense outputs carried 4.0 fF of wire each, against the
+       plan's 1 fF, because they ran down on metal2 between their bitline and se. The
+       history bench then gave 12 wrong bits at ss_cold, and with the outputs rerouted the
+       whole macro still gave 60 at ss_cold at trim code 6, where the twice-discharged line
+       stood at 0.22 V and the outputs reached 0.61 to 0.78 V.
+     - function at the slow corner on the drawn column
+     - The outputs run down on metal3 (2.56 fF), the sense pair's clear PMOS is 1 um long
+       so the clear returns later, and the trim search keeps the nearest code at or below
+       half the supply instead of the nearest of either sign, which gives code 7 at
+       ss_cold and the outputs 0.94 V ("Sense outputs on the drawn column").
+     - macro bench at every corner and history bench on the extracted column in CI;
+       column bench in signoff/novrix_column.toml
+   * - R18
+     - The bitlines' wire in the drawn column is 24 to 25 fF each, three times the 8 fF
+       that the schematic estimated, and the trim codes moved from 2 to 4 to 6 and 7. At
+       ss_cold, ff_hot and sf_cold the trim uses the top code.
+     - no trim range left above the slow and fast corners' codes
+     - Open. The schematic macro bench now carries the drawn bitlines' wire (25 fF each)
+       instead of the estimate. Drawing the write driver above the latch, so that the
+       bitlines no longer pass over the latch, would take off part of the wire; it is not
+       done.
+     - trim bench at every corner (bitline within 120 mV of half the supply); disturbance
+       rows over 30 samples at ss_cold and ff_hot, which search their own codes
 
 Corner crossings
 ----------------

@@ -66,13 +66,13 @@ proc sense_pair {} {
     rect nwell -$half 0 $half 1.71
     rect nwell -$half 5.09 $half 9.34
 
-    # clear inverter, horizontal current under a vertical se gate
-    rect pdiff -0.32 1.175 0.32 1.325
-    mirrored pdiff -0.62 1.10 -0.32 1.40
+    # clear inverter, horizontal current under a vertical se gate; the pmos is 1 um long, so the clear comes back late
+    rect pdiff -0.57 1.175 0.57 1.325
+    mirrored pdiff -0.87 1.10 -0.57 1.40
     rect ndiff -0.62 2.02 0.62 2.62
-    rect poly -0.25 0.725 0.25 1.60
+    rect poly -0.50 0.725 0.50 1.60
     rect poly -0.065 1.60 0.065 2.80
-    rect pfet -0.25 1.175 0.25 1.325
+    rect pfet -0.50 1.175 0.50 1.325
     rect nfet -0.065 2.02 0.065 2.62
 
     # enable inverter, the same way round
@@ -116,9 +116,10 @@ proc sense_pair {} {
     rect metal1 -$half 10.61 $half 10.91
 
     # inverter sources, outputs and se pads
-    rect metal1 -0.55 0.54 -0.39 1.38
+    rect metal1 -0.80 0.54 -0.64 1.38
     rect metal1 -0.55 2.19 -0.39 3.40
     rect metal1 0.39 1.12 0.55 3.21
+    rect metal1 0.39 1.12 0.80 1.38
     rect metal1 -0.13 3.05 0.55 3.21
     rect metal1 -0.55 7.41 -0.39 8.93
     rect metal1 -0.55 9.72 -0.39 10.61
@@ -136,8 +137,8 @@ proc sense_pair {} {
 
     # contacts
     cuts nsc -0.93 0.31 0.93 0.47
-    cuts pdc -0.55 1.17 -0.39 1.33
-    cuts pdc 0.39 1.17 0.55 1.33
+    cuts pdc -0.80 1.17 -0.64 1.33
+    cuts pdc 0.64 1.17 0.80 1.33
     cuts ndc -0.55 2.09 -0.39 2.55
     cuts ndc 0.39 2.09 0.55 2.55
     cuts pc -0.08 0.795 0.08 0.955
@@ -1036,13 +1037,16 @@ proc novrix_column {} {
     # vddp rails of the sense pair and latch merged across the abutment
     rect metal1 -$half [expr {$sense - 0.54}] $half [expr {$sense + 0.54}]
 
-    # sa and sb down beside se, then over the straps on metal3 to the latch inputs
-    mirrored metal1 -0.52 [expr {$sense + 5.15}] -0.31 [expr {$sense + 5.63}]
-    mirrored metal2 -0.52 [expr {$sense - 0.345}] -0.31 [expr {$sense + 5.445}]
+    # sa and sb down to a via stack, then down on metal3 and over the straps to the latch inputs. On metal2, between
+    # the bitline and se, each output took 1.7 fF from its bitline and 1.1 fF from se, whose fall then pulled it
+    # below the latch's set level at ss_cold (design note Sense outputs on the drawn column).
+    mirrored metal1 -0.52 [expr {$sense + 4.75}] -0.31 [expr {$sense + 5.63}]
+    mirrored metal2 -0.52 [expr {$sense + 4.605}] -0.31 [expr {$sense + 5.295}]
+    mirrored metal3 -0.52 [expr {$sense - 0.305}] -0.31 [expr {$sense + 5.295}]
     mirrored metal3 -1.395 [expr {$sense - 0.305}] -0.27 [expr {$sense - 0.095}]
     foreach x {-0.415 0.415} {
-        via via1 $x [expr {$sense + 5.30}]
-        via via2 $x [expr {$sense - 0.20}]
+        via via1 $x [expr {$sense + 4.95}]
+        via via2 $x [expr {$sense + 4.95}]
     }
     foreach x {-1.25 1.25} {
         via via2 $x [expr {$sense - 0.20}]

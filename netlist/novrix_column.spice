@@ -25,7 +25,6 @@ xsense bl blb se sa sb vdd vddp vss novrix_sense
 xlatch sa sb clr rd clamp capture capture_n and_q nor_q xr dout vddp vss novrix_latch
 xwrite xr din wsel wb bl blb vddp vssa vss novrix_write_driver
 
-* bitline wire, about 60 um of metal2 over 16 cells and the periphery
-xwire_bl bl vss cparasitic c=8f
-xwire_blb blb vss cparasitic c=8f
+* No wire here: the benches simulate the drawn column's extraction (layout/novrix_column.tcl), and the
+* schematic macro bench adds the drawn bitlines' wire to this netlist itself.
 .ends novrix_column

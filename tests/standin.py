@@ -27,11 +27,12 @@ class Run:
 
 
 def control_block(bench):
+    """The bench's title and its measuring block: its last control block, after any that only set up a search."""
     text = (ROOT / "benches" / bench).read_text()
     blocks = re.findall(r"(?ms)^\.control\s*\n.*?^\.endc\s*\n", text)
-    if len(blocks) != 1:
-        pytest.fail(f"{bench} has {len(blocks)} control blocks")
-    return text.split("\n", 1)[0], blocks[0]
+    if not blocks:
+        pytest.fail(f"{bench} has no control block")
+    return text.split("\n", 1)[0], blocks[-1]
 
 
 def figure_names(control):

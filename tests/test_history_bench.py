@@ -19,7 +19,7 @@ def test_dout_that_does_not_hold_across_the_next_edge_is_an_error(tmp_path):
     assert run["errors"] == 8
 
 
-@pytest.mark.parametrize("case", ["history_no_nor_latch.sp", "history_no_supply.sp"])
+@pytest.mark.parametrize("case", ["history_no_nor_latch.sp", "history_no_supply.sp", "history_no_trim_code.sp"])
 def test_missing_node_prints_no_figure(case, tmp_path):
     run = run_measures("history.sp", case, tmp_path)
     assert run.errors

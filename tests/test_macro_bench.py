@@ -393,14 +393,15 @@ def search(case, tmp_path):
 
 @pytest.mark.parametrize("case, code, error, walk", [
     ("trim_search_falling.sp", 4, -20, "34"),
-    ("trim_search_up_start_nearest.sp", 3, 10, "34"),
-    ("trim_search_stops_at_crossing.sp", 2, 10, "32"),
+    ("trim_search_up_start_nearest.sp", 4, -70, "34"),
+    ("trim_search_stops_at_crossing.sp", 3, -70, "32"),
     ("trim_search_down_start_nearest.sp", 3, -10, "32"),
     ("trim_search_low_end.sp", 0, -50, "3210"),
     ("trim_search_high_end.sp", 7, 40, "34567"),
     ("trim_search_start_code.sp", 2, -30, "654321"),
+    ("trim_search_below_half_too_far.sp", 3, 10, "34"),
 ])
-def test_search_walks_by_the_sign_of_the_error_to_the_nearest_code(case, code, error, walk, tmp_path):
+def test_search_walks_by_the_sign_of_the_error_to_the_nearest_code_at_or_below_half(case, code, error, walk, tmp_path):
     output = search(case, tmp_path)
     assert macro.trim_result(macro.read_values(output)) == (code, pytest.approx(error))
     assert "".join(re.findall(r"^bitline_error_code(\d) = ", output, re.M)) == walk
@@ -416,9 +417,73 @@ def test_search_that_loses_its_measure_or_its_direction_fails(case, tmp_path):
 
 def test_search_starts_at_the_likely_code_of_the_corner():
     deck = macro.trim_deck("sf_cold", 1.08, "header.lib", "netlist.spice")
-    assert "set trim_start_code = 4" in deck
+    assert "set trim_start_code = 7" in deck
+    assert "set trim_start_code = 6" in macro.trim_deck("tt", 1.2, "header.lib", "netlist.spice")
     assert deck.index("set trim_start_code") < deck.index("trim_search.inc")
     assert "set trim_start_code = 3" in macro.trim_deck("", 1.2, "header.lib", "netlist.spice")
+
+
+# the extracted column
+
+EXTRACTED = ".subckt novrix_column wl0 wl1 vdd vss\nX0 a b vss vss sg13_lv_nmos w=1u l=0.13u\n.ends novrix_column\n"
+
+
+def test_column_is_extracted_only_where_the_netlist_defines_it():
+    assert macro.column_is_extracted("* cells\n" + EXTRACTED)
+    assert macro.column_is_extracted(EXTRACTED.upper())
+    assert not macro.column_is_extracted("* cells\n.subckt novrix_column_wired a b\n.ends\n")
+    assert not macro.column_is_extracted("* cells\nxcolumn0 a b novrix_column\n")
+    assert not macro.column_is_extracted("")
+
+
+def test_flat_probes_name_only_nets_inside_a_column_block():
+    text = (".ic v(xmacro.xcolumn3.xcell14.qb)=1.2 v(xcol.xcell0.q)=0 v(xcol_10.xcell1.q)=0\n"
+            ".save v(xmacro.xcolumn3.bl) v(xmacro.wl4) v(xcol.bl)\n"
+            ".meas tran s find v(xmacro.xcolumn12.xsense.sa) at=1n")
+    assert macro.flat_probes(text) == (
+        ".ic v(xmacro.xcolumn3.xcell14_qb)=1.2 v(xcol.xcell0_q)=0 v(xcol_10.xcell1_q)=0\n"
+        ".save v(xmacro.xcolumn3.bl) v(xmacro.wl4) v(xcol.bl)\n"
+        ".meas tran s find v(xmacro.xcolumn12.xsense_sa) at=1n")
+
+
+def test_trim_deck_on_the_extracted_column_leaves_out_the_schematic_column():
+    schematic = macro.trim_deck("tt", 1.2, "header.lib", "netlist.spice")
+    wired = macro.trim_deck("tt", 1.2, "header.lib", "netlist.spice", Path("/tmp/wired.spice"))
+    extracted = macro.trim_deck("tt", 1.2, "header.lib", "netlist.spice", None)
+    assert f".include {macro.COLUMN}" in schematic and str(macro.COLUMN) not in extracted
+    assert ".include /tmp/wired.spice" in wired and str(macro.COLUMN) not in wired
+    assert "v(xcol.xcell0.q)=0" in schematic and "v(xcol.xcell0.q)=0" in wired and "v(xcol.xcell0_q)=0" in extracted
+    assert "xcell0.q" not in extracted
+    # everything else is the same deck: the column bench's surroundings are written in place in all three
+    assert "novrix_delay_line" in extracted and "novrix_delay_line" in schematic
+    assert len(schematic.split("\n")) == len(wired.split("\n")) == len(extracted.split("\n")) + 1
+
+
+def test_column_view_is_the_wired_schematic_column_or_none(tmp_path):
+    assert macro.column_view(tmp_path, True) is None
+    column = macro.column_view(tmp_path, False)
+    assert column.parent.parent == tmp_path and column.read_text() == macro.wired_column(macro.COLUMN.read_text())
+
+
+def test_metered_macro_takes_the_wired_column_or_none():
+    original = macro.MACRO.read_text()
+    wired = macro.metered_macro(original, macro.MACRO.parent, Path("/tmp/wired.spice"))
+    assert ".include /tmp/wired.spice" in wired and str(macro.COLUMN) not in wired
+    dropped = macro.metered_macro(original, macro.MACRO.parent, None)
+    assert "novrix_column.spice" not in dropped and "wired" not in dropped
+    assert len(dropped.split("\n")) == len(wired.split("\n")) - 1
+
+
+def test_wired_column_puts_the_drawn_wire_on_both_bitlines():
+    text = macro.wired_column(macro.COLUMN.read_text())
+    lines = text.split("\n")
+    ends = lines.index(".ends novrix_column")
+    assert lines[ends - 2:ends] == ["xwire_bl bl vss cparasitic c=25f", "xwire_blb blb vss cparasitic c=25f"]
+    assert text.count("cparasitic") == 2
+    with pytest.raises(macro.BenchError):
+        macro.wired_column(text.replace(".ends novrix_column", ".ends"))
+    with pytest.raises(macro.BenchError):
+        macro.wired_column(text + text)
 
 
 # schematic sequence

@@ -118,7 +118,7 @@ def test_deck_uses_klu_a_maximum_step_and_rusage():
 
 def test_only_the_high_node_of_every_cell_is_held():
     rows = standby_deck.stored_rows()
-    held = re.findall(r"^\.ic v\(xmacro\.xcolumn(\d+)\.xcell(\d+)\.(qb?)\)=\{sleeping_array_supply\}$",
+    held = re.findall(r"^\.ic v\(xmacro\.xcolumn(\d+)\.xcell(\d+)_(qb?)\)=\{sleeping_array_supply\}$",
                       standby_deck.deck_text(), re.M)
     assert len(held) == standby_deck.WORDS * standby_deck.BITS
     assert {(int(row), int(bit)) for bit, row, _ in held} == {(row, bit) for row in range(16) for bit in range(16)}

@@ -21,5 +21,10 @@ xcell0 second_cell
 vdout dout 0 pwl(0 1.2 0.8n 1.2 0.85n 0 10.8n 0 10.85n 1.2 20.8n 1.2 20.85n 0 30.8n 0 30.85n 1.2 40.5n 1.2 40.55n 0)
 .ends
 
-xfirst dout_first first_column
+xcol dout_first first_column
 xsecond dout_second second_column
+
+* the trim search's code, which the bench's block reads
+.control
+set best_code = 6
+.endc

@@ -20,5 +20,10 @@ xcell0 second_cell
 vdout dout 0 pwl(0 1.2 4.6n 1.2 4.65n 0 14.6n 0 14.65n 1.2 24.6n 1.2 24.65n 0 34.6n 0 34.65n 1.2)
 .ends
 
-xfirst dout_first first_column
+xcol dout_first first_column
 xsecond dout_second second_column
+
+* the trim search's code, which the bench's block reads
+.control
+set best_code = 6
+.endc
