@@ -35,7 +35,7 @@ def main(run, out):
         right.plot(sorted(error), [error[code] for code in sorted(error)], marker="o", label=corner)
     left.set(xlabel="trim code", ylabel="word-line pulse T (ns)", title="delay line, schematic")
     right.axhspan(-120, 120, color="0.9")
-    right.set(xlabel="trim code", ylabel="bitline - VDD/2 at word line B (mV)", title="column deck, schematic")
+    right.set(xlabel="trim code", ylabel="bitline - VDD/2 at word line B (mV)", title="column deck, extracted column")
     left.legend(fontsize=7)
     figure.tight_layout()
     figure.savefig(out)

@@ -25,34 +25,45 @@ Compute opens word line A for a pulse T, closes it, and opens word line B for an
 
 ## Results
 
-Every figure below comes from the schematic (junction areas given, wire loads estimated). The column is not drawn yet, so no figure comes from an extracted column, and the model does not exist yet. Unless a line says otherwise, every figure comes from the whole run of `.ci/run` on a clean clone of commit 68f94b4 on 2026-12-21 (`signoff run signoff/novrix.toml`), which ended SIGNOFF OPEN with 31 of 40 items passed. Every failure of that run is listed in `signoff/pending`. The commits after 68f94b4 change documents, the trim plot (redrawn from that run), `signoff/pending` (the ci_cpu_budget row removed after that run, the energy and drawn_column rows restated), one helper of the macro bench's tests, and add the first drawn cells with `make layout`, which CI does not run. They were not run whole, and none of them changes a bench, a netlist, a cell, a configuration in signoff/ or .ci/run. On a clean clone of 2810a5d `make all`, `make test`, `make layout` and `signoff run layout/cells.toml --only drc,lvs` passed. `make test`, `make layout` and the layout checks passed again on 6ec5770, whose two commits before it change only the layout script's constants and where the column's LVS netlist comes from.
+Unless a line says otherwise, every figure comes from the whole run of `.ci/run` on a clean clone of commit 4c46a69 on 2026-12-22. `signoff run signoff/novrix.toml` ended SIGNOFF OPEN with 31 of 40 spec items passed, every failure listed in `signoff/pending`, and `signoff run signoff/novrix_column.toml` ended SIGNOFF PASS. The rows marked "extracted column" below ran on Magic's capacitance extraction of the drawn column (layout/novrix_column.tcl) in the 16 columns of the macro, with every other block (sequencer, rows, delay line, sleep switch) on its schematic; signoff's own table calls them "met on the schematic", because those other blocks are not drawn. The rows marked "schematic" ran on the column's schematic, to which the schematic macro bench adds the drawn bitlines' wire (25 fF a line). The model does not exist yet. The commits after 4c46a69 change only documents and `signoff/pending` (the energy row restated).
 
-| Row | Limit | Worst figure | Where | Status |
-|---|---|---|---|---|
-| function_typical | 0 bits | 0 | tt | met on the schematic |
-| function_every_corner | 0 bits | 0 | every corner | met on the schematic |
-| xor_100mhz_typical | 0 bits | 0 | tt, macro_schematic | met on the schematic with wire loads |
-| xor_50mhz_trimmed | 0 bits | 0 | every corner | met on the schematic; the extracted column is still to come |
-| bitline_at_wordline_b | +-120 mV | -60.9 mV | sf_cold (code 4) | met on the schematic column |
-| storage_disturbance | 300 mV | 227.7 mV | ff_hot, sample 30 of 30 | met on the schematic column |
-| storage_flips | 0 cells | 0 | 30 samples at ss_cold and ff_hot | met on the schematic column |
-| energy_per_cycle | 4 pJ | 4.55 pJ | tt, macro_schematic | open |
-| standby_leakage | 1 uA | 0.778 uA | ff_hot | met on the schematic, on a settled array source and array supply (vssa 188.5 mV); the wake XOR and all 256 cells were right |
-| model_access_time | +-15% | none | | open: no model |
-| xor_100mhz_every_corner (stretch) | 0 bits | 0 | every corner | met on the schematic |
-| energy_stretch (stretch) | 2.5 pJ | 4.55 pJ | tt | missed |
+| Row | Limit | Worst figure | Where | Netlist | Status |
+|---|---|---|---|---|---|
+| function_typical | 0 bits | 0 | tt | extracted column | met |
+| function_every_corner | 0 bits | 0 | every corner | extracted column | met |
+| xor_100mhz_typical | 0 bits | 0 | tt, macro_schematic | schematic with the drawn bitline wire | met |
+| xor_50mhz_trimmed | 0 bits | 0 | every corner | extracted column | met |
+| bitline_at_wordline_b | +-120 mV | -83.6 mV | ff_hot (code 7) | extracted column | met |
+| storage_disturbance | 300 mV | 254.1 mV | ff_hot, sample 10 of 30 | extracted column | met |
+| storage_flips | 0 cells | 0 | 30 samples at ss_cold and ff_hot | extracted column | met |
+| energy_per_cycle | 4 pJ | 5.28 pJ | tt, macro_schematic | schematic with the drawn bitline wire | open |
+| standby_leakage | 1 uA | 0.776 uA | ff_hot | extracted column | met, on a settled array source and array supply (vssa 187.2 mV); the wake XOR and all 256 cells were right |
+| model_access_time | +-15% | none | | | open: no model |
+| xor_100mhz_every_corner (stretch) | 0 bits | 0 | every corner | extracted column | met |
+| energy_stretch (stretch) | 2.5 pJ | 5.28 pJ | tt | schematic with the drawn bitline wire | missed |
+| column_area (stretch) | none | 498.9 um2 | novrix_column | drawn column | printed |
 
-The macro_schematic bench runs at tt, in one transient, the macro bench's 50 MHz sequence and then four XORs and a read at 100 MHz, and reads each block's energy from its own supply meter. The worst XOR cycle took 4.55 pJ: bitlines and array 0.91, column periphery 0.66, rows with the delay line 2.11, sequencer 0.62 and bias 0.24 pJ. The mean of the four 50 MHz XOR cycles was 4.17 pJ, and the 100 MHz XOR cycles took 4.15 to 4.40 pJ. The design note "Energy per XOR cycle over 4 pJ" splits the rows and the column periphery further and gives nine attempts.
+The macro_schematic bench runs at tt, in one transient, the macro bench's 50 MHz sequence and then four XORs and a read at 100 MHz, and reads each block's energy from its own supply meter. The worst XOR cycle took 5.28 pJ: bitlines and array 1.68, column periphery 0.66, rows with the delay line 2.07, sequencer 0.62 and bias 0.24 pJ. The mean of the four 50 MHz XOR cycles was 4.60 pJ. With the 8 fF estimate of bitline wire and trim code 2 (run of 68f94b4) the worst cycle had taken 4.55 pJ; the drawn bitlines and the longer pulses they need account for the difference (design note Energy per XOR cycle over 4 pJ).
 
-The macro bench printed these trim codes and bitline levels as word line B rose in the first XOR of the whole macro: tt code 2, +14.7 mV; ss_cold code 3, +47.7 mV; ff_hot code 3, -38.3 mV; sf_cold code 4, -38.0 mV; fs_hot code 2, -6.0 mV. They moved by up to 6.6 mV (fs_hot) from the run of e0cc024, whose whole-macro decks ran at reltol=1e-4.
+The trim search keeps the nearest code at or below half the supply, within 120 mV of it (design note Sense outputs on the drawn column). These are the codes and bitline levels as word line B rose, from the trim bench and from the first XOR of the whole macro (extracted column):
 
-The project's own rows, from the budgets of the plan, all from the same run:
+| Corner | Code | Trim bench (mV) | Macro bench, 50 MHz (mV) | Macro bench, 100 MHz (mV) | At code 3 in the trim bench (mV) |
+|---|---|---|---|---|---|
+| tt | 6 | -28.6 | +1.9 | +1.0 | +231.2 |
+| ss_cold | 7 | -62.9 | -14.3 | -15.2 | +257.9 |
+| ff_hot | 7 | -83.6 | -67.5 | -67.1 | +315.4 |
+| sf_cold | 7 | -18.0 | +18.5 | +18.1 | +287.6 |
+| fs_hot | 6 | -46.4 | -22.3 | -22.9 | +247.1 |
+
+On the schematic column with 8 fF of wire the codes had been 2 to 4. The top code is now in use at three corners (design review R18, `signoff/pending` trim_headroom).
+
+The project's own rows, from the budgets of the plan, all from the same run (schematic cells, except the latch history, which runs on the extracted column):
 
 | Row | Limit | Worst figure | Where |
 |---|---|---|---|
 | sense pair, 0.6 VDD split switches and 0.3 VDD holds | 0 wrong bits | 0 | ss_cold, sf_cold, ff_hot and fs_hot, and 30 samples at ss_cold, sf_cold and ff_hot |
-| sense hold margin, 0.3 VDD split, over 30 samples | at least 0 mV | 167.0 mV | ff_hot, sample 7 |
-| latch history, four in-place XORs with alternating results, dout checked 1 ns after the next edge | 0 wrong bits | 0 | every corner |
+| sense hold margin, 0.3 VDD split, over 30 samples | at least 0 mV | 118.3 mV | ff_hot, sample 7 |
+| latch history, four in-place XORs with alternating results, dout checked 1 ns after the next edge, trimmed | 0 wrong bits | 0 | every corner, extracted column |
 | bitcell write trip below half the supply | at least 220 mV | 288.7 mV nominal, 248.7 mV over 30 samples, 230.7 mV mean less 3 sigma | fs_hot |
 | bitcell write trip | at least 60 mV | 145.2 mV nominal, 89.2 mV over 30 samples, 76.7 mV mean less 3 sigma | sf_cold |
 | decoder outputs | 0 wrong | 0 | every corner |
@@ -68,63 +79,62 @@ The project's own rows, from the budgets of the plan, all from the same run:
 | sense window | at most 0.4 ns | 0.392 ns | ss_cold |
 | end of sense at code 7 | at most 4 ns | 3.98 ns | ss_cold |
 
-The planted fault (the sense pair gated by its own bitlines, tests/faults/sense_on_own_bitlines.patch) made the sense row fail at all four of its corners, and the faults check passed.
+The sense hold margin over 30 samples at ff_hot fell from 167.0 mV (run of 68f94b4) to 118.3 mV when the sense pair's clear PMOS went from 0.5 to 1 um long; the cause of that step was not traced further. The planted circuit fault (the sense pair gated by its own bitlines, tests/faults/sense_on_own_bitlines.patch) made the sense row fail at all four of its corners, and the faults check of signoff/novrix.toml passed.
 
-The dout capture lines close 1.28 to 1.68 ns after se falls over the five corners, and a latch takes 17 to 30 fJ a cycle at tt instead of 37 to 49 fJ, from copies of the history bench run by hand on the netlist of e0cc024 before the sense devices were lengthened. Outside CI, on commit 536300d, the standby deck ran once at every corner. It woke and ran its XOR right at all five, and gave 0.014 uA at tt, 0.0054 uA at sf_cold, 0.0006 uA at ss_cold and, with 4 us of sleep before its readings, 0.292 uA at fs_hot (datasheet, Standby and wake). `make sequences` ran two seeded random sequences of eight cycles on the macro deck at every corner, with no wrong bit and no stop (design note Whole-macro transient stops). Outside CI, each block's shortest bench was also run once at four crossings of process, supply, temperature and passives, on the netlist before the array supply was added. Two delay-line rows missed at ff, 1.08 V and 125 C (trim span 2.58, precharge window 0.589 ns), and every other row held (design note "Corner crossings").
+The column's own configuration, signoff/novrix_column.toml, judges every drawn cell by DRC (zero errors in the kit's KLayout deck), LVS (a match) and extraction, and holds one row on the column alone: the column bench (benches/column.sp) drives two extracted columns from ideal sources with the delay line's timing at tt, searches the word-line pulse that puts the bitline at half the supply as word line B rises, and runs four in-place XORs whose results alternate. It gave 0 wrong bits at all five corners, with pulses of 0.391 ns at tt, 0.653 ns at ss_cold, 0.316 ns at ff_hot, 0.566 ns at sf_cold and 0.341 ns at fs_hot and the bitline within 6.3 mV of half the supply. Its planted layout fault (tests/faults/sense_bitline_contact_missing.patch, one of the sense pair's two bitline contacts left out) made LVS fail, and its faults check passed. signoff/novrix.toml is of kind models and runs no LVS, so the layout fault lives in the column's configuration.
+
+The dout capture lines close 1.28 to 1.68 ns after se falls over the five corners, and a latch takes 17 to 30 fJ a cycle at tt instead of 37 to 49 fJ, from copies of the history bench run by hand on the netlist of e0cc024, before the sense devices were lengthened and before the column was drawn. Outside CI, on commit 536300d (schematic column with 8 fF of bitline wire, trim code 3), the standby deck ran once at every corner. It woke and ran its XOR right at all five, and gave 0.014 uA at tt, 0.0054 uA at sf_cold, 0.0006 uA at ss_cold and, with 4 us of sleep before its readings, 0.292 uA at fs_hot (datasheet, Standby and wake). On the extracted column the standby deck ran at tt with trim code 6 once outside CI, with `signoff sim`: 0.013 uA, and the wake XOR and every cell right. `make sequences` ran two seeded random sequences of eight cycles on the macro deck at every corner, on the schematic column of 68f94b4, with no wrong bit and no stop (design note Whole-macro transient stops); it was not rerun on the extracted column. Outside CI, each block's shortest bench was also run once at four crossings of process, supply, temperature and passives, on the netlist before the array supply was added. Two delay-line rows missed at ff, 1.08 V and 125 C (trim span 2.58, precharge window 0.589 ns), and every other row held (design note "Corner crossings").
 
 ## Layout
 
-The column's layout is drawn by one Magic Tcl script, layout/novrix_column.tcl, which `make layout` runs into build/layout. It draws every leaf cell of the column and assembles the column from them: the 16-cell array at the top, then the precharge cell, the sense pair, the latch and the write driver, on one vertical axis. None of it is in CI yet. Every cell passed the kit's KLayout DRC with zero errors and matched its schematic in LVS (`signoff run layout/cells.toml --only drc,lvs`, run on commit 6b42cfd). The array is matched against a 16-cell netlist in layout/, and the column against the product's column netlist without its two estimated bitline wire capacitors, which signoff refuses in LVS as ideal elements (`make layout` writes that copy into build/layout).
+The column's layout is drawn by one Magic Tcl script, layout/novrix_column.tcl, which `make layout` (part of `make all`) runs into build/layout. It draws every leaf cell of the column and assembles the column from them: the 16-cell array at the top, then the precharge cell, the sense pair, the latch and the write driver, on one vertical axis. The column is 4.00 by 124.72 um, 498.9 um2. In the CI run of 4c46a69, signoff/novrix_column.toml found zero errors in the kit's KLayout DRC deck and an LVS match for all seven drawn cells. The array is matched against a 16-cell netlist in layout/, and the column against netlist/novrix_column.spice, which the benches also use.
 
-| Cell | Size (um) | Devices | Notes |
-|---|---|---|---|
-| novrix_column | 4.00 by 124.72, 498.9 um2 | 177 | bitlines continuous on metal2 with mirrored jogs; vdda and vdd on metal3, vss and vssa on metal4 |
-| novrix_bitcell | 2.76 by 4.10 at the pitch | 6 | halves mirrored about the cell's axis, bl and blb on metal2, rails shared by mirrored neighbours |
-| novrix_bitcell_array | 2.76 by 65.6 | 96 | vdda, vdd and vssa come in pieces that the column straps |
-| novrix_precharge | 4.00 by 14.50 | 5 | bitline pull-ups mirrored under one pre_n gate; the 0.15/10 um diode runs up the axis and sets the height |
-| novrix_sense | 4.00 by 10.94 | 10 | the firing and enable PMOS of each side side by side and mirrored; the crossed gates run on metal2 and metal3 |
-| novrix_latch | 4.00 by 18.56 | 42 | AND and NOR latches mirrored about the axis; a metal2 band left free for the bitlines to pass |
-| novrix_write_driver | 4.00 by 14.30 | 24 | bitline pull-downs and their gate drivers mirrored; supply rails joined on metal4 inside the cell |
+| Cell | Size (um) | Devices | Wiring in Magic's extraction (fF) | Notes |
+|---|---|---|---|---|
+| novrix_column | 4.00 by 124.72, 498.9 um2 | 178 | 192.7 | bitlines continuous on metal2 with mirrored jogs; sense outputs down to the latch on metal3; vdda and vdd on metal3, vss and vssa on metal4 |
+| novrix_bitcell | 2.76 by 4.10 at the pitch | 6 | 4.4 | halves mirrored about the cell's axis, bl and blb on metal2, rails shared by mirrored neighbours |
+| novrix_bitcell_array | 2.76 by 65.6 | 96 | 68.6 | vdda, vdd and vssa come in pieces that the column straps |
+| novrix_precharge | 4.00 by 14.50 | 5 | 6.0 | bitline pull-ups mirrored under one pre_n gate; the 0.15/10 um diode runs up the axis and sets the height |
+| novrix_sense | 4.00 by 10.94 | 10 | 10.1 | the firing and enable PMOS of each side side by side and mirrored; the crossed gates run on metal2 and metal3; the clear PMOS 1 um long across the cell |
+| novrix_latch | 4.00 by 18.56 | 42 | 21.8 | AND and NOR latches mirrored about the axis; a metal2 band left free for the bitlines to pass |
+| novrix_write_driver | 4.00 by 14.30 | 24 | 17.0 | bitline pull-downs and their gate drivers mirrored; supply rails joined on metal4 inside the cell |
 
-The bitlines run at 2.24 um apart through the array, the precharge cell and the write driver, and jog symmetrically to 1.66 um apart through the sense pair and the latch. Magic's capacitance extraction of the column (`signoff run layout/cells.toml --only pex`, same commit) gives 24.9 fF on bl and 25.5 fF on blb, coupling included, against the 8 fF of wire that the schematic estimates, and 195 fF of wiring in the whole column. These are layout figures only: no bench has run on the extracted column yet. The column's analog configuration in signoff/, the extracted column in the benches and the layout fault are not done (signoff/pending, drawn_column and column_configuration). doc/layout_novrix_bitcell.png and doc/layout_novrix_sense.png are drawn from the build by doc/plots/layout_plot.py (`make plots`).
+The bitlines run at 2.24 um apart through the array, the precharge cell and the write driver, and jog symmetrically to 1.66 um apart through the sense pair and the latch. In the column's extraction bl carries 24.2 fF and blb 24.8 fF of wire, coupling included, against the 8 fF that the schematic had estimated, and each sense output 2.4 to 2.6 fF, against the plan's 1 fF for the whole node. The first drawing ran the sense outputs on metal2 between their bitline and se, with 4.0 fF each, and the macro failed at ss_cold; the fixes are in the design note "Sense outputs on the drawn column". Every bench that instantiates the column (macro, macro_100, trim, disturb, history, standby) simulates this extraction, which signoff makes from build/layout/novrix_column.gds at each run (`parasitics = "c"`). Only macro_schematic keeps the column's schematic, as the specification asks for energy and the 100 MHz typical row, and adds 25 fF of wire on each bitline.
+
+doc/layout_novrix_column.png (the column on its side, array on the left), doc/layout_novrix_bitcell.png and doc/layout_novrix_sense.png are drawn from the build by doc/plots/layout_plot.py (`make plots`).
+
+![column](doc/layout_novrix_column.png)
 
 ![bitcell](doc/layout_novrix_bitcell.png)
 
 ## Simulation time
 
-The whole run of `.ci/run` on a clean clone of 68f94b4 took 17.5 minutes of wall time on 8 cores (`nproc` 8) and 135 CPU-minutes (8,087 s user and 25 s system, from `time`), with no other simulation on the machine. On a 2-core machine that is about 68 minutes of simulation, within the 150 CPU-minutes that the budget allows before the column's extraction lands. The run of e0cc024 had taken 259 CPU-minutes.
+The whole run of `.ci/run` on a clean clone of 4c46a69 took 20.3 minutes of wall time on 8 cores (`nproc` 8) and 154 CPU-minutes (9,224 s user and 34 s system, from `/usr/bin/time`), with no other simulation on the machine. On a 2-core machine that is about 77 minutes of simulation, within the 200 CPU-minutes that the budget allows once the column's extraction is in the benches. The run of 68f94b4, on the schematic column, had taken 135 CPU-minutes.
 
-The cuts, none of which drops a row, corner or sample:
-
-- The whole-macro decks run at reltol=1e-3 with chgtol=1e-15 instead of reltol=1e-4 (design note Whole-macro transient stops), about 40% less CPU. No bit changed, the bitline at word line B moved by up to 7.1 mV (macro_100 at fs_hot) and no energy by more than 0.01 pJ.
-- The macro decks preload each cell by .ic on its high node only, which cut their operating point to less than half.
-- The trim search starts at the corner's likely code where it knows the corner, walks by the sign of the error, ends its transients at 3.9 ns and sets the trim pins by `alter`, so a code no longer reloads the deck. The disturbance transient ends at 4.8 ns.
-- The delay-line bench runs codes 0 to 6 as a single read cycle each and only code 7 through the whole sequence.
-- The sleep switch bench steps at most 0.5 ns instead of 20 ps through its 5.3 us.
-
-The standby deck grew from about 150 to 260 s, because it now steps at most 1 ns so that its wake finishes after any length of sleep.
+The extraction costs little in itself: signoff extracts the column once a run, in about a second, and its 757 capacitors add no nodes. The macro decks grew by about 15%, with the longer trim codes and the extracted column's coupling capacitors in every deck; the two causes were not measured apart. The cuts of the run before (reltol=1e-3 with chgtol=1e-15 in the whole-macro decks, one-sided .ic preload, a trim search that starts at the corner's likely code and sets the trim pins by `alter`, the short delay-line and sleep-switch transients) all stand.
 
 ### CPU by bench
 
-After the CI run each bench was run once more alone with `signoff sim` on a clone of the same commit, timed by the operating system (`/usr/bin/time`, user and system time of the bench and every ngspice run under it), with up to eight ngspice runs sharing the 8 cores. Together they took 124 CPU-minutes, against 135 for the whole CI run, which also builds, runs the tests and the planted fault. The column before gives the same measurement on the netlist of e0cc024.
+After the CI run each bench was run once more alone with `signoff sim` on the CI clone of 4c46a69, timed by the operating system (`/usr/bin/time`, user and system time of the bench and every ngspice run under it), with up to seven ngspice runs sharing the 8 cores and macro_schematic beside them. Together they took 147 CPU-minutes, against 154 for the whole CI run, which also builds, draws the column, runs the tests, DRC, LVS and both planted faults. The column before gives the same measurement on 68f94b4, on the schematic column.
 
-| Bench | Runs | CPU (min) | Share | Before (min) |
-|---|---|---|---|---|
-| macro | 5 | 44.9 | 36% | 78.3 |
-| macro_100 | 5 | 31.1 | 25% | 57.0 |
-| disturb | 60 | 16.8 | 14% | 41.9 |
-| macro_schematic | 1 | 14.1 | 11% | 25.3 |
-| delay_line | 5 | 4.4 | 4% | 16.0 |
-| standby | 1 | 4.3 | 3% | 4.2 |
-| sense | 94 | 3.1 | 3% | 4.9 |
-| history | 5 | 2.6 | 2% | 3.4 |
-| trim | 5 | 0.9 | 1% | 2.0 |
-| decoder | 5 | 0.8 | 1% | 1.1 |
-| write_trip | 93 | 0.6 | | 0.9 |
-| wordline_driver | 5 | 0.3 | | 0.4 |
-| sleep_switch | 5 | 0.2 | | 6.8 |
+| Bench | Configuration | Runs | CPU (min) | Share | Before (min) |
+|---|---|---|---|---|---|
+| macro | novrix | 5 | 51.3 | 35% | 44.9 |
+| macro_100 | novrix | 5 | 36.0 | 24% | 31.1 |
+| disturb | novrix | 60 | 20.2 | 14% | 16.8 |
+| macro_schematic | novrix | 1 | 16.3 | 11% | 14.1 |
+| delay_line | novrix | 5 | 4.6 | 3% | 4.4 |
+| standby | novrix | 1 | 4.2 | 3% | 4.3 |
+| history | novrix | 5 | 4.1 | 3% | 2.6 |
+| sense | novrix | 94 | 4.0 | 3% | 3.1 |
+| column | novrix_column | 5 | 2.4 | 2% | |
+| trim | novrix | 5 | 1.7 | 1% | 0.9 |
+| decoder | novrix | 5 | 0.9 | 1% | 0.8 |
+| write_trip | novrix | 93 | 0.6 | | 0.6 |
+| wordline_driver | novrix | 5 | 0.3 | | 0.3 |
+| sleep_switch | novrix | 5 | 0.2 | | 0.2 |
 
-The macro decks are 86 of the 124 minutes, and nearly all of it is the evaluation of the PSP devices in the transient. A 0.5 ns maximum step in a copy of the macro deck at tt saved only 3% of its Newton iterations, so the step stays at 0.25 ns. `make sequences`, outside CI, takes about 80 CPU-minutes.
+The macro decks are 104 of the 147 minutes, and nearly all of it is the evaluation of the PSP devices in the transient. The history bench now runs its own trim search before its four cycles, and the trim bench walks from code 3 up to 6 or 7. `make sequences`, outside CI, took about 80 CPU-minutes on the schematic column and was not rerun on the extracted one.
 
 ## Use
 
@@ -148,4 +158,4 @@ The standby deck is generated: `make decks` writes benches/standby.sp from bench
 
 ## Requirements
 
-ngspice, xschem, Yosys with read_slang, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with pytest (and matplotlib for `make plots`), and `signoff`. Where ngspice, xschem, Yosys, make or Python 3 is missing, `.ci/run` installs it from Debian's packages, and it installs pytest from PyPI. Debian's Yosys package does not carry read_slang, which the sequencer's synthesis script uses, so such a machine still needs a Yosys build with the slang frontend, as installed here.
+ngspice, xschem, Magic (which draws the column), Netgen and KLayout (which signoff's LVS and DRC use), Yosys with read_slang, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with pytest (and matplotlib and KLayout's Python module for `make plots`), and `signoff`. Where ngspice, xschem, Magic, KLayout, Yosys, make or Python 3 is missing, `.ci/run` installs it from Debian's packages (Netgen as netgen-lvs), and it installs pytest from PyPI. On this machine Magic, Netgen and KLayout are builds on the PATH, not Debian's packages, and the Debian installs were not tried here. Debian's Yosys package does not carry read_slang, which the sequencer's synthesis script uses, so such a machine still needs a Yosys build with the slang frontend, as installed here.

@@ -52,7 +52,7 @@ Inputs must be held for at least 0.5 ns after the rising edge, because the addre
 
 ## Trim
 
-T follows the code geometrically, in steps of 12% at the low codes to 20% at the high codes. Code 3 is the reset code of an untrimmed part. The trim bench finds the code that puts the discharged bitline nearest half the supply as word line B rises. Pulse widths are from the same CI run.
+T follows the code geometrically, in steps of 12% at the low codes to 20% at the high codes. Code 3 is the reset code of an untrimmed part. The trim bench finds the code that puts the discharged bitline at or just below half the supply as word line B rises. Pulse widths are from the delay-line bench in the CI run of 4c46a69 (schematic delay line), the same as in the run of 68f94b4.
 
 | Code | T at tt (ns) | T at ss_cold (ns) | T at ff_hot (ns) |
 |---|---|---|---|
@@ -60,34 +60,34 @@ T follows the code geometrically, in steps of 12% at the low codes to 20% at the
 | 3 | 0.255 | 0.371 | 0.176 |
 | 7 | 0.501 | 0.746 | 0.356 |
 
-The trim bench chose these codes in the same run, on the schematic column. The plot (doc/trim.png, made by `make plots` with doc/plots/trim_plot.py from that run's logs) shows T against code for the delay line alone and the bitline error for each code that the search tried.
+The trim bench chose these codes in the CI run of 4c46a69, on the extracted column. The plot (doc/trim.png, made by `make plots` with doc/plots/trim_plot.py from a run's logs) shows T against code for the delay line alone and the bitline error for each code that the search tried; it was drawn from the CI run of 4c46a69, on the extracted column.
 
 ![trim](trim.png)
 
 | Corner | Code | Bitline at word line B less 0.5 VDD, trimmed (mV) | At code 3 (mV) |
 |---|---|---|---|
-| tt | 2 | -9 | -114 |
-| ss_cold | 3 | 16 | 16 |
-| ff_hot | 3 | -43 | -43 |
-| sf_cold | 4 | -61 | 88 |
-| fs_hot | 2 | -17 | -134 |
+| tt | 6 | -28.6 | +231.2 |
+| ss_cold | 7 | -62.9 | +257.9 |
+| ff_hot | 7 | -83.6 | +315.4 |
+| sf_cold | 7 | -18.0 | +287.6 |
+| fs_hot | 6 | -46.4 | +247.1 |
 
-The search starts at code 3, steps toward the sign of the error and stops where the error changes sign or at code 0 or 7, keeping the code with the smaller error, so each corner shows two or three codes. The macro bench's own search starts at the code listed above for its corner.
+The search starts at code 3, steps toward the sign of the error and stops where the error changes sign or at code 0 or 7. It keeps the nearest code at or below half the supply, if that lies within 120 mV of half, and otherwise the nearest code: a pulse that leaves the bitline just below half discharges the line that both cells pull far enough for the sense pair at ss_cold (design note Sense outputs on the drawn column). The macro bench's own search starts at the code listed above for its corner. On the schematic column with 8 fF of bitline wire the codes were 2 to 4; the drawn bitlines carry 24 to 25 fF, and at ss_cold, ff_hot and sf_cold the top code is in use.
 
 ## Energy
 
-Energy per cycle counts the charge drawn from vdd and the bias current times VDD over one 20 ns cycle. The macro_schematic bench reads each block from its own supply meter in the macro bench's eight-cycle sequence at tt, 50 MHz, trim code 2 (schematic with estimated wire loads, CI run of 68f94b4). The specification allows 4 pJ per XOR cycle, and the figure is still over it.
+Energy per cycle counts the charge drawn from vdd and the bias current times VDD over one 20 ns cycle. The macro_schematic bench reads each block from its own supply meter in the macro bench's eight-cycle sequence at tt, 50 MHz, trim code 6 (the column's schematic with the drawn bitlines' wire, 25 fF a line, CI run of 4c46a69). The specification allows 4 pJ per XOR cycle, and the figure is over it.
 
 | Block | Worst XOR cycle (pJ) | Mean of four XOR cycles (pJ) |
 |---|---|---|
-| Bitlines and array | 0.91 | 0.64 |
-| Column periphery: sense, latches, write drivers | 0.66 | 0.68 |
-| Rows: decoders, word-line drivers, replicas, dout capture, delay line, sleep switch | 2.11 | 2.00 |
+| Bitlines and array | 1.68 | 1.10 |
+| Column periphery: sense, latches, write drivers | 0.66 | 0.69 |
+| Rows: decoders, word-line drivers, replicas, dout capture, delay line, sleep switch | 2.07 | 1.96 |
 | Sequencer | 0.62 | 0.61 |
 | Bias, 10 uA | 0.24 | 0.24 |
-| Total | 4.55 | 4.17 |
+| Total | 5.28 | 4.60 |
 
-At 100 MHz the worst XOR cycle took 4.30 pJ in macro_100 at tt, with 0.12 pJ of bias, and the four 100 MHz XOR cycles of macro_schematic took 4.15 to 4.40 pJ. The design note Energy per XOR cycle over 4 pJ splits the rows and the column periphery by sub-block.
+With the 8 fF estimate of bitline wire and trim code 2 (run of 68f94b4) the worst XOR cycle took 4.55 pJ, of which 0.91 pJ in the array. In macro_100 on the extracted column the worst XOR cycle took 5.47 pJ at tt. The design note Energy per XOR cycle over 4 pJ splits the rows and the column periphery by sub-block.
 
 ## Standby and wake
 
@@ -99,13 +99,14 @@ The standby current is the whole macro's vdd current once vssa and vdda have set
 
 | Corner | Standby current (uA) | vssa (mV) | vdda (mV) | Source |
 |---|---|---|---|---|
-| ff_hot | 0.778 | 188.5 | 1026.2 | standby testbench, schematic |
-| fs_hot | 0.292 | 92.9 | 944.8 | standby testbench, schematic, 4 us of sleep before the first reading, run once outside CI |
-| tt | 0.014 | 5.1 | 905.7 | standby testbench, schematic, run once outside CI |
-| sf_cold | 0.005 | 1.8 | 785.9 | standby testbench, schematic, run once outside CI |
-| ss_cold | 0.0006 | 0.1 | 779.8 | standby testbench, schematic, run once outside CI |
+| ff_hot | 0.776 | 187.2 | 1024.3 | standby testbench, extracted column, CI run of 4c46a69 |
+| tt | 0.013 | | | standby testbench, extracted column, trim code 6, run once outside CI |
+| fs_hot | 0.292 | 92.9 | 944.8 | standby testbench, schematic column, 4 us of sleep before the first reading, run once outside CI |
+| tt | 0.014 | 5.1 | 905.7 | standby testbench, schematic column, run once outside CI |
+| sf_cold | 0.005 | 1.8 | 785.9 | standby testbench, schematic column, run once outside CI |
+| ss_cold | 0.0006 | 0.1 | 779.8 | standby testbench, schematic column, run once outside CI |
 
-At fs_hot vdda was still falling by 27 mV a microsecond after the testbench's usual 0.5 us of sleep, so that corner was run with the first reading at 4 us (`--at first_reading=4u`), where both readings agree within 5 mV. The runs outside CI were made with `signoff sim` on the netlist of 536300d. At ss_cold signoff does not judge the figure against the row, because it is more than a thousand times below the limit and signoff takes such a value for a unit error. At the cold corners vssa stays within 2 mV of ground, because the array leaks too little to lift it within the run. Copies of the testbench that end in sleep found every storage node right at fs_hot, sf_cold and ss_cold (design note Standby leakage at ff_hot).
+At fs_hot vdda was still falling by 27 mV a microsecond after the testbench's usual 0.5 us of sleep, so that corner was run with the first reading at 4 us (`--at first_reading=4u`), where both readings agree within 5 mV. The runs on the schematic column outside CI were made with `signoff sim` on the netlist of 536300d, with 8 fF of estimated bitline wire and trim code 3, and the run at tt on the extracted column on the commit that brought it into the benches. At ss_cold signoff does not judge the figure against the row, because it is more than a thousand times below the limit and signoff takes such a value for a unit error. At the cold corners vssa stays within 2 mV of ground, because the array leaks too little to lift it within the run. Copies of the testbench that end in sleep found every storage node right at fs_hot, sf_cold and ss_cold (design note Standby leakage at ff_hot).
 
 To wake, the host drives rst_n low, releases sleep, releases rst_n once the periphery supply is up, and gives two idle cycles before the first operation. The standby testbench runs this sequence with the intervals below. Shorter intervals were not simulated.
 
@@ -134,17 +135,18 @@ The testbench turns ibias on exactly that lead before the rising edge of an XOR 
 
 | Corner | ibias | Lead (ns) | Trim code | Wrong dout bits | Wrong cells | Netlist |
 |---|---|---|---|---|---|---|
-| ff_hot | 10 uA | 51 | 3 | 0 | 0 | present, in CI |
-| tt | 10 uA | 51 | 3 | 0 | 0 | present, run once outside CI |
-| ss_cold | 10 uA | 51 | 3 | 0 | 0 | present, run once outside CI |
-| sf_cold | 10 uA | 51 | 3 | 0 | 0 | present, run once outside CI |
-| fs_hot | 10 uA | 51 | 3 | 0 | 0 | present, run once outside CI, after 1.5 us and after 5 us of sleep |
+| ff_hot | 10 uA | 51 | 7 | 0 | 0 | present, extracted column, in CI |
+| tt | 10 uA | 51 | 6 | 0 | 0 | present, extracted column, run once outside CI |
+| tt | 10 uA | 51 | 3 | 0 | 0 | schematic column of 536300d, run once outside CI |
+| ss_cold | 10 uA | 51 | 3 | 0 | 0 | schematic column of 536300d, run once outside CI |
+| sf_cold | 10 uA | 51 | 3 | 0 | 0 | schematic column of 536300d, run once outside CI |
+| fs_hot | 10 uA | 51 | 3 | 0 | 0 | schematic column of 536300d, run once outside CI, after 1.5 us and after 5 us of sleep |
 | ff_hot | 5 uA | 82 | 3 | 0 | 0 | earlier, pull-ups on vdd |
 
-CI runs the testbench at ff_hot with 10 uA. The other rows were run once with `signoff sim`, setting ibias_ua, trim_code or first_reading with --at. The 5 uA row is from an earlier netlist, whose pull-ups sat on vdd and whose write pull-downs returned to vss, and was not repeated on the present one. The testbench runs at reltol=1e-3 with chgtol=1e-15 and gmin=1e-15 and a maximum step of 1 ns. The default gmin of 1e-12 S left ss_cold without an operating point, and a 20 ns maximum step let the run stop at the XOR's clock edge after a long sleep at fs_hot (design note Whole-macro transient stops).
+CI runs the testbench at ff_hot with 10 uA and trim code 7, the code that the trim search finds there on the extracted column. At code 3 on the extracted column the wake XOR at tt gave 16 wrong dout bits and 8 wrong cells, because code 3 is too short for the drawn bitlines, so the host must load the part's trimmed code before the first XOR after a wake. The other rows were run once with `signoff sim`, setting ibias_ua, trim_code or first_reading with --at. The 5 uA row is from an earlier netlist, whose pull-ups sat on vdd and whose write pull-downs returned to vss, and was not repeated on the present one. The testbench runs at reltol=1e-3 with chgtol=1e-15 and gmin=1e-15 and a maximum step of 1 ns. The default gmin of 1e-12 S left ss_cold without an operating point, and a 20 ns maximum step let the run stop at the XOR's clock edge after a long sleep at fs_hot (design note Whole-macro transient stops).
 
 dout is not defined from the release of sleep until the end of the first read or XOR.
 
 ## Design figures
 
-Figures of the macro rows are kept in the README's results table, each with the run that made it. The drawn column is 4.00 by 124.72 um (498.9 um2), DRC and LVS clean, with the bitcell at a 2.76 by 4.10 um pitch (README, Layout). No figure of this datasheet comes from the extracted column yet.
+The drawn column is 4.00 by 124.72 um (498.9 um2), DRC and LVS clean in the CI run of 4c46a69, with the bitcell at a 2.76 by 4.10 um pitch (README, Layout). Magic's extraction gives each bitline 24 to 25 fF of wire and the whole column 193 fF. Figures marked "extracted column" above come from benches that simulate that extraction in every column, with every other block on its schematic. Energy is from the column's schematic with the drawn bitlines' wire, as the specification asks. Figures of the macro rows are kept in the README's results table, each with the run that made it.

@@ -52,3 +52,7 @@ In the history deck at tt a latch took 37 to 49 fJ a cycle. The pulse stretcher 
 Attempts 1 and 9 are kept, and the worst XOR cycle stands at 4.55 pJ. What the rows and the latches spend is mostly the work of their function in this architecture: eight driver swings a cycle, the delay line's ramps and pulse buffers, and the capture lines. No single change within them removes the 0.55 pJ that are missing.
 
 The largest part that a design change can still remove lies in the write path. The restore of the bitlines between sense and write-back costs the second swing of pre_n (0.32 to 0.37 pJ in the precharge replica in an XOR cycle against 0.23 pJ in a read) and charges both bitlines of every column whose operands differ, although the write-back then discharges one of them. A write driver that drives both bitlines would let precharge stay off from word line A to the end of the write-back (attempt 2), which by estimate saves about 0.25 pJ. The write drivers take 0.29 pJ a cycle, part of it because the latch clear turns the inputs of their XOR gate over in every compute. The bias takes 0.24 pJ at 10 uA, and 5 uA needs re-spaced trim legs (attempt 3). A wider code-0 leg with the smaller pa and pb buffers of attempt 6 would save about 0.05 pJ.
+
+## On the drawn column
+
+The drawn column's bitlines carry 24 to 25 fF of wire each instead of the 8 fF estimate (design note Sense outputs on the drawn column). The macro_schematic bench now puts 25 fF on each bitline of the schematic column, and its trim search chose code 6 at tt instead of 2. Run alone with `signoff sim` on the commit that brought the drawn column into the benches, it gave 5.28 pJ in the worst XOR cycle and 4.60 pJ on average, with 1.68 pJ in the array in that cycle against 0.91 pJ before. The rows, the column periphery and the sequencer moved by under 0.05 pJ. The bitline wire is therefore now the largest single item that the design can cut: drawing the write driver above the latch would shorten the bitlines by the latch's height (design review R18).
