@@ -86,6 +86,23 @@ def make_variables(text, names):
     return values
 
 
+def read(file):
+    if not file.is_file():
+        raise ReportError(f"the flow left no {file}")
+    return file.read_text(errors="replace")
+
+
+def read_figures(build, place, corners):
+    """The bench's figures from the router's report and log and each corner's timing log."""
+    figures = {"route_violations": route_violations(read(build / "reports" / place / "5_route_drc.rpt"),
+                                                    read(build / "logs" / place / "5_2_route.log"))}
+    for corner in corners:
+        setup, hold = worst_slacks(read(build / f"timing_{corner}.log"))
+        figures[f"setup_slack_{corner}_ns"] = setup
+        figures[f"hold_slack_{corner}_ns"] = hold
+    return figures
+
+
 def run(command, log, minutes, **options):
     with open(log, "w") as sink:
         try:
@@ -142,18 +159,11 @@ def main():
 
     place = Path(values["PLATFORM"][0], DESIGN, values["FLOW_VARIANT"][0])
     results = build / "results" / place
-    reports = build / "reports" / place
-    logs = build / "logs" / place
-    for file in (results / "6_final.odb", results / "6_final.spef", reports / "5_route_drc.rpt",
-                 logs / "5_2_route.log"):
+    for file in (results / "6_final.odb", results / "6_final.spef"):
         if not file.is_file():
             raise ReportError(f"the flow left no {file}")
 
-    # routing
-    violations = route_violations((reports / "5_route_drc.rpt").read_text(), (logs / "5_2_route.log").read_text())
-
     # timing, one corner loaded at a time so that gclk's latency is that corner's own
-    slacks = {}
     for corner in corners:
         log = build / f"timing_{corner}.log"
         corner_environment = dict(environment, FLOW_LIBERTY=" ".join(libraries[f"{corner.upper()}_LIB_FILES"]),
@@ -162,13 +172,9 @@ def main():
         command = ["openroad", "-no_init", "-no_splash", "-exit", str(SOURCE / "timing.tcl")]
         if run(command, log, TIMING_MINUTES, cwd=build, env=corner_environment) != 0:
             raise ReportError(f"timing at the {corner} corner failed, see {log}")
-        slacks[corner] = worst_slacks(log.read_text())
 
-    print(f"route_violations = {violations}")
-    for corner in corners:
-        setup, hold = slacks[corner]
-        print(f"setup_slack_{corner}_ns = {setup:.4f}")
-        print(f"hold_slack_{corner}_ns = {hold:.4f}")
+    for name, value in read_figures(build, place, corners).items():
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.4f}")
 
 
 if __name__ == "__main__":
