@@ -7,7 +7,7 @@ NETLISTS := $(addprefix $(BUILD)/netlist/,$(addsuffix .spice,$(CELLS)))
 
 export XSCHEM_USER_LIBRARY_PATH := $(CURDIR)/cells
 
-.PHONY: all netlists test plots crossings decks sequences layout
+.PHONY: all netlists test plots crossings decks sequences layout flow
 all: netlists sequencer layout
 
 include rtl/sequencer.mk
@@ -29,6 +29,10 @@ layout:
 
 test: all
 	python3 -m pytest -q tests
+
+# the sequencer through the stock OpenROAD flow, into build/flow
+flow:
+	python3 flow/run.py --build $(BUILD)/flow
 
 plots:
 	python3 doc/plots/trim_plot.py build/signoff/novrix/spec doc/trim.png
