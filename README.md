@@ -146,6 +146,30 @@ The standby deck is generated: `make decks` writes benches/standby.sp from bench
 
 `.ci/run` builds everything, runs the tests and `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. Its last whole run is described under Simulation time.
 
+## Sequencer flow
+
+The sequencer is also taken through the kit's stock OpenROAD flow, which checks that its RTL places, routes and meets its pin budgets at both ends of the supply and temperature range. The benches still simulate the transistor netlist from `make sequencer`, not this layout. `make flow`, or the flow bench of signoff/novrix.toml, runs flow/run.py. It builds into build/flow from flow/config.mk and the constraints in flow/novrix_sequencer.sdc, then times the final database with OpenSTA at the slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty corners, with the flow's extracted parasitics. It prints the detailed router's violation count and each corner's worst setup and hold slack, and fails when a report is missing or cannot be read.
+
+The constraints take clk at 50 MHz with 5% early and late derates on cells and nets. gclk is a generated clock on its own pin, because the delay line starts every compute window from it.
+
+| Ports | Latest | Earliest change | Against |
+|---|---|---|---|
+| op, addr_a, addr_b, addr_d, din, rst_n | 10 ns after the rising edge | 0.5 ns after it | clk |
+| row_a, row_b, rsel | 0.5 ns after gclk | the rising edge | gclk (latest), clk (earliest) |
+| row_d, data, wop, wsel | 9 ns after the rising edge | 0.1 ns after it | clk |
+
+Each corner is timed in a session of its own. The flow's own final report loads both corners in one session, gives gclk the fast corner's latency against slow data, and shows a row output 0.28 ns short.
+
+| Figure | Limit | Value |
+|---|---|---|
+| route violations | at most 0 | 0 |
+| setup slack, slow | at least 0 ns | 0.449 ns |
+| hold slack, slow | at least 0 ns | 0.185 ns |
+| setup slack, fast | at least 0 ns | 0.481 ns |
+| hold slack, fast | at least 0 ns | 0.358 ns |
+
+These come from `signoff sim signoff/novrix.toml flow` on commit ddc0d54. The bench took 47 s of wall time and 57 s of CPU (`/usr/bin/time`), 45 s and 54 s of it in the flow, with NUM_CORES at 2.
+
 ## Requirements
 
-ngspice, xschem, Yosys with read_slang, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with pytest (and matplotlib for `make plots`), and `signoff`. Where ngspice, xschem, Yosys, make or Python 3 is missing, `.ci/run` installs it from Debian's packages, and it installs pytest from PyPI. Debian's Yosys package does not carry read_slang, which the sequencer's synthesis script uses, so such a machine still needs a Yosys build with the slang frontend, as installed here.
+ngspice, xschem, Yosys with read_slang, the IHP SG13G2 PDK under `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow) for `make flow`, Python 3 with pytest (and matplotlib for `make plots`), and `signoff`. Where ngspice, xschem, Yosys, make or Python 3 is missing, `.ci/run` installs it from Debian's packages, and it installs pytest from PyPI. Debian's Yosys package does not carry read_slang, which the sequencer's synthesis script uses, so such a machine still needs a Yosys build with the slang frontend, as installed here.
