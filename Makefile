@@ -7,7 +7,7 @@ NETLISTS := $(addprefix $(BUILD)/netlist/,$(addsuffix .spice,$(CELLS)))
 
 export XSCHEM_USER_LIBRARY_PATH := $(CURDIR)/cells
 
-.PHONY: all netlists test plots crossings decks sequences layout
+.PHONY: all netlists test plots crossings decks sequences layout reset-test
 all: netlists sequencer layout
 
 include rtl/sequencer.mk
@@ -29,6 +29,10 @@ layout:
 
 test: all
 	python3 -m pytest -q tests
+
+# the sequencer from power-up through reset in Icarus, also run as the reset bench of signoff/novrix.toml
+reset-test:
+	python3 benches/reset_test.py
 
 plots:
 	python3 doc/plots/trim_plot.py build/signoff/novrix/spec doc/trim.png
