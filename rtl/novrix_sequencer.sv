@@ -24,6 +24,7 @@ module novrix_sequencer (
   logic [1:0] op_q;
   logic       address_clk;
   logic       data_clk;
+  logic       compute_enable;
 
   // The address and data registers clock from the gates, a gate delay after
   // clk, so every input must be held for 0.5 ns after the rising edge.
@@ -33,7 +34,13 @@ module novrix_sequencer (
   // The compute start is enabled from the op pins, never from op_q. A level
   // registered on this edge would stay high for a clock-to-output delay into
   // the next cycle and start a false compute.
-  sg13g2_lgcp_1 compute_gate (.GCLK(gclk), .CLK(clk), .GATE(op[1]));
+
+  // The compute gate is a latch with reset and an AND rather than the kit's
+  // clock gate, whose latch has no reset. With the clock held high through
+  // reset that latch keeps its power-up state, and gclk with it, until the
+  // clock next falls.
+  sg13g2_dllrq_1 compute_latch (.Q(compute_enable), .D(op[1]), .GATE_N(clk), .RESET_B(rst_n));
+  sg13g2_and2_1 compute_gate (.X(gclk), .A(clk), .B(compute_enable));
 
   // operation, cleared by idle cycles
   always_ff @(posedge clk or negedge rst_n)
