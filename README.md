@@ -144,8 +144,10 @@ make test
 
 The standby deck is generated: `make decks` writes benches/standby.sp from benches/standby_deck.py, and a test checks that the committed deck matches. `make crossings` runs the blocks' shortest benches at the four crossing corners, which CI does not run. `make sequences` runs the macro deck on two seeded random sequences of eight cycles at every corner (benches/sequences.toml, results in build/sequences/summary.txt), which CI does not run either. It takes about 80 CPU-minutes.
 
+The reset test (`make reset-test`, and the reset bench in signoff/novrix.toml) runs the sequencer RTL with the kit's cell models in Icarus from power-up through reset: with the clock running, stopped low and stopped high, with a compute cut by reset while the clock stays high, and with a write cut by reset. It counts every output bit that is unknown at each check between the release of reset and the end of the idle cycles after the first operation, and separately every output that is high before the first operation. A copy with row_d left out of reset must raise the unknown count (tests/cases).
+
 `.ci/run` builds everything, runs the tests and `signoff run` on every configuration in `signoff/`, and prints `signoff/pending`. Its last whole run is described under Simulation time.
 
 ## Requirements
 
-ngspice, xschem, Yosys with read_slang, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with pytest (and matplotlib for `make plots`), and `signoff`. Where ngspice, xschem, Yosys, make or Python 3 is missing, `.ci/run` installs it from Debian's packages, and it installs pytest from PyPI. Debian's Yosys package does not carry read_slang, which the sequencer's synthesis script uses, so such a machine still needs a Yosys build with the slang frontend, as installed here.
+ngspice, xschem, Yosys with read_slang, Icarus Verilog 13 or newer, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with pytest (and matplotlib for `make plots`), and `signoff`. Where ngspice, xschem, Yosys, make or Python 3 is missing, `.ci/run` installs it from Debian's packages, and it installs pytest from PyPI. Debian's Yosys package does not carry read_slang, which the sequencer's synthesis script uses, so such a machine still needs a Yosys build with the slang frontend, as installed here. Debian's Icarus Verilog 12 leaves the delayed signals of the kit's cell models undriven, so the reset test refuses it, and `.ci/run` does not install Icarus.
