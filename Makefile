@@ -7,7 +7,7 @@ NETLISTS := $(addprefix $(BUILD)/netlist/,$(addsuffix .spice,$(CELLS)))
 
 export XSCHEM_USER_LIBRARY_PATH := $(CURDIR)/cells
 
-.PHONY: all netlists test plots crossings decks sequences layout flow
+.PHONY: all netlists test plots crossings decks sequences layout flow reset-test
 all: netlists sequencer layout
 
 include rtl/sequencer.mk
@@ -33,6 +33,10 @@ test: all
 # the sequencer through the stock OpenROAD flow, into build/flow
 flow:
 	python3 flow/run.py --build $(BUILD)/flow
+
+# the sequencer from power-up through reset in Icarus, also run as the reset bench of signoff/novrix.toml
+reset-test:
+	python3 benches/reset_test.py
 
 plots:
 	python3 doc/plots/trim_plot.py build/signoff/novrix/spec doc/trim.png
