@@ -327,6 +327,15 @@ The column was then frozen for drawing with the changes below.
        done.
      - trim bench at every corner (bitline within 120 mV of half the supply); disturbance
        rows over 30 samples at ss_cold and ff_hot, which search their own codes
+   * - R19
+     - With the clock held high from power-up through reset, gclk stayed unknown after
+       rst_n rose, because the kit's clock gate has no reset on its latch, and a compute
+       cut by reset left gclk high.
+     - an unknown or stray first edge into the delay line after reset
+     - gclk comes from a latch with reset (sg13g2_dllrq_1) and an AND, held low through
+       reset ("Compute clock unknown after reset").
+     - reset bench (Icarus, five cases from power-up), logic_reset row; macro benches on
+       the new gate at every corner
 
 Corner crossings
 ----------------

@@ -175,13 +175,13 @@ Each corner is timed in a session of its own. The flow's own final report loads 
 | Figure | Limit | Value |
 |---|---|---|
 | route violations | at most 0 | 0 |
-| setup slack, slow | at least 0 ns | 0.449 ns |
-| hold slack, slow | at least 0 ns | 0.185 ns |
-| setup slack, fast | at least 0 ns | 0.481 ns |
-| hold slack, fast | at least 0 ns | 0.358 ns |
+| setup slack, slow | at least 0 ns | 0.000 ns |
+| hold slack, slow | at least 0 ns | 0.127 ns |
+| setup slack, fast | at least 0 ns | 0.000 ns |
+| hold slack, fast | at least 0 ns | 0.329 ns |
 
-These come from `signoff sim signoff/novrix.toml flow` on commit ddc0d54. The bench took 47 s of wall time and 57 s of CPU (`/usr/bin/time`), 45 s and 54 s of it in the flow, with NUM_CORES at 2.
+These come from `signoff sim signoff/novrix.toml flow` on the sequencer with its compute gate built from a latch with reset (design note Compute clock unknown after reset). The worst setup path at both corners runs from op[1] into that latch, which is transparent while the clock is low. op may arrive 10 ns after the rising edge, when the latch opens, so OpenSTA lets it borrow 0.111 ns (slow) or 0.042 ns (fast) of the up to 9.97 ns it may borrow, and reports the path with zero slack. The next worst setup slack at the slow corner is 0.297 ns. With the kit's clock gate in its place, the flow had given 0.449 and 0.481 ns of setup slack and 0.185 and 0.358 ns of hold slack. The bench took 47 s of wall time and 57 s of CPU (`/usr/bin/time`) with NUM_CORES at 2, on the RTL before the change.
 
 ## Requirements
 
-ngspice, xschem, Magic (which draws the column), Netgen and KLayout (which signoff's LVS and DRC use), Yosys with read_slang, the IHP SG13G2 PDK under `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow) with OpenROAD for the flow bench, Icarus Verilog 13 for the reset test, Python 3 with pytest (and matplotlib and KLayout's Python module for `make plots`), and `signoff`. Where ngspice, xschem, Magic, KLayout, Yosys, make or Python 3 is missing, `.ci/run` installs it from Debian's packages (Netgen as netgen-lvs), and it installs pytest from PyPI. On this machine Magic, Netgen and KLayout are builds on the PATH, not Debian's packages, and the Debian installs were not tried here. Debian's Yosys package does not carry read_slang, which the sequencer's synthesis script uses, so such a machine still needs a Yosys build with the slang frontend, as installed here.
+ngspice, xschem, Magic (which draws the column), Netgen and KLayout (which signoff's LVS and DRC use), Yosys with read_slang, the IHP SG13G2 PDK under `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME` (default /opt/orfs/flow) with OpenROAD for the flow bench, Icarus Verilog 13 for the reset test, Python 3 with pytest (and matplotlib and KLayout's Python module for `make plots`), and `signoff`. Where ngspice, xschem, Magic, KLayout, Yosys, make or Python 3 is missing, `.ci/run` installs it from Debian's packages (Netgen as netgen-lvs), and it installs pytest from PyPI. On this machine Magic, Netgen, KLayout and Icarus Verilog 13 are builds on the PATH, not Debian's packages, and the Debian installs were not tried here. Where iverilog is missing, `.ci/run` installs Debian's iverilog, which is Icarus 12; it leaves the kit models' delayed timing-check signals undriven, so the reset bench refuses it and fails. OpenROAD and OpenROAD-flow-scripts are not Debian packages and `.ci/run` does not install them, so without them the flow bench fails. Debian's Yosys package does not carry read_slang, which the sequencer's synthesis script uses, so such a machine still needs a Yosys build with the slang frontend, as installed here.
