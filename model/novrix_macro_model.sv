@@ -44,14 +44,14 @@ module novrix_macro_model (
   integer parameters_read = 0;
 
   function automatic real parameter_value(input integer file, input string name);
+    string line;
     string key;
     real value;
     integer count;
     count = $rewind(file);
-    while (!$feof(file)) begin
-      count = $fscanf(file, "%s %f\n", key, value);
-      if (count == 2 && key == name) return value;
-      if (count != 2 && !$feof(file)) count = $fgetc(file);
+    while ($fgets(line, file) != 0) begin
+      if (line.len() == 0 || line[0] == "#") continue;
+      if ($sscanf(line, "%s %f", key, value) == 2 && key == name) return value;
     end
     $fatal(1, "parameter %0s missing from the parameter file", name);
   endfunction

@@ -26,8 +26,48 @@ NAMES = ["vdd_v", "i_read_full_ua", "i_read_half_ua", "c_bitline_ff", "sense_del
                                  for window in ("start", "pulse_a", "gap", "pulse_b", "sense_start", "sense_width")]
 
 
+COLUMN_MEASURES = ("i_full", "i_half", "cap_upper", "cap_half", "se_rise", "sa_rise", "sb_rise")
+TIMING_EDGES = ("a_rise", "a_fall", "b_rise", "b_fall", "se_rise", "se_fall")
+
+
 class ParameterError(Exception):
     pass
+
+
+def measured(values, name):
+    if name not in values:
+        raise ParameterError(f"no value for {name}")
+    return values[name]
+
+
+def column_parameters(values, vdd):
+    """Read current, bitline capacitance and sense delays from the column deck's measures, in seconds, amperes and
+    volts. A source that delivers current reads negative in ngspice. The constant current takes the bitline from
+    0.9 VDD to half the supply."""
+    get = lambda name: measured(values, name)  # noqa: E731
+    return {
+        "i_read_full_ua": -1e6 * get("i_full"),
+        "i_read_half_ua": -1e6 * get("i_half"),
+        "c_bitline_ff": CAPACITANCE_CURRENT_UA * 1e-6 * (get("cap_half") - get("cap_upper")) / (0.4 * vdd) * 1e15,
+        "sense_delay_and_ns": 1e9 * (get("sa_rise") - get("se_rise")),
+        "sense_delay_nor_ns": 1e9 * (get("sb_rise") - get("se_rise")),
+    }
+
+
+def timing_parameters(values):
+    """Compute windows of every code from the edges, in seconds, at half the supply."""
+    result = {}
+    for code in range(CODES):
+        edge = {name: measured(values, f"{name}{code}") for name in TIMING_EDGES}
+        result.update({
+            f"start_code{code}_ns": 1e9 * (edge["a_rise"] - measured(values, "gclk_rise")),
+            f"pulse_a_code{code}_ns": 1e9 * (edge["a_fall"] - edge["a_rise"]),
+            f"gap_code{code}_ns": 1e9 * (edge["b_rise"] - edge["a_fall"]),
+            f"pulse_b_code{code}_ns": 1e9 * (edge["b_fall"] - edge["b_rise"]),
+            f"sense_start_code{code}_ns": 1e9 * (edge["se_rise"] - edge["b_fall"]),
+            f"sense_width_code{code}_ns": 1e9 * (edge["se_fall"] - edge["se_rise"]),
+        })
+    return result
 
 
 def column_line(name, lines, extra=""):
@@ -74,16 +114,7 @@ def column_deck(vdd, header, netlist, column):
         "meas tran se_rise when v(se)=$&half rise=1",
         "meas tran sa_rise when v(xcol_and.sa)=$&half rise=1",
         "meas tran sb_rise when v(xcol_nor.sb)=$&half rise=1",
-        "let i_read_full_ua = -1e6 * i_full",
-        "let i_read_half_ua = -1e6 * i_half",
-        f"let c_bitline_ff = {CAPACITANCE_CURRENT_UA} * 1e9 * (cap_half - cap_upper) / (0.4 * {vdd})",
-        "let sense_delay_and_ns = 1e9 * (sa_rise - se_rise)",
-        "let sense_delay_nor_ns = 1e9 * (sb_rise - se_rise)",
-        "echo i_read_full_ua = $&i_read_full_ua",
-        "echo i_read_half_ua = $&i_read_half_ua",
-        "echo c_bitline_ff = $&c_bitline_ff",
-        "echo sense_delay_and_ns = $&sense_delay_and_ns",
-        "echo sense_delay_nor_ns = $&sense_delay_nor_ns",
+        *[f"echo {name} = $&{name}" for name in COLUMN_MEASURES],
         "rusage", ".endc", ".end", ""]
     text = "\n".join(lines)
     return macro.flat_probes(text) if column is None else text
@@ -129,7 +160,7 @@ def timing_deck(vdd, header, netlist):
         ]
     lines += [".options klu", ".save v(gclk_source) " + " ".join(f"v(wla{c}) v(wlb{c}) v(se{c})" for c in range(CODES)),
               ".control", f"tran 10p 7n 0 {MAX_STEP}", f"let half = {vdd} / 2",
-              "meas tran gclk_rise when v(gclk_source)=$&half rise=1"]
+              "meas tran gclk_rise when v(gclk_source)=$&half rise=1", "echo gclk_rise = $&gclk_rise"]
     for code in range(CODES):
         lines += [
             f"meas tran a_rise{code} when v(wla{code})=$&half rise=1",
@@ -138,14 +169,7 @@ def timing_deck(vdd, header, netlist):
             f"meas tran b_fall{code} when v(wlb{code})=$&half fall=1",
             f"meas tran se_rise{code} when v(se{code})=$&half rise=1",
             f"meas tran se_fall{code} when v(se{code})=$&half fall=1",
-            f"let start = 1e9 * (a_rise{code} - gclk_rise)",
-            f"let pulse_a = 1e9 * (a_fall{code} - a_rise{code})",
-            f"let gap = 1e9 * (b_rise{code} - a_fall{code})",
-            f"let pulse_b = 1e9 * (b_fall{code} - b_rise{code})",
-            f"let sense_start = 1e9 * (se_rise{code} - b_fall{code})",
-            f"let sense_width = 1e9 * (se_fall{code} - se_rise{code})",
-            *[f"echo {window}_code{code}_ns = $&{window}"
-              for window in ("start", "pulse_a", "gap", "pulse_b", "sense_start", "sense_width")],
+            *[f"echo {edge}{code} = $&{edge}{code}" for edge in TIMING_EDGES],
         ]
     lines += ["rusage", ".endc", ".end", ""]
     return "\n".join(lines)
@@ -205,7 +229,7 @@ def extract(folder, vdd, header, netlist, corner):
     column = macro.column_view(folder, extracted)
     column_values = macro.read_values(macro.simulate(column_deck(vdd, header, netlist, column), folder / "params", "column"))
     timing_values = macro.read_values(macro.simulate(timing_deck(vdd, header, netlist), folder / "params", "timing"))
-    return parameters(column_values, timing_values, vdd)
+    return parameters(column_parameters(column_values, vdd), timing_parameters(timing_values), vdd)
 
 
 def main(argv=None):
