@@ -67,3 +67,16 @@ $(SEQUENCES)/%.txt: $(SEQUENCE_INPUTS)
 	  -D seed=$(patsubst %/,%,$(dir $*)) --corner $(notdir $*) -j 1 --out $(SEQUENCES)/$*
 	@test -s $(SEQUENCES)/$*/spec/sequences/$(notdir $*)/sequence.txt || { echo "$@: the bench recorded no result"; exit 1; }
 	@echo "$$(cat $(SEQUENCES)/$*/spec/sequences/$(notdir $*)/sequence.txt), cpu $$(tail -n 1 $(SEQUENCES)/$*.time | awk '{ printf "%.0f", $$1 + $$2 }') s" >$@
+
+# real-number model, its logic testbench and its agreement with the transistors
+MODEL_CORNERS ?= tt ss_cold ff_hot sf_cold fs_hot
+
+.PHONY: model-test logic model
+model-test:
+	python3 -m pytest -q tests/test_model.py
+
+logic: all
+	signoff sim signoff/novrix.toml logic -j 1
+
+model: all
+	@for corner in $(MODEL_CORNERS); do signoff sim signoff/novrix.toml model --corner $$corner -j 1 || exit 1; done
