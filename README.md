@@ -25,7 +25,7 @@ Compute opens word line A for a pulse T, closes it, and opens word line B for an
 
 ## Results
 
-Every figure below comes from the schematic (junction areas given, wire loads estimated). The column is not drawn yet, so no figure comes from an extracted column, and the model does not exist yet. Unless a line says otherwise, every figure comes from the whole run of `.ci/run` on a clean clone of commit 68f94b4 on 2026-12-21 (`signoff run signoff/novrix.toml`), which ended SIGNOFF OPEN with 31 of 40 items passed. Every failure of that run is listed in `signoff/pending`. The commits after 68f94b4 change documents, the trim plot (redrawn from that run), `signoff/pending` (the ci_cpu_budget row removed after that run, the energy and drawn_column rows restated), one helper of the macro bench's tests, and add the first drawn cells with `make layout`, which CI does not run. They were not run whole, and none of them changes a bench, a netlist, a cell, a configuration in signoff/ or .ci/run. On a clean clone of 2810a5d `make all`, `make test`, `make layout` and `signoff run layout/cells.toml --only drc,lvs` passed. `make test`, `make layout` and the layout checks passed again on 6ec5770, whose two commits before it change only the layout script's constants and where the column's LVS netlist comes from.
+Every figure below comes from the schematic (junction areas given, wire loads estimated). The column is not drawn yet in that run, so no figure of it comes from an extracted column, except the model_access_time and logic rows, which come from later runs named in their lines. Unless a line says otherwise, every figure comes from the whole run of `.ci/run` on a clean clone of commit 68f94b4 on 2026-12-21 (`signoff run signoff/novrix.toml`), which ended SIGNOFF OPEN with 31 of 40 items passed. Every failure of that run is listed in `signoff/pending`. The commits after 68f94b4 change documents, the trim plot (redrawn from that run), `signoff/pending` (the ci_cpu_budget row removed after that run, the energy and drawn_column rows restated), one helper of the macro bench's tests, and add the first drawn cells with `make layout`, which CI does not run. They were not run whole, and none of them changes a bench, a netlist, a cell, a configuration in signoff/ or .ci/run. On a clean clone of 2810a5d `make all`, `make test`, `make layout` and `signoff run layout/cells.toml --only drc,lvs` passed. `make test`, `make layout` and the layout checks passed again on 6ec5770, whose two commits before it change only the layout script's constants and where the column's LVS netlist comes from.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
@@ -38,7 +38,7 @@ Every figure below comes from the schematic (junction areas given, wire loads es
 | storage_flips | 0 cells | 0 | 30 samples at ss_cold and ff_hot | met on the schematic column |
 | energy_per_cycle | 4 pJ | 4.55 pJ | tt, macro_schematic | open |
 | standby_leakage | 1 uA | 0.778 uA | ff_hot | met on the schematic, on a settled array source and array supply (vssa 188.5 mV); the wake XOR and all 256 cells were right |
-| model_access_time | +-15% | none | | open: no model |
+| model_access_time | +-15% | -8.06% | tt (-5.89 to -7.80% at the other corners) | met by the model against the extracted column, in `signoff sim` runs of 1e9e43a, one corner each (doc/model.md) |
 | xor_100mhz_every_corner (stretch) | 0 bits | 0 | every corner | met on the schematic |
 | energy_stretch (stretch) | 2.5 pJ | 4.55 pJ | tt | missed |
 
@@ -67,6 +67,8 @@ The project's own rows, from the budgets of the plan, all from the same run:
 | precharge back on after a read | at most 0.1 V on pre_n | 0.00002 V | ff_hot |
 | sense window | at most 0.4 ns | 0.392 ns | ss_cold |
 | end of sense at code 7 | at most 4 ns | 3.98 ns | ss_cold |
+
+The logic row (logic.failures, at most 0) was met with 891 checks in a `signoff sim` run of the logic bench on 1e9e43a, outside the CI run above. The real-number model, its parameter script and both benches are described in doc/model.md.
 
 The planted fault (the sense pair gated by its own bitlines, tests/faults/sense_on_own_bitlines.patch) made the sense row fail at all four of its corners, and the faults check passed.
 
@@ -123,6 +125,8 @@ After the CI run each bench was run once more alone with `signoff sim` on a clon
 | write_trip | 93 | 0.6 | | 0.9 |
 | wordline_driver | 5 | 0.3 | | 0.4 |
 | sleep_switch | 5 | 0.2 | | 6.8 |
+
+The logic and model benches came later and were timed the same way on 1e9e43a, one `signoff sim` each with `-j 1`. The logic bench took 0.95 CPU-minutes (56.3 s user, 0.6 s system) and the model bench 1.0 to 1.2 CPU-minutes a corner (59.5 to 70.4 s user), 5.4 CPU-minutes over the five corners. Each simulates its parameters in two decks, about 45 s of it in the timing deck, and the model bench then runs one column deck on transistors.
 
 The macro decks are 86 of the 124 minutes, and nearly all of it is the evaluation of the PSP devices in the transient. A 0.5 ns maximum step in a copy of the macro deck at tt saved only 3% of its Newton iterations, so the step stays at 0.25 ns. `make sequences`, outside CI, takes about 80 CPU-minutes.
 
