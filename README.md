@@ -38,7 +38,10 @@ Unless a line says otherwise, every figure comes from the whole run of `.ci/run`
 | storage_flips | 0 cells | 0 | 30 samples at ss_cold and ff_hot | extracted column | met |
 | energy_per_cycle | 4 pJ | 5.28 pJ | tt, macro_schematic | schematic with the drawn bitline wire | open |
 | standby_leakage | 1 uA | 0.776 uA | ff_hot | extracted column | met, on a settled array source and array supply (vssa 187.2 mV); the wake XOR and all 256 cells were right |
-| model_access_time | +-15% | none | | | open: no model |
+| model_access_time | +-15% | -8.06% | tt (-5.89 to -7.80% at the other corners) | model against the extracted column | met, in `signoff sim` runs of the model bench outside the CI run, one corner each (doc/model.md) |
+| logic_bench | 0 failures | 0 of 891 checks | tt | model and sequencer RTL | met, in a `signoff sim` run outside the CI run |
+| logic_reset | 0 unknown outputs | 0 | tt, five cases from power-up | sequencer RTL with the kit's cell models | met, in a `signoff sim` run outside the CI run |
+| flow_routing, flow setup and hold | 0 violations, no negative slack | 0 violations; setup 0.000 ns (latch borrowing), hold 0.127 ns slow and 0.329 ns fast | slow and fast Liberty corners | routed sequencer | met, in a `signoff sim` run outside the CI run (Sequencer flow) |
 | xor_100mhz_every_corner (stretch) | 0 bits | 0 | every corner | extracted column | met |
 | energy_stretch (stretch) | 2.5 pJ | 5.28 pJ | tt | schematic with the drawn bitline wire | missed |
 | column_area (stretch) | none | 498.9 um2 | novrix_column | drawn column | printed |
@@ -80,6 +83,8 @@ The project's own rows, from the budgets of the plan, all from the same run (sch
 | end of sense at code 7 | at most 4 ns | 3.98 ns | ss_cold |
 
 The sense hold margin over 30 samples at ff_hot fell from 167.0 mV (run of 68f94b4) to 118.3 mV when the sense pair's clear PMOS went from 0.5 to 1 um long; the cause of that step was not traced further. The planted circuit fault (the sense pair gated by its own bitlines, tests/faults/sense_on_own_bitlines.patch) made the sense row fail at all four of its corners, and the faults check of signoff/novrix.toml passed.
+
+The logic row (logic.failures, at most 0) was met with 891 checks in a `signoff sim` run of the logic bench, outside the CI run above. The real-number model, its parameter script and both benches are described in doc/model.md.
 
 The column's own configuration, signoff/novrix_column.toml, judges every drawn cell by DRC (zero errors in the kit's KLayout deck), LVS (a match) and extraction, and holds one row on the column alone: the column bench (benches/column.sp) drives two extracted columns from ideal sources with the delay line's timing at tt, searches the word-line pulse that puts the bitline at half the supply as word line B rises, and runs four in-place XORs whose results alternate. It gave 0 wrong bits at all five corners, with pulses of 0.391 ns at tt, 0.653 ns at ss_cold, 0.316 ns at ff_hot, 0.566 ns at sf_cold and 0.341 ns at fs_hot and the bitline within 6.3 mV of half the supply. Its planted layout fault (tests/faults/sense_bitline_contact_missing.patch, one of the sense pair's two bitline contacts left out) made LVS fail, and its faults check passed. signoff/novrix.toml is of kind models and runs no LVS, so the layout fault lives in the column's configuration.
 
@@ -135,6 +140,8 @@ After the CI run each bench was run once more alone with `signoff sim` on the CI
 | sleep_switch | novrix | 5 | 0.2 | | 0.2 |
 
 The macro decks are 104 of the 147 minutes, and nearly all of it is the evaluation of the PSP devices in the transient. The history bench now runs its own trim search before its four cycles, and the trim bench walks from code 3 up to 6 or 7. `make sequences`, outside CI, took about 80 CPU-minutes on the schematic column and was not rerun on the extracted one.
+
+The logic and model benches came later and were timed the same way on 1e9e43a, one `signoff sim` each with `-j 1`. The logic bench took 0.95 CPU-minutes (56.3 s user, 0.6 s system) and the model bench 1.0 to 1.2 CPU-minutes a corner (59.5 to 70.4 s user), 5.4 CPU-minutes over the five corners. Each simulates its parameters in two decks, about 45 s of it in the timing deck, and the model bench then runs one column deck on transistors.
 
 ## Use
 
