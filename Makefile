@@ -41,6 +41,7 @@ reset-test:
 plots:
 	python3 doc/plots/trim_plot.py build/signoff/novrix/spec doc/trim.png
 	python3 doc/plots/layout_plot.py build/layout doc/layout.png
+	python3 doc/plots/bitline_plot.py build/signoff/novrix_column doc/bitline.png tt
 
 decks: benches/standby.sp
 

@@ -25,7 +25,7 @@ Compute opens word line A for a pulse T, closes it, and opens word line B for an
 
 ## Results
 
-Unless a line says otherwise, every figure comes from the whole run of `.ci/run` on a clean clone of commit 4c46a69 on 2026-12-22. `signoff run signoff/novrix.toml` ended SIGNOFF OPEN with 31 of 40 spec items passed, every failure listed in `signoff/pending`, and `signoff run signoff/novrix_column.toml` ended SIGNOFF PASS. The rows marked "extracted column" below ran on Magic's capacitance extraction of the drawn column (layout/novrix_column.tcl) in the 16 columns of the macro, with every other block (sequencer, rows, delay line, sleep switch) on its schematic; signoff's own table calls them "met on the schematic", because those other blocks are not drawn. The rows marked "schematic" ran on the column's schematic, to which the schematic macro bench adds the drawn bitlines' wire (25 fF a line). The model does not exist yet. The commits after 4c46a69 change only documents and `signoff/pending` (the energy row restated).
+Unless a line says otherwise, every figure comes from the whole run of `.ci/run` on a clean clone of commit 8b5a396 on 2026-12-22. `signoff run signoff/novrix.toml` ended SIGNOFF OPEN with 39 of 40 spec items passed (energy_per_cycle, listed in `signoff/pending`, is the one left) and all four of its planted faults caught, and `signoff run signoff/novrix_column.toml` ended SIGNOFF PASS. The rows marked "extracted column" below ran on Magic's capacitance extraction of the drawn column (layout/novrix_column.tcl) in the 16 columns of the macro, with every other block (sequencer, rows, delay line, sleep switch) on its schematic; signoff's own table calls them "met on the schematic", because those other blocks are not drawn. The rows marked "schematic" ran on the column's schematic, to which the schematic macro bench adds the drawn bitlines' wire (25 fF a line). The model's figures come from the real-number model (doc/model.md) against the extracted column. The commits after 8b5a396 change only documents and the plot scripts.
 
 | Row | Limit | Worst figure | Where | Netlist | Status |
 |---|---|---|---|---|---|
@@ -38,10 +38,10 @@ Unless a line says otherwise, every figure comes from the whole run of `.ci/run`
 | storage_flips | 0 cells | 0 | 30 samples at ss_cold and ff_hot | extracted column | met |
 | energy_per_cycle | 4 pJ | 5.28 pJ | tt, macro_schematic | schematic with the drawn bitline wire | open |
 | standby_leakage | 1 uA | 0.776 uA | ff_hot | extracted column | met, on a settled array source and array supply (vssa 187.2 mV); the wake XOR and all 256 cells were right |
-| model_access_time | +-15% | -8.06% | tt (-5.89 to -7.80% at the other corners) | model against the extracted column | met, in `signoff sim` runs of the model bench outside the CI run, one corner each (doc/model.md) |
-| logic_bench | 0 failures | 0 of 891 checks | tt | model and sequencer RTL | met, in a `signoff sim` run outside the CI run |
-| logic_reset | 0 unknown outputs | 0 | tt, five cases from power-up | sequencer RTL with the kit's cell models | met, in a `signoff sim` run outside the CI run |
-| flow_routing, flow setup and hold | 0 violations, no negative slack | 0 violations; setup 0.000 ns (latch borrowing), hold 0.127 ns slow and 0.329 ns fast | slow and fast Liberty corners | routed sequencer | met, in a `signoff sim` run outside the CI run (Sequencer flow) |
+| model_access_time | +-15% | -8.06% | tt (-5.89 to -7.80% at the other corners) | model against the extracted column | met |
+| logic_bench | 0 failures | 0 of 891 checks | tt | model and sequencer RTL | met |
+| logic_reset | 0 unknown outputs | 0 in 119 checks | tt, five cases from power-up | sequencer RTL with the kit's cell models | met |
+| flow_routing, flow setup and hold | 0 violations, no negative slack | 0 violations; setup 0.000 ns (latch borrowing), hold 0.127 ns slow and 0.329 ns fast | slow and fast Liberty corners | routed sequencer | met (Sequencer flow) |
 | xor_100mhz_every_corner (stretch) | 0 bits | 0 | every corner | extracted column | met |
 | energy_stretch (stretch) | 2.5 pJ | 5.28 pJ | tt | schematic with the drawn bitline wire | missed |
 | column_area (stretch) | none | 498.9 um2 | novrix_column | drawn column | printed |
@@ -52,11 +52,11 @@ The trim search keeps the nearest code at or below half the supply, within 120 m
 
 | Corner | Code | Trim bench (mV) | Macro bench, 50 MHz (mV) | Macro bench, 100 MHz (mV) | At code 3 in the trim bench (mV) |
 |---|---|---|---|---|---|
-| tt | 6 | -28.6 | +1.9 | +1.0 | +231.2 |
-| ss_cold | 7 | -62.9 | -14.3 | -15.2 | +257.9 |
-| ff_hot | 7 | -83.6 | -67.5 | -67.1 | +315.4 |
-| sf_cold | 7 | -18.0 | +18.5 | +18.1 | +287.6 |
-| fs_hot | 6 | -46.4 | -22.3 | -22.9 | +247.1 |
+| tt | 6 | -28.6 | +0.5 | +0.3 | +231.2 |
+| ss_cold | 7 | -62.9 | -14.6 | -14.9 | +257.9 |
+| ff_hot | 7 | -83.6 | -67.7 | -67.2 | +315.4 |
+| sf_cold | 7 | -18.0 | +17.8 | +18.8 | +287.6 |
+| fs_hot | 6 | -46.4 | -23.4 | -23.9 | +247.1 |
 
 On the schematic column with 8 fF of wire the codes had been 2 to 4. The top code is now in use at three corners (design review R18, `signoff/pending` trim_headroom).
 
@@ -82,9 +82,16 @@ The project's own rows, from the budgets of the plan, all from the same run (sch
 | sense window | at most 0.4 ns | 0.392 ns | ss_cold |
 | end of sense at code 7 | at most 4 ns | 3.98 ns | ss_cold |
 
-The sense hold margin over 30 samples at ff_hot fell from 167.0 mV (run of 68f94b4) to 118.3 mV when the sense pair's clear PMOS went from 0.5 to 1 um long; the cause of that step was not traced further. The planted circuit fault (the sense pair gated by its own bitlines, tests/faults/sense_on_own_bitlines.patch) made the sense row fail at all four of its corners, and the faults check of signoff/novrix.toml passed.
+The sense hold margin over 30 samples at ff_hot fell from 167.0 mV (run of 68f94b4) to 118.3 mV when the sense pair's clear PMOS went from 0.5 to 1 um long; the cause of that step was not traced further. The faults check of signoff/novrix.toml passed with all four of its planted faults caught, each a patch to a copy of the project (tests/faults and tests/cases):
 
-The logic row (logic.failures, at most 0) was met with 891 checks in a `signoff sim` run of the logic bench, outside the CI run above. The real-number model, its parameter script and both benches are described in doc/model.md.
+| Fault | Slip | Caught by |
+|---|---|---|
+| sense_on_own_bitlines | each sense PMOS gated by its own bitline | sense row, at its four corners |
+| delay_line_code7_leg_short | the code-7 mirror leg of word line A's stage drawn at the code-6 leg's size, which moves the model's code-7 pulse | pulse match row of the delay-line bench, at every corner (17.1% at tt in a run by hand) |
+| read_row_b_not_forced | a read no longer forces row B to row A in the sequencer | logic bench (493 of 891 checks failed in a run by hand) |
+| row_d_not_reset | row_d left out of the sequencer's reset | reset row |
+
+The logic bench made 891 checks with no failure, and the model agreed with the transistors within -5.9 to -8.1% at the five corners, early at every one (doc/model.md, which also describes the parameter script).
 
 The column's own configuration, signoff/novrix_column.toml, judges every drawn cell by DRC (zero errors in the kit's KLayout deck), LVS (a match) and extraction, and holds one row on the column alone: the column bench (benches/column.sp) drives two extracted columns from ideal sources with the delay line's timing at tt, searches the word-line pulse that puts the bitline at half the supply as word line B rises, and runs four in-place XORs whose results alternate. It gave 0 wrong bits at all five corners, with pulses of 0.391 ns at tt, 0.653 ns at ss_cold, 0.316 ns at ff_hot, 0.566 ns at sf_cold and 0.341 ns at fs_hot and the bitline within 6.3 mV of half the supply. Its planted layout fault (tests/faults/sense_bitline_contact_missing.patch, one of the sense pair's two bitline contacts left out) made LVS fail, and its faults check passed. signoff/novrix.toml is of kind models and runs no LVS, so the layout fault lives in the column's configuration.
 
@@ -114,13 +121,13 @@ doc/layout_novrix_column.png (the column on its side, array on the left), doc/la
 
 ## Simulation time
 
-The whole run of `.ci/run` on a clean clone of 4c46a69 took 20.3 minutes of wall time on 8 cores (`nproc` 8) and 154 CPU-minutes (9,224 s user and 34 s system, from `/usr/bin/time`), with no other simulation on the machine. On a 2-core machine that is about 77 minutes of simulation, within the 200 CPU-minutes that the budget allows once the column's extraction is in the benches. The run of 68f94b4, on the schematic column, had taken 135 CPU-minutes.
+The whole run of `.ci/run` on a clean clone of 8b5a396 took 24.6 minutes of wall time on 8 cores (`nproc` 8) and 169 CPU-minutes (10,068 s user and 51 s system, from `/usr/bin/time`), with no other simulation on the machine. On a 2-core machine that is about 85 minutes of simulation, within the 200 CPU-minutes that the budget allows once the column's extraction is in the benches. The run of 4c46a69, the first on the extracted column and before the model, logic, reset and flow benches and their faults, had taken 154 CPU-minutes, and the run of 68f94b4, on the schematic column, 135.
 
 The extraction costs little in itself: signoff extracts the column once a run, in about a second, and its 757 capacitors add no nodes. The macro decks grew by about 15%, with the longer trim codes and the extracted column's coupling capacitors in every deck; the two causes were not measured apart. The cuts of the run before (reltol=1e-3 with chgtol=1e-15 in the whole-macro decks, one-sided .ic preload, a trim search that starts at the corner's likely code and sets the trim pins by `alter`, the short delay-line and sleep-switch transients) all stand.
 
 ### CPU by bench
 
-After the CI run each bench was run once more alone with `signoff sim` on the CI clone of 4c46a69, timed by the operating system (`/usr/bin/time`, user and system time of the bench and every ngspice run under it), with up to seven ngspice runs sharing the 8 cores and macro_schematic beside them. Together they took 147 CPU-minutes, against 154 for the whole CI run, which also builds, draws the column, runs the tests, DRC, LVS and both planted faults. The column before gives the same measurement on 68f94b4, on the schematic column.
+After the CI run of 4c46a69 each bench of that run was run once more alone with `signoff sim` on its clone, timed by the operating system (`/usr/bin/time`, user and system time of the bench and every ngspice run under it), with up to seven ngspice runs sharing the 8 cores and macro_schematic beside them. Together they took 147 CPU-minutes, against 154 for that whole CI run, which also builds, draws the column, runs the tests, DRC, LVS and the planted faults. The benches added after it were timed the same way, one `signoff sim` each: model and logic on the model's branch before the merge, flow on the flow's branch before the sequencer's compute gate changed, and reset on 8b5a396. The column before gives the same measurement on 68f94b4, on the schematic column.
 
 | Bench | Configuration | Runs | CPU (min) | Share | Before (min) |
 |---|---|---|---|---|---|
@@ -138,10 +145,13 @@ After the CI run each bench was run once more alone with `signoff sim` on the CI
 | write_trip | novrix | 93 | 0.6 | | 0.6 |
 | wordline_driver | novrix | 5 | 0.3 | | 0.3 |
 | sleep_switch | novrix | 5 | 0.2 | | 0.2 |
+| model | novrix | 5 | 5.5 | | |
+| logic | novrix | 1 | 0.95 | | |
+| flow | novrix | 1 | 0.95 | | |
+| reset | novrix | 1 | 0.03 | | |
 
 The macro decks are 104 of the 147 minutes, and nearly all of it is the evaluation of the PSP devices in the transient. The history bench now runs its own trim search before its four cycles, and the trim bench walks from code 3 up to 6 or 7. `make sequences`, outside CI, took about 80 CPU-minutes on the schematic column and was not rerun on the extracted one.
 
-The logic and model benches came later and were timed the same way on 1e9e43a, one `signoff sim` each with `-j 1`. The logic bench took 0.95 CPU-minutes (56.3 s user, 0.6 s system) and the model bench 1.0 to 1.2 CPU-minutes a corner (59.5 to 70.4 s user), 5.4 CPU-minutes over the five corners. Each simulates its parameters in two decks, about 45 s of it in the timing deck, and the model bench then runs one column deck on transistors.
 
 ## Use
 
@@ -187,7 +197,7 @@ Each corner is timed in a session of its own. The flow's own final report loads 
 | setup slack, fast | at least 0 ns | 0.000 ns |
 | hold slack, fast | at least 0 ns | 0.329 ns |
 
-These come from `signoff sim signoff/novrix.toml flow` on the sequencer with its compute gate built from a latch with reset (design note Compute clock unknown after reset). The worst setup path at both corners runs from op[1] into that latch, which is transparent while the clock is low. op may arrive 10 ns after the rising edge, when the latch opens, so OpenSTA lets it borrow 0.111 ns (slow) or 0.042 ns (fast) of the up to 9.97 ns it may borrow, and reports the path with zero slack. The next worst setup slack at the slow corner is 0.297 ns. With the kit's clock gate in its place, the flow had given 0.449 and 0.481 ns of setup slack and 0.185 and 0.358 ns of hold slack. The bench took 47 s of wall time and 57 s of CPU (`/usr/bin/time`) with NUM_CORES at 2, on the RTL before the change.
+These come from the CI run of 8b5a396 (and a `signoff sim` run of the flow bench before it gave the same), on the sequencer with its compute gate built from a latch with reset (design note Compute clock unknown after reset). The worst setup path at both corners runs from op[1] into that latch, which is transparent while the clock is low. op may arrive 10 ns after the rising edge, when the latch opens, so OpenSTA lets it borrow 0.111 ns (slow) or 0.042 ns (fast) of the up to 9.97 ns it may borrow, and reports the path with zero slack. The next worst setup slack at the slow corner is 0.297 ns. With the kit's clock gate in its place, the flow had given 0.449 and 0.481 ns of setup slack and 0.185 and 0.358 ns of hold slack. The bench took 47 s of wall time and 57 s of CPU (`/usr/bin/time`) with NUM_CORES at 2, on the RTL before the change.
 
 ## Requirements
 

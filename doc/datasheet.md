@@ -33,6 +33,10 @@ The windows come from a current-starved delay line biased by ibias. The table gi
 
 The latch clear runs from the compute edge until the delay line's first stage closes the precharge window, two gate delays before word line A opens. No bench measures its width yet.
 
+The plot shows the bitline pairs of two extracted columns through one XOR at tt, with every control from an ideal source at the delay line's tt timing and the pulse that puts the bitline at half the supply as word line B rises (column bench, 0.391 ns; doc/plots/bitline_plot.py, from a `signoff sim` run of the column bench on 8b5a396). When both cells hold 1, blb falls under both pulses and the AND side fires; when they differ, each line falls once to about half the supply and neither side fires.
+
+![bitlines](bitline.png)
+
 ## Ports
 
 | Port | Direction | Width | Function |
@@ -49,6 +53,8 @@ The latch clear runs from the compute edge until the delay line's first stage cl
 | vdd, vss | supply | 1 each | 1.08 to 1.32 V |
 
 Inputs must be held for at least 0.5 ns after the rising edge, because the address and data registers are clocked through clock gates.
+
+rst_n may be asserted and released with clk running, held low or held high. While rst_n is low the compute clock is held low, so no compute starts, and the sequencer's registers are cleared; a compute or a write cut by reset is not completed. The host must release rst_n with op idle, and give the idle cycles of the wake sequence (Standby and wake) before the first operation. The reset testbench checks every output bit in five such cases from power-up (README, reset test).
 
 ## Trim
 
@@ -146,6 +152,36 @@ The testbench turns ibias on exactly that lead before the rising edge of an XOR 
 CI runs the testbench at ff_hot with 10 uA and trim code 7, the code that the trim search finds there on the extracted column. At code 3 on the extracted column the wake XOR at tt gave 16 wrong dout bits and 8 wrong cells, because code 3 is too short for the drawn bitlines, so the host must load the part's trimmed code before the first XOR after a wake. The other rows were run once with `signoff sim`, setting ibias_ua, trim_code or first_reading with --at. The 5 uA row is from an earlier netlist, whose pull-ups sat on vdd and whose write pull-downs returned to vss, and was not repeated on the present one. The testbench runs at reltol=1e-3 with chgtol=1e-15 and gmin=1e-15 and a maximum step of 1 ns. The default gmin of 1e-12 S left ss_cold without an operating point, and a 20 ns maximum step let the run stop at the XOR's clock edge after a long sleep at fs_hot (design note Whole-macro transient stops).
 
 dout is not defined from the release of sleep until the end of the first read or XOR.
+
+## Model
+
+A real-number SystemVerilog model (model/novrix_macro_model.sv around 16 copies of model/novrix_column_model.sv, with the sequencer's RTL) describes each compute with the circuit's equations: the bitline falls at the cell's read current over the bitline capacitance, each window lasts what the delay line gives for the trim code, and a sense output is valid a measured delay after its split passes the threshold. Its parameters are simulated at each corner from the blocks on transistors, with the extracted column (doc/model.md). Its access time, from word line A's rise to a valid sense output, against a column deck on transistors at the same trim code, from the CI run of 8b5a396:
+
+| Corner | Trim code | Model (ns) | Transistors, extracted column (ns) | Model less transistors |
+|---|---|---|---|---|
+| tt | 6 | 1.125 | 1.224 | -8.1% |
+| ss_cold | 7 | 1.965 | 2.088 | -5.9% |
+| ff_hot | 7 | 0.917 | 0.990 | -7.4% |
+| sf_cold | 7 | 1.571 | 1.690 | -7.1% |
+| fs_hot | 6 | 0.992 | 1.076 | -7.8% |
+
+The specification allows 15% either way. Under the sequencer's RTL the model runs writes, reads, XORs in and out of place, sleep and wake, and ChaCha20 quarter rounds with the additions and rotations done outside the macro, which agree with the published vector of ChaCha20 and Poly1305 for IETF Protocols, section 2.1.1 (logic bench, 891 checks, no failure, same run).
+
+## Area
+
+| Block | Size (um) | Area (um2) | Source |
+|---|---|---|---|
+| Column: 16 cells, precharge, sense pair, latch, write driver | 4.00 by 124.72 | 498.9 | drawn (layout/novrix_column.tcl), DRC and LVS clean |
+| Bitcell | 2.76 by 4.10 | 11.3 at the pitch (12.3 for the cell's bounding box) | drawn |
+| 16 columns side by side | 64.0 by 124.72 | 7,982 | columns at their 4.00 um pitch, not drawn as an array |
+
+The rows, the delay line, the sleep switch and the sequencer are not drawn, so the macro's area is not known. The sequencer alone placed and routed in the stock flow on a 160 um die with a 120 um core, which the flow's power ring sets rather than the logic.
+
+![column](layout_novrix_column.png)
+
+## Sign-off summary
+
+The CI run of 8b5a396 (`.ci/run` on a clean clone) ended SIGNOFF OPEN for signoff/novrix.toml, with 39 of its 40 rows met and all four planted faults caught, and SIGNOFF PASS for signoff/novrix_column.toml (DRC, LVS, extraction, the column bench and the layout fault). The row left is energy per XOR cycle, 5.28 pJ against 4 pJ at tt, which stands in signoff/pending with the attempts made on it (design note Energy per XOR cycle over 4 pJ). The README's results table gives every row with its worst figure, the netlist it ran on and its corner.
 
 ## Design figures
 

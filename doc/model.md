@@ -40,7 +40,7 @@ The model bench runs the model and a transistor deck at the same corner and trim
 
 ## Results
 
-The figures come from `signoff sim signoff/novrix.toml model --corner CORNER -j 1`, one corner a run, on the extracted column with the schematic delay line and drivers, at commit 1e9e43a. Model and transistor figures are each named.
+The figures come from the CI run of 8b5a396 (`signoff run signoff/novrix.toml`), on the extracted column with the schematic delay line and drivers; `signoff sim` runs of the same benches one corner at a time, before the sequencer's compute gate changed, gave the same figures to the last digit shown. Model and transistor figures are each named.
 
 | Corner | Trim code | Model access (ns) | Transistor access (ns) | Error |
 |---|---|---|---|---|
@@ -52,4 +52,4 @@ The figures come from `signoff sim signoff/novrix.toml model --corner CORNER -j 
 
 The model is 6 to 8% early at every corner. Its sense delay is taken with the other bitline held at 0.2 VDD, and its windows at drivers that carry lumped loads instead of the column, which is where the difference is expected to lie. It was not traced further.
 
-The logic bench (`signoff sim signoff/novrix.toml logic -j 1`, same commit) made 891 checks with no failure, on parameters simulated at tt on the extracted column.
+The logic bench made 891 checks with no failure in the same CI run, on parameters simulated at tt on the extracted column.
