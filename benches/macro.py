@@ -824,7 +824,7 @@ def metered_copy(folder, column):
     return macro
 
 
-def run_drawn(plan, periods, seed, trim, header, netlist, folder, vdd, ibias, extracted):
+def run_drawn(plan, periods, seed, trim, header, netlist, folder, vdd, ibias, column):
     """Run a drawn sequence and record its line in sequence.txt, a stop or a failure included. 1 when ngspice failed."""
     heading = f"seed {seed} {os.environ.get('SIGNOFF_CORNER', '')}: " + ", ".join(operation_text(operation) for operation in plan.operations)
     print(heading)
@@ -832,11 +832,11 @@ def run_drawn(plan, periods, seed, trim, header, netlist, folder, vdd, ibias, ex
     print(f"not judged: {NOT_JUDGED}")
     try:
         code, trim_error = trim_result(read_values(simulate(trim, folder / "trim", "trim")))
-        print(f"column_extracted = {int(extracted)}")
+        print(f"column_extracted = {int(column is None)}")
         print(f"trim_code = {code}")
         print(f"trim_bitline_error_mv = {trim_error:.4g}")
-        deck = deck_text(plan, periods, code, vdd, header, netlist, metered_copy(folder, column_view(folder, extracted)), ibias)
-        deck = flat_probes(deck) if extracted else deck
+        deck = deck_text(plan, periods, code, vdd, header, netlist, metered_copy(folder, column), ibias)
+        deck = flat_probes(deck) if column is None else deck
 
         # a stop or a non-zero exit is recorded, so the log is read in both cases
         try:
@@ -921,7 +921,7 @@ def main(argv=None):
     trim = trim_deck(os.environ.get("SIGNOFF_CORNER", ""), vdd, header, netlist, column)
     if drawn:
         return run_drawn(drawn, [args.period] * args.cycles, args.seed, trim, header, netlist, folder, vdd, args.ibias,
-                         extracted)
+                         column)
     code, trim_error = trim_result(read_values(simulate(trim, folder / "trim", "trim")))
 
     if args.schematic_sequence:

@@ -7,9 +7,9 @@
 * The search walks from the start code the way the sign of the error points, stops where the sign
 * changes or the codes run out, and leaves in place the nearest code at or below half the supply, or
 * the nearest code of all where none reaches half or the one that does lies more than the specification's
-* 120 mV below it. A pulse that leaves the bitline at or below half
-* takes the line that both cells discharge low enough for the sense pair on the drawn column at
-* ss_cold, which the code above half did not (design note Sense outputs on the drawn column).
+* 120 mV below it. A pulse that leaves the bitline at or below half takes the line that both cells
+* discharge low enough for the sense pair on the drawn column at ss_cold, which the code above half did
+* not (design note Sense outputs on the drawn column).
 * An error that does not shrink on the way means the bench no longer behaves so, and fails the search.
 * Results live in shell variables, because every tran starts a new plot.
 .control
@@ -97,14 +97,13 @@ while $searching > 0
   end
 end
 
-if $search_failed = 0
+if $search_failed = 1
+  set best_code = -1
+else
   if $best_code < 0 | $best_abs > 120
     set best_code = $near_code
     set best_error = $near_error
   end
-end
-if $search_failed = 1
-  set best_code = -1
 end
 if $best_code < 0
   echo "Error: trim search chose no code"
