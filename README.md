@@ -25,7 +25,7 @@ Compute opens word line A for a pulse T, closes it, and opens word line B for an
 
 ## Results
 
-Unless a line says otherwise, every figure comes from the whole run of `.ci/run` on a clean clone of commit 8b5a396 on 2026-12-22. `signoff run signoff/novrix.toml` ended SIGNOFF OPEN with 39 of 40 spec items passed (energy_per_cycle, listed in `signoff/pending`, is the one left) and all four of its planted faults caught, and `signoff run signoff/novrix_column.toml` ended SIGNOFF PASS. The rows marked "extracted column" below ran on Magic's capacitance extraction of the drawn column (layout/novrix_column.tcl) in the 16 columns of the macro, with every other block (sequencer, rows, delay line, sleep switch) on its schematic; signoff's own table calls them "met on the schematic", because those other blocks are not drawn. The rows marked "schematic" ran on the column's schematic, to which the schematic macro bench adds the drawn bitlines' wire (25 fF a line). The model's figures come from the real-number model (doc/model.md) against the extracted column. The commits after 8b5a396 change only documents and the plot scripts.
+Unless a line says otherwise, every figure comes from the whole run of `.ci/run` on a clean clone of commit 4a846f3 on 2026-12-22, which gave the same figures as the run of 8b5a396 before it. `signoff run signoff/novrix.toml` ended SIGNOFF OPEN with 39 of 40 spec items passed (energy_per_cycle, listed in `signoff/pending`, is the one left) and all four of its planted faults caught, and `signoff run signoff/novrix_column.toml` ended SIGNOFF PASS. The rows marked "extracted column" below ran on Magic's capacitance extraction of the drawn column (layout/novrix_column.tcl) in the 16 columns of the macro, with every other block (sequencer, rows, delay line, sleep switch) on its schematic; signoff's own table calls them "met on the schematic", because those other blocks are not drawn. The rows marked "schematic" ran on the column's schematic, to which the schematic macro bench adds the drawn bitlines' wire (25 fF a line). The model's figures come from the real-number model (doc/model.md) against the extracted column. The commits after 4a846f3 change only documents and the wording of `signoff/pending`.
 
 | Row | Limit | Worst figure | Where | Netlist | Status |
 |---|---|---|---|---|---|
@@ -99,7 +99,7 @@ The dout capture lines close 1.28 to 1.68 ns after se falls over the five corner
 
 ## Layout
 
-The column's layout is drawn by one Magic Tcl script, layout/novrix_column.tcl, which `make layout` (part of `make all`) runs into build/layout. It draws every leaf cell of the column and assembles the column from them: the 16-cell array at the top, then the precharge cell, the sense pair, the latch and the write driver, on one vertical axis. The column is 4.00 by 124.72 um, 498.9 um2. In the CI run of 4c46a69, signoff/novrix_column.toml found zero errors in the kit's KLayout DRC deck and an LVS match for all seven drawn cells. The array is matched against a 16-cell netlist in layout/, and the column against netlist/novrix_column.spice, which the benches also use.
+The column's layout is drawn by one Magic Tcl script, layout/novrix_column.tcl, which `make layout` (part of `make all`) runs into build/layout. It draws every leaf cell of the column and assembles the column from them: the 16-cell array at the top, then the precharge cell, the sense pair, the latch and the write driver, on one vertical axis. The column is 4.00 by 124.72 um, 498.9 um2. In the CI runs of 4c46a69 and 4a846f3, signoff/novrix_column.toml found zero errors in the kit's KLayout DRC deck and an LVS match for all seven drawn cells. The array is matched against a 16-cell netlist in layout/, and the column against netlist/novrix_column.spice, which the benches also use.
 
 | Cell | Size (um) | Devices | Wiring in Magic's extraction (fF) | Notes |
 |---|---|---|---|---|
@@ -121,7 +121,7 @@ doc/layout_novrix_column.png (the column on its side, array on the left), doc/la
 
 ## Simulation time
 
-The whole run of `.ci/run` on a clean clone of 8b5a396 took 24.6 minutes of wall time on 8 cores (`nproc` 8) and 169 CPU-minutes (10,068 s user and 51 s system, from `/usr/bin/time`), with no other simulation on the machine. On a 2-core machine that is about 85 minutes of simulation, within the 200 CPU-minutes that the budget allows once the column's extraction is in the benches. The run of 4c46a69, the first on the extracted column and before the model, logic, reset and flow benches and their faults, had taken 154 CPU-minutes, and the run of 68f94b4, on the schematic column, 135.
+The whole run of `.ci/run` on a clean clone of 4a846f3 took 22.7 minutes of wall time on 8 cores (`nproc` 8) and 159 CPU-minutes (9,475 s user and 50 s system, from `/usr/bin/time`), with no other simulation on the machine. The run of 8b5a396 before it took 24.6 minutes and 169 CPU-minutes (10,068 s user and 51 s system), with one column bench run beside it. On a 2-core machine 159 CPU-minutes are about 80 minutes of simulation, within the 200 CPU-minutes that the budget allows once the column's extraction is in the benches. The run of 4c46a69, the first on the extracted column and before the model, logic, reset and flow benches and their faults, had taken 154 CPU-minutes, and the run of 68f94b4, on the schematic column, 135.
 
 The extraction costs little in itself: signoff extracts the column once a run, in about a second, and its 757 capacitors add no nodes. The macro decks grew by about 15%, with the longer trim codes and the extracted column's coupling capacitors in every deck; the two causes were not measured apart. The cuts of the run before (reltol=1e-3 with chgtol=1e-15 in the whole-macro decks, one-sided .ic preload, a trim search that starts at the corner's likely code and sets the trim pins by `alter`, the short delay-line and sleep-switch transients) all stand.
 
@@ -197,7 +197,7 @@ Each corner is timed in a session of its own. The flow's own final report loads 
 | setup slack, fast | at least 0 ns | 0.000 ns |
 | hold slack, fast | at least 0 ns | 0.329 ns |
 
-These come from the CI run of 8b5a396 (and a `signoff sim` run of the flow bench before it gave the same), on the sequencer with its compute gate built from a latch with reset (design note Compute clock unknown after reset). The worst setup path at both corners runs from op[1] into that latch, which is transparent while the clock is low. op may arrive 10 ns after the rising edge, when the latch opens, so OpenSTA lets it borrow 0.111 ns (slow) or 0.042 ns (fast) of the up to 9.97 ns it may borrow, and reports the path with zero slack. The next worst setup slack at the slow corner is 0.297 ns. With the kit's clock gate in its place, the flow had given 0.449 and 0.481 ns of setup slack and 0.185 and 0.358 ns of hold slack. The bench took 47 s of wall time and 57 s of CPU (`/usr/bin/time`) with NUM_CORES at 2, on the RTL before the change.
+These come from the CI run of 4a846f3 (the run of 8b5a396 and a `signoff sim` run of the flow bench before them gave the same), on the sequencer with its compute gate built from a latch with reset (design note Compute clock unknown after reset). The worst setup path at both corners runs from op[1] into that latch, which is transparent while the clock is low. op may arrive 10 ns after the rising edge, when the latch opens, so OpenSTA lets it borrow 0.111 ns (slow) or 0.042 ns (fast) of the up to 9.97 ns it may borrow, and reports the path with zero slack. The next worst setup slack at the slow corner is 0.297 ns. With the kit's clock gate in its place, the flow had given 0.449 and 0.481 ns of setup slack and 0.185 and 0.358 ns of hold slack. The bench took 47 s of wall time and 57 s of CPU (`/usr/bin/time`) with NUM_CORES at 2, on the RTL before the change.
 
 ## Requirements
 

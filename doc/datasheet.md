@@ -33,7 +33,7 @@ The windows come from a current-starved delay line biased by ibias. The table gi
 
 The latch clear runs from the compute edge until the delay line's first stage closes the precharge window, two gate delays before word line A opens. No bench measures its width yet.
 
-The plot shows the bitline pairs of two extracted columns through one XOR at tt, with every control from an ideal source at the delay line's tt timing and the pulse that puts the bitline at half the supply as word line B rises (column bench, 0.391 ns; doc/plots/bitline_plot.py, from a `signoff sim` run of the column bench on 8b5a396). When both cells hold 1, blb falls under both pulses and the AND side fires; when they differ, each line falls once to about half the supply and neither side fires.
+The plot shows the bitline pairs of two extracted columns through one XOR at tt, with every control from an ideal source at the delay line's tt timing and the pulse that puts the bitline at half the supply as word line B rises (column bench, 0.391 ns; doc/plots/bitline_plot.py, from a `signoff sim` run of the column bench on 8b5a396, whose column deck is the same at 4a846f3). When both cells hold 1, blb falls under both pulses and the AND side fires; when they differ, each line falls once to about half the supply and neither side fires.
 
 ![bitlines](bitline.png)
 
@@ -58,7 +58,7 @@ rst_n may be asserted and released with clk running, held low or held high. Whil
 
 ## Trim
 
-T follows the code geometrically, in steps of 12% at the low codes to 20% at the high codes. Code 3 is the reset code of an untrimmed part. The trim bench finds the code that puts the discharged bitline at or just below half the supply as word line B rises. Pulse widths are from the delay-line bench in the CI run of 4c46a69 (schematic delay line), the same as in the run of 68f94b4.
+T follows the code geometrically, in steps of 12% at the low codes to 20% at the high codes. Code 3 is the reset code of an untrimmed part. The trim bench finds the code that puts the discharged bitline at or just below half the supply as word line B rises. Pulse widths are from the delay-line bench in the CI run of 4a846f3 (schematic delay line), the same as in the run of 68f94b4.
 
 | Code | T at tt (ns) | T at ss_cold (ns) | T at ff_hot (ns) |
 |---|---|---|---|
@@ -66,7 +66,7 @@ T follows the code geometrically, in steps of 12% at the low codes to 20% at the
 | 3 | 0.255 | 0.371 | 0.176 |
 | 7 | 0.501 | 0.746 | 0.356 |
 
-The trim bench chose these codes in the CI run of 4c46a69, on the extracted column. The plot (doc/trim.png, made by `make plots` with doc/plots/trim_plot.py from a run's logs) shows T against code for the delay line alone and the bitline error for each code that the search tried; it was drawn from the CI run of 4c46a69, on the extracted column.
+The trim bench chose these codes in the CI run of 4a846f3, on the extracted column (the runs of 4c46a69 and 8b5a396 gave the same). The plot (doc/trim.png, made by `make plots` with doc/plots/trim_plot.py from a run's logs) shows T against code for the delay line alone and the bitline error for each code that the search tried; it was drawn from the CI run of 4c46a69, on the extracted column.
 
 ![trim](trim.png)
 
@@ -82,7 +82,7 @@ The search starts at code 3, steps toward the sign of the error and stops where 
 
 ## Energy
 
-Energy per cycle counts the charge drawn from vdd and the bias current times VDD over one 20 ns cycle. The macro_schematic bench reads each block from its own supply meter in the macro bench's eight-cycle sequence at tt, 50 MHz, trim code 6 (the column's schematic with the drawn bitlines' wire, 25 fF a line, CI run of 4c46a69). The specification allows 4 pJ per XOR cycle, and the figure is over it.
+Energy per cycle counts the charge drawn from vdd and the bias current times VDD over one 20 ns cycle. The macro_schematic bench reads each block from its own supply meter in the macro bench's eight-cycle sequence at tt, 50 MHz, trim code 6 (the column's schematic with the drawn bitlines' wire, 25 fF a line, CI run of 4a846f3). The specification allows 4 pJ per XOR cycle, and the figure is over it.
 
 | Block | Worst XOR cycle (pJ) | Mean of four XOR cycles (pJ) |
 |---|---|---|
@@ -105,7 +105,7 @@ The standby current is the whole macro's vdd current once vssa and vdda have set
 
 | Corner | Standby current (uA) | vssa (mV) | vdda (mV) | Source |
 |---|---|---|---|---|
-| ff_hot | 0.776 | 187.2 | 1024.3 | standby testbench, extracted column, CI run of 4c46a69 |
+| ff_hot | 0.776 | 187.2 | 1024.3 | standby testbench, extracted column, CI run of 4a846f3 |
 | tt | 0.013 | | | standby testbench, extracted column, trim code 6, run once outside CI |
 | fs_hot | 0.292 | 92.9 | 944.8 | standby testbench, schematic column, 4 us of sleep before the first reading, run once outside CI |
 | tt | 0.014 | 5.1 | 905.7 | standby testbench, schematic column, run once outside CI |
@@ -155,7 +155,7 @@ dout is not defined from the release of sleep until the end of the first read or
 
 ## Model
 
-A real-number SystemVerilog model (model/novrix_macro_model.sv around 16 copies of model/novrix_column_model.sv, with the sequencer's RTL) describes each compute with the circuit's equations: the bitline falls at the cell's read current over the bitline capacitance, each window lasts what the delay line gives for the trim code, and a sense output is valid a measured delay after its split passes the threshold. Its parameters are simulated at each corner from the blocks on transistors, with the extracted column (doc/model.md). Its access time, from word line A's rise to a valid sense output, against a column deck on transistors at the same trim code, from the CI run of 8b5a396:
+A real-number SystemVerilog model (model/novrix_macro_model.sv around 16 copies of model/novrix_column_model.sv, with the sequencer's RTL) describes each compute with the circuit's equations: the bitline falls at the cell's read current over the bitline capacitance, each window lasts what the delay line gives for the trim code, and a sense output is valid a measured delay after its split passes the threshold. Its parameters are simulated at each corner from the blocks on transistors, with the extracted column (doc/model.md). Its access time, from word line A's rise to a valid sense output, against a column deck on transistors at the same trim code, from the CI run of 4a846f3:
 
 | Corner | Trim code | Model (ns) | Transistors, extracted column (ns) | Model less transistors |
 |---|---|---|---|---|
@@ -181,8 +181,8 @@ The rows, the delay line, the sleep switch and the sequencer are not drawn, so t
 
 ## Sign-off summary
 
-The CI run of 8b5a396 (`.ci/run` on a clean clone) ended SIGNOFF OPEN for signoff/novrix.toml, with 39 of its 40 rows met and all four planted faults caught, and SIGNOFF PASS for signoff/novrix_column.toml (DRC, LVS, extraction, the column bench and the layout fault). The row left is energy per XOR cycle, 5.28 pJ against 4 pJ at tt, which stands in signoff/pending with the attempts made on it (design note Energy per XOR cycle over 4 pJ). The README's results table gives every row with its worst figure, the netlist it ran on and its corner.
+The CI run of 4a846f3 (`.ci/run` on a clean clone) ended SIGNOFF OPEN for signoff/novrix.toml, with 39 of its 40 rows met and all four planted faults caught, and SIGNOFF PASS for signoff/novrix_column.toml (DRC, LVS, extraction, the column bench and the layout fault). The row left is energy per XOR cycle, 5.28 pJ against 4 pJ at tt, which stands in signoff/pending with the attempts made on it (design note Energy per XOR cycle over 4 pJ). The README's results table gives every row with its worst figure, the netlist it ran on and its corner.
 
 ## Design figures
 
-The drawn column is 4.00 by 124.72 um (498.9 um2), DRC and LVS clean in the CI run of 4c46a69, with the bitcell at a 2.76 by 4.10 um pitch (README, Layout). Magic's extraction gives each bitline 24 to 25 fF of wire and the whole column 193 fF. Figures marked "extracted column" above come from benches that simulate that extraction in every column, with every other block on its schematic. Energy is from the column's schematic with the drawn bitlines' wire, as the specification asks. Figures of the macro rows are kept in the README's results table, each with the run that made it.
+The drawn column is 4.00 by 124.72 um (498.9 um2), DRC and LVS clean in the CI run of 4a846f3, with the bitcell at a 2.76 by 4.10 um pitch (README, Layout). Magic's extraction gives each bitline 24 to 25 fF of wire and the whole column 193 fF. Figures marked "extracted column" above come from benches that simulate that extraction in every column, with every other block on its schematic. Energy is from the column's schematic with the drawn bitlines' wire, as the specification asks. Figures of the macro rows are kept in the README's results table, each with the run that made it.

@@ -40,7 +40,7 @@ The model bench runs the model and a transistor deck at the same corner and trim
 
 ## Results
 
-The figures come from the CI run of 8b5a396 (`signoff run signoff/novrix.toml`), on the extracted column with the schematic delay line and drivers; `signoff sim` runs of the same benches one corner at a time, before the sequencer's compute gate changed, gave the same figures to the last digit shown. Model and transistor figures are each named.
+The figures come from the CI run of 4a846f3 (`signoff run signoff/novrix.toml`; the run of 8b5a396 gave the same), on the extracted column with the schematic delay line and drivers; `signoff sim` runs of the same benches one corner at a time, before the sequencer's compute gate changed, gave the same figures to the last digit shown. Model and transistor figures are each named.
 
 | Corner | Trim code | Model access (ns) | Transistor access (ns) | Error |
 |---|---|---|---|---|
