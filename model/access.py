@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import os
 import sys
 from pathlib import Path
 
@@ -64,19 +63,12 @@ def access_error(model_ns, transistor_ns):
 
 
 def main():
-    folder, vdd = os.environ.get("SIGNOFF_DIR"), float(os.environ.get("SIGNOFF_VDD", "0"))
-    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
-    corner = os.environ.get("SIGNOFF_CORNER", "")
     try:
-        if not (folder and header and netlist) or vdd <= 0:
-            raise params.ParameterError("SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDD must be set")
+        folder, vdd, header, netlist, corner = params.signoff_run()
         if corner not in macro.LIKELY_TRIM_CODES:
             raise params.ParameterError(f"no trim code for corner '{corner}'")
-        folder = Path(folder)
         code = macro.LIKELY_TRIM_CODES[corner]
-        values = params.extract(folder, vdd, header, netlist, corner)
-        parameter_file = folder / "params.txt"
-        parameter_file.write_text(params.parameter_text(values, corner))
+        parameter_file = params.write_parameters(folder, vdd, header, netlist, corner)
         image = rtl.compile_bench(TESTBENCH, folder / "access")
         text = rtl.run_bench(image, folder / "access", [f"+params={parameter_file}", f"+trim={code}"])
         if "Error" in text:

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-import os
 import sys
 from pathlib import Path
 
@@ -14,16 +13,9 @@ VECTOR = ROOT / "tests" / "cases" / "chacha20_quarter_round.txt"
 
 
 def main():
-    folder, vdd = os.environ.get("SIGNOFF_DIR"), float(os.environ.get("SIGNOFF_VDD", "0"))
-    header, netlist = os.environ.get("SIGNOFF_HEADER"), os.environ.get("SIGNOFF_NETLIST")
-    corner = os.environ.get("SIGNOFF_CORNER", "")
     try:
-        if not (folder and header and netlist) or vdd <= 0:
-            raise params.ParameterError("SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDD must be set")
-        folder = Path(folder)
-        values = params.extract(folder, vdd, header, netlist, corner)
-        parameter_file = folder / "params.txt"
-        parameter_file.write_text(params.parameter_text(values, corner))
+        folder, vdd, header, netlist, corner = params.signoff_run()
+        parameter_file = params.write_parameters(folder, vdd, header, netlist, corner)
         image = rtl.compile_bench(TESTBENCH, folder / "logic")
         code = params.macro.LIKELY_TRIM_CODES.get(corner, params.macro.LIKELY_TRIM_CODES["tt"])
         text = rtl.run_bench(image, folder / "logic", [f"+params={parameter_file}", f"+trim={code}", f"+vector={VECTOR}"])

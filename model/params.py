@@ -232,17 +232,29 @@ def extract(folder, vdd, header, netlist, corner):
     return parameters(column_parameters(column_values, vdd), timing_parameters(timing_values), vdd)
 
 
+def signoff_run():
+    """The run's folder, supply, header, netlist and corner, as signoff sets them for a command bench."""
+    header, netlist, folder = (os.environ.get(name) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
+    vdd = float(os.environ.get("SIGNOFF_VDD", "0"))
+    if not (header and netlist and folder) or vdd <= 0:
+        raise ParameterError("SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDD must be set")
+    return Path(folder), vdd, header, netlist, os.environ.get("SIGNOFF_CORNER", "")
+
+
+def write_parameters(folder, vdd, header, netlist, corner):
+    """Simulate the blocks and write the run's parameter file into its folder."""
+    parameter_file = folder / "params.txt"
+    parameter_file.write_text(parameter_text(extract(folder, vdd, header, netlist, corner), corner))
+    return parameter_file
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Simulate the column's blocks and write the model's parameter file.")
     parser.add_argument("--output", required=True)
     args = parser.parse_args(argv)
-    header, netlist, folder = (os.environ.get(name) for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"))
-    vdd = float(os.environ.get("SIGNOFF_VDD", "0"))
     try:
-        if not (header and netlist and folder) or vdd <= 0:
-            raise ParameterError("SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_DIR and SIGNOFF_VDD must be set")
-        corner = os.environ.get("SIGNOFF_CORNER", "")
-        values = extract(Path(folder), vdd, header, netlist, corner)
+        folder, vdd, header, netlist, corner = signoff_run()
+        values = extract(folder, vdd, header, netlist, corner)
     except (ParameterError, macro.BenchError) as error:
         print(f"Error: {error}", file=sys.stderr)
         return 1
