@@ -25,7 +25,7 @@ Compute opens word line A for a pulse T, closes it, and opens word line B for an
 
 ## Results
 
-Unless a line says otherwise, every figure comes from the whole run of `.ci/run` on a clean clone of commit 4a846f3 on 2026-12-22, which gave the same figures as the run of 8b5a396 before it. `signoff run signoff/novrix.toml` ended SIGNOFF OPEN with 39 of 40 spec items passed (energy_per_cycle, listed in `signoff/pending`, is the one left) and all four of its planted faults caught, and `signoff run signoff/novrix_column.toml` ended SIGNOFF PASS. The rows marked "extracted column" below ran on Magic's capacitance extraction of the drawn column (layout/novrix_column.tcl) in the 16 columns of the macro, with every other block (sequencer, rows, delay line, sleep switch) on its schematic; signoff's own table calls them "met on the schematic", because those other blocks are not drawn. The rows marked "schematic" ran on the column's schematic, to which the schematic macro bench adds the drawn bitlines' wire (25 fF a line). The model's figures come from the real-number model (doc/model.md) against the extracted column. The commits after 4a846f3 change only documents and the wording of `signoff/pending`.
+Unless a line says otherwise, every figure comes from the whole run of `.ci/run` on a clean clone of commit 4a846f3 on 2026-12-22, which gave the same figures as the run of 8b5a396 before it. `signoff run signoff/novrix.toml` ended SIGNOFF OPEN with 39 of 40 spec items passed (energy_per_cycle, listed in `signoff/pending`, is the one left) and all four of its planted faults caught, and `signoff run signoff/novrix_column.toml` ended SIGNOFF PASS. The rows marked "extracted column" below ran on Magic's capacitance extraction of the drawn column (layout/novrix_column.tcl) in the 16 columns of the macro, with every other block (sequencer, rows, delay line, sleep switch) on its schematic; signoff's own table calls them "met on the schematic", because those other blocks are not drawn. The rows marked "schematic" ran on the column's schematic, to which the schematic macro bench adds the drawn bitlines' wire (25 fF a line). The model's figures come from the real-number model (doc/model.md) against the extracted column. The commits after 4a846f3 change documents, the wording of `signoff/pending`, and the model benches' scripts, whose run settings and parameter file now come from one pair of helpers; the logic and model benches gave the same figures at tt after that change, and the whole CI was run again on it (Simulation time).
 
 | Row | Limit | Worst figure | Where | Netlist | Status |
 |---|---|---|---|---|---|
