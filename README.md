@@ -25,7 +25,7 @@ Compute opens word line A for a pulse T, closes it, and opens word line B for an
 
 ## Results
 
-Unless a line says otherwise, every figure comes from the whole run of `.ci/run` on a clean clone of commit 4a846f3 on 2026-12-22, which gave the same figures as the run of 8b5a396 before it. `signoff run signoff/novrix.toml` ended SIGNOFF OPEN with 39 of 40 spec items passed (energy_per_cycle, listed in `signoff/pending`, is the one left) and all four of its planted faults caught, and `signoff run signoff/novrix_column.toml` ended SIGNOFF PASS. The rows marked "extracted column" below ran on Magic's capacitance extraction of the drawn column (layout/novrix_column.tcl) in the 16 columns of the macro, with every other block (sequencer, rows, delay line, sleep switch) on its schematic; signoff's own table calls them "met on the schematic", because those other blocks are not drawn. The rows marked "schematic" ran on the column's schematic, to which the schematic macro bench adds the drawn bitlines' wire (25 fF a line). The model's figures come from the real-number model (doc/model.md) against the extracted column. The commits after 4a846f3 change documents, the wording of `signoff/pending`, and the model benches' scripts, whose run settings and parameter file now come from one pair of helpers; the logic and model benches gave the same figures at tt after that change, and the whole CI was run again on it (Simulation time).
+Unless a line says otherwise, every figure comes from the whole run of `.ci/run` on a clean clone of commit 4a846f3 on 2026-12-22, which gave the same figures as the run of 8b5a396 before it. `signoff run signoff/novrix.toml` ended SIGNOFF OPEN with 39 of 40 spec items passed (energy_per_cycle, listed in `signoff/pending`, is the one left) and all four of its planted faults caught, and `signoff run signoff/novrix_column.toml` ended SIGNOFF PASS. The rows marked "extracted column" below ran on Magic's capacitance extraction of the drawn column (layout/novrix_column.tcl) in the 16 columns of the macro, with every other block (sequencer, rows, delay line, sleep switch) on its schematic; signoff's own table calls them "met on the schematic", because those other blocks are not drawn. The rows marked "schematic" ran on the column's schematic, to which the schematic macro bench adds the drawn bitlines' wire (25 fF a line). The model's figures come from the real-number model (doc/model.md) against the extracted column. The commits after 4a846f3 change documents, the wording of `signoff/pending`, and the model benches' scripts, whose run settings and parameter file now come from one pair of helpers; the logic and model benches gave the same figures at tt after that change, and the whole CI run on a clean clone of f400d82 gave the same figures for every row and fault (Simulation time).
 
 | Row | Limit | Worst figure | Where | Netlist | Status |
 |---|---|---|---|---|---|
@@ -121,7 +121,7 @@ doc/layout_novrix_column.png (the column on its side, array on the left), doc/la
 
 ## Simulation time
 
-The whole run of `.ci/run` on a clean clone of 4a846f3 took 22.7 minutes of wall time on 8 cores (`nproc` 8) and 159 CPU-minutes (9,475 s user and 50 s system, from `/usr/bin/time`), with no other simulation on the machine. The run of 8b5a396 before it took 24.6 minutes and 169 CPU-minutes (10,068 s user and 51 s system), with one column bench run beside it. On a 2-core machine 159 CPU-minutes are about 80 minutes of simulation, within the 200 CPU-minutes that the budget allows once the column's extraction is in the benches. The run of 4c46a69, the first on the extracted column and before the model, logic, reset and flow benches and their faults, had taken 154 CPU-minutes, and the run of 68f94b4, on the schematic column, 135.
+The whole run of `.ci/run` on a clean clone of 4a846f3 took 22.7 minutes of wall time on 8 cores (`nproc` 8) and 159 CPU-minutes (9,475 s user and 50 s system, from `/usr/bin/time`), with no other simulation on the machine. The run of 8b5a396 before it took 24.6 minutes and 169 CPU-minutes (10,068 s user and 51 s system), with one column bench run beside it, and the last run, of f400d82, 24.8 minutes and 173 CPU-minutes (10,304 s user and 54 s system), with nothing beside it; the spread between these three runs of nearly the same code is the machine's, not the design's. On a 2-core machine 159 CPU-minutes are about 80 minutes of simulation, within the 200 CPU-minutes that the budget allows once the column's extraction is in the benches. The run of 4c46a69, the first on the extracted column and before the model, logic, reset and flow benches and their faults, had taken 154 CPU-minutes, and the run of 68f94b4, on the schematic column, 135.
 
 The extraction costs little in itself: signoff extracts the column once a run, in about a second, and its 757 capacitors add no nodes. The macro decks grew by about 15%, with the longer trim codes and the extracted column's coupling capacitors in every deck; the two causes were not measured apart. The cuts of the run before (reltol=1e-3 with chgtol=1e-15 in the whole-macro decks, one-sided .ic preload, a trim search that starts at the corner's likely code and sets the trim pins by `alter`, the short delay-line and sleep-switch transients) all stand.
 
