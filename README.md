@@ -121,7 +121,7 @@ doc/layout_novrix_column.png (the column on its side, array on the left), doc/la
 
 ## Simulation time
 
-The whole run of `.ci/run` on a clean clone of 4a846f3 took 22.7 minutes of wall time on 8 cores (`nproc` 8) and 159 CPU-minutes (9,475 s user and 50 s system, from `/usr/bin/time`), with no other simulation on the machine. The run of 8b5a396 before it took 24.6 minutes and 169 CPU-minutes (10,068 s user and 51 s system), with one column bench run beside it, and the last run, of f400d82, 24.8 minutes and 173 CPU-minutes (10,304 s user and 54 s system), with nothing beside it; the spread between these three runs of nearly the same code is the machine's, not the design's. On a 2-core machine 159 CPU-minutes are about 80 minutes of simulation, within the 200 CPU-minutes that the budget allows once the column's extraction is in the benches. The run of 4c46a69, the first on the extracted column and before the model, logic, reset and flow benches and their faults, had taken 154 CPU-minutes, and the run of 68f94b4, on the schematic column, 135.
+The whole run of `.ci/run` on a clean clone of 4a846f3 took 22.7 minutes of wall time on 8 cores (`nproc` 8) and 159 CPU-minutes (9,475 s user and 50 s system, from `/usr/bin/time`), with no other simulation on the machine. The run of 8b5a396 before it took 24.6 minutes and 169 CPU-minutes (10,068 s user and 51 s system), with one column bench run beside it, and the last run, of f400d82, 24.8 minutes and 173 CPU-minutes (10,304 s user and 54 s system), with nothing beside it. The three runs simulate the same decks, and the spread of their CPU time was not traced further. On a 2-core machine 159 CPU-minutes are about 80 minutes of simulation, within the 200 CPU-minutes that the budget allows once the column's extraction is in the benches. The run of 4c46a69, the first on the extracted column and before the model, logic, reset and flow benches and their faults, had taken 154 CPU-minutes, and the run of 68f94b4, on the schematic column, 135.
 
 The extraction costs little in itself: signoff extracts the column once a run, in about a second, and its 757 capacitors add no nodes. The macro decks grew by about 15%, with the longer trim codes and the extracted column's coupling capacitors in every deck; the two causes were not measured apart. The cuts of the run before (reltol=1e-3 with chgtol=1e-15 in the whole-macro decks, one-sided .ic preload, a trim search that starts at the corner's likely code and sets the trim pins by `alter`, the short delay-line and sleep-switch transients) all stand.
 
